@@ -1,0 +1,47 @@
+# pirouette-pa build and verification
+
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES := pa_power_stage pa_driver pa_bias pa_level_shifter pa_bias_ready
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CORNER ?= tt
+
+.PHONY: all build test pytest signoff typ corners stability wake quiescent power_down input_match large_signal clean
+
+all: build
+
+# Leaf netlists from xschem
+build: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $<
+	@test -s $@
+
+# Everything from source, then sign-off
+test: build pytest signoff
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+# Benches at one corner while designing (CORNER=ss_hot and so on)
+typ: build
+	signoff sim signoff/pa.toml large_signal quiescent --corner $(CORNER)
+
+large_signal stability wake quiescent power_down input_match wake_iref_off: build
+	signoff sim signoff/pa.toml $@ --corner $(CORNER)
+
+# Every bench at every corner of the locked limits
+corners: build
+	signoff run signoff/pa.toml --only spec
+
+clean:
+	rm -rf build
