@@ -1,0 +1,172 @@
+"""Single-tone large-signal bench of pa_top at 2.44 GHz, searched to 4 dBm and 14 dBm output."""
+
+import math
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from pirouette_pa import power, single_tone  # noqa: E402
+from pirouette_pa.records import RecordError, figure_lines, read_transient  # noqa: E402
+from pirouette_pa.search import secant_search, seed_from_gain  # noqa: E402
+
+STOP_S = 25e-9
+STEP_S = 1e-12
+LARGEST_STEP_S = 2e-12
+RAMP_CYCLES = 2
+LOW_START_DBM = -14.0
+
+OUTPUT = "v(rf_out)"
+VDD_CURRENT = "i(vvdd)"
+DRAINS = ["v(xdut.xcore.pwr_out_p)", "v(xdut.xcore.pwr_out_n)"]
+GATES = ["v(xdut.xcore.xpower.gate_p)", "v(xdut.xcore.xpower.gate_n)"]
+VECTORS = [OUTPUT, VDD_CURRENT, "i(vvdd_logic)", "i(viref_rail)"] + DRAINS + GATES
+
+DECK = """\
+* pa_top single tone at 2.44 GHz, {input_dbm:.4f} dBm available ({label})
+.include {header}
+.include {netlist}
+.include {pa_top}
+
+xdut rf_in rf_out vdd 0 vdd_logic iref vthreshold en_bias en_driver en_power bias_ready pa_top
+
+* supplies
+vvdd vdd 0 {vdd}
+vvdd_logic vdd_logic 0 {vdd_logic}
+
+* reference current and threshold
+viref_rail iref_rail 0 {vdd}
+biref iref_rail iref i = 20u*tanh(max(v(iref_rail)-v(iref),0)/0.1)
+vvthreshold vthreshold_source 0 0.45
+rvthreshold vthreshold_source vthreshold 10k
+
+* enables held on, bias_ready into a flop input
+ren_bias vdd_logic en_bias 1k
+ren_driver vdd_logic en_driver 1k
+ren_power vdd_logic en_power 1k
+cbias_ready bias_ready 0 5f
+
+* 50 Ohm source ramped over two cycles, 50 Ohm load
+bsource source 0 v = {amplitude:.9g}*min(time/{ramp:.9g},1)*sin({omega:.9g}*time)
+rsource source rf_in 50
+rload rf_out 0 50
+
+.save {saves}
+.tran {step:g} {stop:g} 0 {largest:g}
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata {record} {vectors}
+.endc
+.end
+"""
+
+FAILURE_MARKS = ("timestep too small", "simulation(s) aborted", "error:", "fatal")
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        sys.exit(f"large_signal: {name} is not set")
+    return value
+
+
+class Bench:
+    def __init__(self):
+        self.folder = Path(environment("SIGNOFF_DIR")).resolve()
+        root = Path.cwd()
+        self.header = (root / environment("SIGNOFF_HEADER")).resolve()
+        self.netlist = (root / environment("SIGNOFF_NETLIST")).resolve()
+        self.pa_top = (root / "spice" / "pa_top.spice").resolve()
+        self.vdd = float(environment("SIGNOFF_VDD"))
+        self.vdd_logic = float(environment("SIGNOFF_VDD_LOGIC"))
+        self.supplies = {VDD_CURRENT: self.vdd, "i(vvdd_logic)": self.vdd_logic,
+                         "i(viref_rail)": self.vdd}
+        self.cpu_seconds = []
+        self.log = open(self.folder / "search.log", "w")
+
+    def note(self, text):
+        print(text, file=self.log, flush=True)
+        print(text, file=sys.stderr, flush=True)
+
+    def deck(self, label, input_dbm):
+        period = 1 / single_tone.TONE_HZ
+        return DECK.format(
+            label=label, input_dbm=input_dbm, header=self.header, netlist=self.netlist,
+            pa_top=self.pa_top, vdd=self.vdd, vdd_logic=self.vdd_logic,
+            amplitude=power.source_amplitude(input_dbm), ramp=RAMP_CYCLES * period,
+            omega=2 * math.pi * single_tone.TONE_HZ, saves=" ".join(VECTORS),
+            step=STEP_S, stop=STOP_S, largest=LARGEST_STEP_S, record=f"{label}.txt",
+            vectors=" ".join(VECTORS))
+
+    def simulate(self, label, input_dbm):
+        deck = self.folder / f"{label}.sp"
+        log = self.folder / f"{label}.log"
+        deck.write_text(self.deck(label, input_dbm))
+        (self.folder / f"{label}.txt").unlink(missing_ok=True)
+
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        run = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=self.folder,
+                             stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu_seconds.append(after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime)
+
+        text = log.read_text(errors="replace").lower() if log.exists() else ""
+        marks = [mark for mark in FAILURE_MARKS if mark in text]
+        if run.returncode != 0 or marks:
+            raise RuntimeError(f"{label}: ngspice exit {run.returncode} {marks}, see {log}")
+        time, traces = read_transient(self.folder / f"{label}.txt", VECTORS)
+        return single_tone.measure_point(time, traces, input_dbm, OUTPUT, self.supplies,
+                                         VDD_CURRENT, DRAINS, GATES, stop=STOP_S)
+
+    def evaluator(self, name):
+        count = 0
+
+        def evaluate(input_dbm):
+            nonlocal count
+            count += 1
+            point = self.simulate(f"{name}_{count}", input_dbm)
+            self.note(f"{name} {count}: input {input_dbm:.4f} dBm, output {point.output_dbm:.4f} dBm,"
+                      f" gain {point.gain_db:.4f} dB, cpu {self.cpu_seconds[-1]:.1f} s")
+            return point.output_dbm, point
+
+        return evaluate
+
+    def run(self):
+        low = secant_search(self.evaluator("low"), single_tone.LOW_TARGET_DBM, LOW_START_DBM)
+
+        # Without a reached low point, the closest one still seeds the high search
+        seed = low.reached or low.closest
+        high = secant_search(self.evaluator("high"), single_tone.HIGH_TARGET_DBM,
+                             seed_from_gain(single_tone.HIGH_TARGET_DBM, seed.result.gain_db),
+                             earlier=seed)
+        for search in (low, high):
+            if search.reached is None:
+                self.note(f"{search.target_dbm} dBm not reached, closest"
+                          f" {search.closest.output_dbm:.4f} dBm")
+
+        figures = single_tone.figures(low, high)
+        figures["transients"] = len(self.cpu_seconds)
+        figures["seconds_per_transient"] = sum(self.cpu_seconds) / len(self.cpu_seconds)
+        return figures
+
+
+def main():
+    bench = Bench()
+    try:
+        figures = bench.run()
+    except (RuntimeError, RecordError, ValueError) as error:
+        bench.note(f"large_signal: {error}")
+        sys.exit(1)
+    bench.log.close()
+    print("\n".join(figure_lines(figures)))
+
+
+if __name__ == "__main__":
+    main()

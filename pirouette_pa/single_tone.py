@@ -1,0 +1,84 @@
+"""Figures of one single-tone transient and of the two-target large-signal search."""
+
+from dataclasses import dataclass
+
+from . import power
+from .power import Window
+
+TONE_HZ = 2.44e9
+WINDOW_CYCLES = 12
+LOW_TARGET_DBM = 4.0
+HIGH_TARGET_DBM = 14.0
+VDS_RATING_V = 10.5
+
+
+@dataclass
+class Point:
+    input_dbm: float
+    output_dbm: float
+    supply_w: float
+    idd_a: float
+    peak_vds_v: float
+    peak_vdg_v: float
+    drift_db: float
+
+    @property
+    def gain_db(self):
+        return self.output_dbm - self.input_dbm
+
+    @property
+    def pae(self):
+        return power.power_added_efficiency(
+            power.watts(self.output_dbm), power.watts(self.input_dbm), self.supply_w)
+
+
+def measure_point(time, traces, input_dbm, output, supplies, vdd_current, drains, gates, stop=None):
+    """Measure one transient over the last WINDOW_CYCLES cycles of the tone.
+
+    supplies maps each source's current vector to its voltage. ngspice gives
+    the current into the positive terminal, so a source that delivers power
+    reads negative. drains and gates are the device nodes, in matching order,
+    with the sources at ground.
+    """
+    window = Window(time, TONE_HZ, WINDOW_CYCLES, stop=stop)
+    output_dbm = power.dbm(power.load_power(window.phasor(traces[output])))
+
+    # same cycle count just before the window, for settling
+    before = time <= window.start
+    earlier = Window(time[before], TONE_HZ, WINDOW_CYCLES)
+    earlier_dbm = power.dbm(power.load_power(earlier.phasor(traces[output][before])))
+
+    supply_w = sum(-volts * window.mean(traces[current]) for current, volts in supplies.items())
+    idd_a = -window.mean(traces[vdd_current])
+    peak_vds = max(window.peak(traces[drain]) for drain in drains)
+    peak_vdg = max(window.peak(traces[drain] - traces[gate]) for drain, gate in zip(drains, gates))
+    return Point(input_dbm, output_dbm, supply_w, idd_a, peak_vds, peak_vdg,
+                 output_dbm - earlier_dbm)
+
+
+def figures(low, high):
+    """Bench figures from the searches for the low and high targets.
+
+    A search that did not reach its target gives nan for every figure
+    that depends on it.
+    """
+    nan = float("nan")
+    low_point = low.reached.result if low.reached else None
+    high_point = high.reached.result if high.reached else None
+    result = {
+        "pout_low_dbm": low_point.output_dbm if low_point else nan,
+        "pout_high_dbm": high_point.output_dbm if high_point else nan,
+        "pin_low_dbm": low_point.input_dbm if low_point else nan,
+        "pin_high_dbm": high_point.input_dbm if high_point else nan,
+        "gain_low_db": low_point.gain_db if low_point else nan,
+        "gain_high_db": high_point.gain_db if high_point else nan,
+        "compression_db": power.compression(low_point.gain_db, high_point.gain_db)
+        if low_point and high_point else nan,
+        "pae_high_pct": 100 * high_point.pae if high_point else nan,
+        "idd_high_ma": 1e3 * high_point.idd_a if high_point else nan,
+        "peak_vds_v": high_point.peak_vds_v if high_point else nan,
+        "peak_vdg_v": high_point.peak_vdg_v if high_point else nan,
+        "pout_high_drift_db": high_point.drift_db if high_point else nan,
+        "vds_rating_v": VDS_RATING_V,
+    }
+    return result
