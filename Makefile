@@ -5,21 +5,26 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := pa_power_stage pa_driver pa_bias pa_level_shifter pa_bias_ready
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+SEQUENCER := build/rtl/pa_sequencer.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all build test pytest signoff typ corners stability wake quiescent power_down input_match large_signal clean
+.PHONY: all build test pytest signoff typ corners stability wake quiescent power_down input_match large_signal wake_iref_off wake_reenable clean
 
 all: build
 
-# Leaf netlists from xschem
-build: $(NETLISTS)
+# Leaf netlists from xschem, sequencer for d_cosim
+build: $(NETLISTS) $(SEQUENCER)
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $<
 	@test -s $@
+
+$(SEQUENCER): rtl/pa_sequencer.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s pa_sequencer -o $@ $<
 
 # Everything from source, then sign-off
 test: build pytest signoff
@@ -36,7 +41,7 @@ signoff: build
 typ: build
 	signoff sim signoff/pa.toml large_signal quiescent --corner $(CORNER)
 
-large_signal stability wake quiescent power_down input_match wake_iref_off: build
+large_signal stability wake quiescent power_down input_match wake_iref_off wake_reenable: build
 	signoff sim signoff/pa.toml $@ --corner $(CORNER)
 
 # Every bench at every corner of the locked limits
