@@ -1,0 +1,57 @@
+* pa_core: driver, interstage, power stage and control
+
+.include pa_transformer.spice
+.include pa_control.spice
+
+.subckt pa_core drv_in_p drv_in_n out_p out_n bias_driver vdd vdd_logic vss iref vthreshold
++ en_bias en_driver en_power bias_ready
+
+* bias, enables and bias-ready
+xcontrol vdd vdd_logic vss iref vthreshold en_bias en_driver en_power bias_ready bias_driver
++ bias_power vbias_power pa_control
+
+* input leads and driver
+lin_p drv_in_p in_lead_p 0.1n
+rin_p in_lead_p drv_gate_p 0.1
+lin_n drv_in_n in_lead_n 0.1n
+rin_n in_lead_n drv_gate_n 0.1
+xdriver drv_gate_p drv_gate_n drv_out_p drv_out_n vss pa_driver
+xcdrv drv_out_p drv_out_n sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
+
+* driver to interstage primary
+ldrv_p drv_out_p drv_lead_p 0.15n
+rdrv_p drv_lead_p ist_p1 0.2
+ldrv_n drv_out_n drv_lead_n 0.15n
+rdrv_n drv_lead_n ist_p2 0.2
+
+* interstage, 700 Ohm differential at the driver drains
+xinterstage ist_p1 ist_p2 ist_pct ist_s1 ist_s2 ist_sct pa_transformer lp=14.25n ls=2.55n
+
+* Common-mode damping at both center taps. Differential current does not
+* flow in these resistors, so they cost no gain.
+xrct_primary ist_pct vdd vss sky130_fd_pr__res_high_po W=27 L=0.5
+xrct_secondary ist_sct bias_power vss sky130_fd_pr__res_high_po W=16 L=0.5
+xcbias bias_power vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1
+
+* interstage secondary to power-stage gates
+lgate_p ist_s1 gate_lead_p 0.1n
+rgate_p gate_lead_p pwr_in_p 0.1
+lgate_n ist_s2 gate_lead_n 0.1n
+rgate_n gate_lead_n pwr_in_n 0.1
+
+* power stage
+xpower pwr_in_p pwr_in_n pwr_out_p pwr_out_n vss pa_power_stage
+
+* Estimated wire capacitance of the power stage. Remove these four once the
+* stage is drawn and its extracted netlist is used.
+cwire_in_p pwr_in_p vss 40f
+cwire_in_n pwr_in_n vss 40f
+cwire_out_p pwr_out_p vss 60f
+cwire_out_n pwr_out_n vss 60f
+
+* drains to the output balun
+lout_p pwr_out_p out_lead_p 0.1n
+rout_p out_lead_p out_p 0.05
+lout_n pwr_out_n out_lead_n 0.1n
+rout_n out_lead_n out_n 0.05
+.ends pa_core
