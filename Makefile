@@ -39,7 +39,7 @@ signoff: build
 
 # Benches at one corner while designing (CORNER=ss_hot and so on)
 typ: build
-	signoff sim signoff/pa.toml large_signal quiescent --corner $(CORNER)
+	signoff sim signoff/pa.toml large_signal stability quiescent power_down input_match wake --corner $(CORNER) --samples 0
 
 large_signal stability wake quiescent power_down input_match wake_iref_off wake_reenable: build
 	signoff sim signoff/pa.toml $@ --corner $(CORNER)
