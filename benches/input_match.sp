@@ -5,8 +5,7 @@ pirouette-pa input match: S11 at rf_in, every block enabled, rf_out in 50 Ohm
 * supplies, reference and threshold
 vdd vdd 0 {vdd}
 vdd_logic vdd_logic 0 {vdd_logic}
-viref_rail iref_rail 0 {vdd}
-biref iref_rail iref i = 20u*tanh(max(v(iref_rail)-v(iref),0)/0.1)
+.include reference.spice
 vthreshold threshold_source 0 0.45
 rthreshold threshold_source vthreshold 10k
 

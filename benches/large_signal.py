@@ -38,8 +38,7 @@ vvdd vdd 0 {vdd}
 vvdd_logic vdd_logic 0 {vdd_logic}
 
 * reference current and threshold
-viref_rail iref_rail 0 {vdd}
-biref iref_rail iref i = 20u*tanh(max(v(iref_rail)-v(iref),0)/0.1)
+.include {reference}
 vvthreshold vthreshold_source 0 0.45
 rvthreshold vthreshold_source vthreshold 10k
 
@@ -84,6 +83,7 @@ class Bench:
         self.header = (root / environment("SIGNOFF_HEADER")).resolve()
         self.netlist = (root / environment("SIGNOFF_NETLIST")).resolve()
         self.pa_top = (root / "spice" / "pa_top.spice").resolve()
+        self.reference = (root / "benches" / "reference.spice").resolve()
         self.vdd = float(environment("SIGNOFF_VDD"))
         self.vdd_logic = float(environment("SIGNOFF_VDD_LOGIC"))
         self.supplies = {VDD_CURRENT: self.vdd, "i(vvdd_logic)": self.vdd_logic,
@@ -99,7 +99,7 @@ class Bench:
         period = 1 / single_tone.TONE_HZ
         return DECK.format(
             label=label, input_dbm=input_dbm, header=self.header, netlist=self.netlist,
-            pa_top=self.pa_top, vdd=self.vdd, vdd_logic=self.vdd_logic,
+            pa_top=self.pa_top, reference=self.reference, vdd=self.vdd, vdd_logic=self.vdd_logic,
             amplitude=power.source_amplitude(input_dbm), ramp=RAMP_CYCLES * period,
             omega=2 * math.pi * single_tone.TONE_HZ, saves=" ".join(VECTORS),
             step=STEP_S, stop=STOP_S, largest=LARGEST_STEP_S, record=f"{label}.txt",

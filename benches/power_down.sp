@@ -7,8 +7,7 @@
 * supplies and references
 vvdd vdd 0 {vdd}
 vvdd_logic vdd_logic 0 {vdd_logic}
-viref_rail iref_rail 0 {vdd}
-biref iref_rail iref I = 20u*tanh(max(v(iref_rail)-v(iref),0)/0.1)
+.include reference.spice
 vthreshold threshold_source 0 0.45
 rthreshold threshold_source vthreshold 10k
 

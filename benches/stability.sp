@@ -5,8 +5,7 @@ pirouette-pa stability: four-port S-parameters of pa_core, 10 MHz to 20 GHz
 * supplies, reference and threshold
 vdd vdd 0 {vdd}
 vdd_logic vdd_logic 0 {vdd_logic}
-viref_rail iref_rail 0 {vdd}
-biref iref_rail iref i = 20u*tanh(max(v(iref_rail)-v(iref),0)/0.1)
+.include reference.spice
 vthreshold threshold_source 0 0.45
 rthreshold threshold_source vthreshold 10k
 

@@ -22,3 +22,31 @@ A cross-coupled load pair at 1.5 times the diode width gave 61 mV of hysteresis.
 Stability grid short of 20 GHz
 ------------------------------
 ``sp dec 100 10e6 20e9`` puts its last point at 19.95 GHz, so the post script refused the record as not covering the band. The stability deck now sweeps to 20.5 GHz and the post script reads mu up to exactly 20 GHz.
+
+Common-mode reflection above 1 at the driver gates
+--------------------------------------------------
+At tt, abs(Scc11) exceeded 1 from 40 MHz to 8 GHz. The driver's Cgd, working into an inductive common-mode drain load (half a winding and the leads), gave about -5.6 Ohm of series input resistance, and the gate shunt resistor carried no common-mode current. The shunt is now split into two halves whose midpoint goes to vss through 2 pF, so common mode sees half the shunt.
+
+The same failure at ff_cold
+---------------------------
+With the split shunt, ff_cold still showed abs(Scc11) = 1.07 between 5.5 and 8.1 GHz. A 4 Ohm resistor in series with each driver gate outweighs the negative input resistance, at a cost of 0.5 dB of gain.
+
+Differential mu at 1.001 with 11 Ohm gate resistors
+---------------------------------------------------
+The residual, under-neutralized Cgd of the power stage meets an inductive gate network near 2.1 GHz. With 11 Ohm in each gate, mu_dm was 1.001 at tt and 0.82 at ff_cold. 15 Ohm gives 1.04 at tt. ff_cold is still open (below).
+
+Driver shunt raised for gain
+----------------------------
+A 700 Ohm driver gate shunt, tried for gain, dropped mu_dm to 0.58 at tt. The shunt stays at 450 Ohm.
+
+Compression 1.21 dB at tt
+-------------------------
+The driver compressed by 1.4 dB before the power stage did. The interstage was redesigned for the measured power-stage input (33 - j60 Ohm differential) to show about 750 Ohm at the driver drains, and the input balun was retuned at large signal. Compression at tt is now 0.86 dB.
+
+Still open: gain and compression at 125 C
+-----------------------------------------
+At ss_hot the interstage and power stage give about 4.6 dB against the 6.5 dB budget, so the driver must deliver about 10 mW where its linear limit at 6 mA from 2.25 V is about 5 mW, and it saturates in voltage. Gain at 14 dBm is then 3.1 dB with 9.4 dB of compression and 12.2% PAE. ff_hot misses by less (14.3 dB gain, 1.17 dB compression). A wider driver at 300 to 350 um brings tt compression down to 0.35 to 0.63 dB but drops mu_dm to 0.99 at tt, and 8 mA in the driver helps tt but not ss_hot. Closing ss_hot needs a change to the driver, for example neutralizing it so that it can be wider and carry more current.
+
+Still open: differential mu at ff_cold
+--------------------------------------
+mu_dm is 0.924 at 2.0 GHz at ff_cold. Cn/Cgd falls to about 0.71 at the fast corner (0.99 at the slow one), so the pair is under-neutralized where its gain is highest. 20 Ohm gate resistors give 1.037 at ff_cold, but gain at tt then drops to 15.0 dB with 1.76 dB of compression, and 350 Ohm between the gates gives 1.000 at a cost of 1.1 dB. Neutralization scaled at tt gave mu_dm 0.983 at 0.7 times and 1.028 at 1.2 times, and lead inductances halved or doubled moved mu_dm by less than 0.003 (scratch runs with the same netlists).
