@@ -78,7 +78,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - moderate
      - Searches seeded and capped at four transients for each target, a six-point model sweep, a 1.5 us wake record.
      - The CPU time of each bench in the CI run, and one transient timed alone.
-     - one 25 ns transient of pa_top 4.1 s on one thread, whole make test 98 s on 8 cores.
+     - one 25 ns transient of pa_top 4.1 s on one thread, whole .ci/run on a clean clone 96 s on 8 cores.
    * - S1
      - PAE is never simulated at its worst point. Slow transistors at 125 C draw the most current for 14 dBm, and no corner runs them at 2.75 V, where the same current costs the most power.
      - serious

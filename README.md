@@ -36,7 +36,7 @@ The figures below come from `signoff run signoff/pa.toml` as `make test` runs it
 
 At typical the stage sits at a peak drain-source voltage of 3.9 V and a peak drain-gate voltage of 3.3 V at 14 dBm, against the 10.5 V rating of the device. The behavioural model, the sequencer's own bench and flow, and the drawn power stage are not built yet. signoff/pending lists them with every row still missed, and doc/failures.rst keeps the design failures met so far.
 
-One 25 ns single-tone transient of pa_top at 14 dBm output takes 4.1 s of wall time on one thread, SKY130 model loading included (ngspice 45, `set num_threads=1`, a deck of the large_signal search at tt run alone). The whole `make test` took 98 s of wall time on 8 cores.
+One 25 ns single-tone transient of pa_top at 14 dBm output takes 4.1 s of wall time on one thread, SKY130 model loading included (ngspice 45, `set num_threads=1`, a deck of the large_signal search at tt run alone). The whole of `.ci/run` on a clean clone, `make test` included, took 96 s of wall time on 8 cores.
 
 ## Use
 
