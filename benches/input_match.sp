@@ -3,11 +3,8 @@ pirouette-pa input match: S11 at rf_in, every block enabled, rf_out in 50 Ohm
 .include spice/pa_top.spice
 
 * supplies, reference and threshold
-vdd vdd 0 {vdd}
-vdd_logic vdd_logic 0 {vdd_logic}
+.include supplies.spice
 .include reference.spice
-vthreshold threshold_source 0 0.45
-rthreshold threshold_source vthreshold 10k
 
 * enables held on
 venable enable 0 {vdd_logic}

@@ -33,14 +33,9 @@ DECK = """\
 
 xdut rf_in rf_out vdd 0 vdd_logic iref vthreshold en_bias en_driver en_power bias_ready pa_top
 
-* supplies
-vvdd vdd 0 {vdd}
-vvdd_logic vdd_logic 0 {vdd_logic}
-
-* reference current and threshold
+* supplies, threshold and reference current
+.include {supplies}
 .include {reference}
-vvthreshold vthreshold_source 0 0.45
-rvthreshold vthreshold_source vthreshold 10k
 
 * enables held on, bias_ready into a flop input
 ren_bias vdd_logic en_bias 1k
@@ -83,6 +78,7 @@ class Bench:
         self.header = (root / environment("SIGNOFF_HEADER")).resolve()
         self.netlist = (root / environment("SIGNOFF_NETLIST")).resolve()
         self.pa_top = (root / "spice" / "pa_top.spice").resolve()
+        self.supply_file = (root / "benches" / "supplies.spice").resolve()
         self.reference = (root / "benches" / "reference.spice").resolve()
         self.vdd = float(environment("SIGNOFF_VDD"))
         self.vdd_logic = float(environment("SIGNOFF_VDD_LOGIC"))
@@ -99,7 +95,7 @@ class Bench:
         period = 1 / single_tone.TONE_HZ
         return DECK.format(
             label=label, input_dbm=input_dbm, header=self.header, netlist=self.netlist,
-            pa_top=self.pa_top, reference=self.reference, vdd=self.vdd, vdd_logic=self.vdd_logic,
+            pa_top=self.pa_top, supplies=self.supply_file, reference=self.reference,
             amplitude=power.source_amplitude(input_dbm), ramp=RAMP_CYCLES * period,
             omega=2 * math.pi * single_tone.TONE_HZ, saves=" ".join(VECTORS),
             step=STEP_S, stop=STOP_S, largest=LARGEST_STEP_S, record=f"{label}.txt",

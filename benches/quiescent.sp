@@ -5,11 +5,8 @@
 .param vdd=2.5 vdd_logic=1.8
 
 * supplies and references
-vvdd vdd 0 {vdd}
-vvdd_logic vdd_logic 0 {vdd_logic}
+.include supplies.spice
 .include reference.spice
-vthreshold threshold_source 0 0.45
-rthreshold threshold_source vthreshold 10k
 
 * RF ports terminated
 rsource rf_in 0 50

@@ -3,11 +3,8 @@ pirouette-pa stability: four-port S-parameters of pa_core, 10 MHz to 20 GHz
 .include spice/pa_core.spice
 
 * supplies, reference and threshold
-vdd vdd 0 {vdd}
-vdd_logic vdd_logic 0 {vdd_logic}
+.include supplies.spice
 .include reference.spice
-vthreshold threshold_source 0 0.45
-rthreshold threshold_source vthreshold 10k
 
 * enables held on
 venable enable 0 {vdd_logic}

@@ -4,11 +4,8 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supplies and threshold
-vvdd vdd 0 {vdd}
-vvdd_logic vdd_logic 0 {vdd_logic}
+.include supplies.spice
 vvdd_drive vdd_drive 0 {vdd_logic}
-vthreshold threshold_source 0 0.45
-rthreshold threshold_source vthreshold 10k
 
 * RF ports terminated
 rsource rf_in 0 50
