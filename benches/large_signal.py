@@ -23,7 +23,13 @@ OUTPUT = "v(rf_out)"
 VDD_CURRENT = "i(vvdd)"
 DRAINS = ["v(xdut.xcore.pwr_out_p)", "v(xdut.xcore.pwr_out_n)"]
 GATES = ["v(xdut.xcore.xpower.gate_p)", "v(xdut.xcore.xpower.gate_n)"]
-VECTORS = [OUTPUT, VDD_CURRENT, "i(vvdd_logic)", "i(viref_rail)"] + DRAINS + GATES
+DRIVER_DRAINS = ["v(xdut.xcore.drv_out_p)", "v(xdut.xcore.drv_out_n)"]
+
+# power-stage inputs and the lead currents flowing into them
+GATE_FEEDS = [("v(xdut.xcore.pwr_in_p)", "l.xdut.xcore.lgate_p#branch"),
+              ("v(xdut.xcore.pwr_in_n)", "l.xdut.xcore.lgate_n#branch")]
+VECTORS = ([OUTPUT, VDD_CURRENT, "i(vvdd_logic)", "i(viref_rail)"] + DRAINS + GATES + DRIVER_DRAINS
+           + [name for pair in GATE_FEEDS for name in pair])
 
 DECK = """\
 * pa_top single tone at 2.44 GHz, {input_dbm:.4f} dBm available ({label})
@@ -119,7 +125,8 @@ class Bench:
             raise RuntimeError(f"{label}: ngspice exit {run.returncode} {marks}, see {log}")
         time, traces = read_transient(self.folder / f"{label}.txt", VECTORS)
         return single_tone.measure_point(time, traces, input_dbm, OUTPUT, self.supplies,
-                                         VDD_CURRENT, DRAINS, GATES, stop=STOP_S)
+                                         VDD_CURRENT, DRAINS, GATES, stop=STOP_S,
+                                         driver_drains=DRIVER_DRAINS, gate_feeds=GATE_FEEDS)
 
     def evaluator(self, name):
         count = 0

@@ -71,12 +71,19 @@ class Window:
     def mean(self, values):
         return float(np.mean(self.resample(values)))
 
-    def peak(self, values):
-        """Largest magnitude among the simulated points inside the window."""
+    def _inside(self, values):
         values = np.asarray(values, dtype=float)
         if values.shape != self.time.shape or not np.all(np.isfinite(values)):
             raise RecordError("trace does not match its time points or is not finite")
-        return float(np.max(np.abs(values[self.inside])))
+        return values[self.inside]
+
+    def peak(self, values):
+        """Largest magnitude among the simulated points inside the window."""
+        return float(np.max(np.abs(self._inside(values))))
+
+    def lowest(self, values):
+        """Least value among the simulated points inside the window."""
+        return float(np.min(self._inside(values)))
 
 
 def load_power(phasor, resistance=LOAD_OHM):

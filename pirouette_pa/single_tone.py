@@ -1,5 +1,6 @@
 """Figures of one single-tone transient and of the two-target large-signal search."""
 
+import math
 from dataclasses import dataclass
 
 from . import power
@@ -21,6 +22,9 @@ class Point:
     peak_vds_v: float
     peak_vdg_v: float
     drift_db: float
+    lowest_drain_v: float = math.nan
+    lowest_driver_drain_v: float = math.nan
+    gate_power_dbm: float = math.nan
 
     @property
     def gain_db(self):
@@ -32,13 +36,15 @@ class Point:
             power.watts(self.output_dbm), power.watts(self.input_dbm), self.supply_w)
 
 
-def measure_point(time, traces, input_dbm, output, supplies, vdd_current, drains, gates, stop=None):
+def measure_point(time, traces, input_dbm, output, supplies, vdd_current, drains, gates, stop=None,
+                  driver_drains=(), gate_feeds=()):
     """Measure one transient over the last WINDOW_CYCLES cycles of the tone.
 
     supplies maps each source's current vector to its voltage. ngspice gives
     the current into the positive terminal, so a source that delivers power
-    reads negative. drains and gates are the device nodes, in matching order,
-    with the sources at ground.
+    reads negative. drains and gates are the power-stage device nodes, in
+    matching order, with the sources at ground. gate_feeds pairs each
+    power-stage input voltage with the current flowing into that input.
     """
     window = Window(time, TONE_HZ, WINDOW_CYCLES, stop=stop)
     output_dbm = power.dbm(power.load_power(window.phasor(traces[output])))
@@ -52,8 +58,13 @@ def measure_point(time, traces, input_dbm, output, supplies, vdd_current, drains
     idd_a = -window.mean(traces[vdd_current])
     peak_vds = max(window.peak(traces[drain]) for drain in drains)
     peak_vdg = max(window.peak(traces[drain] - traces[gate]) for drain, gate in zip(drains, gates))
+    lowest_drain = min(window.lowest(traces[drain]) for drain in drains)
+    lowest_driver = (min(window.lowest(traces[drain]) for drain in driver_drains)
+                     if driver_drains else math.nan)
+    gate_w = sum(window.mean(traces[volts] * traces[current]) for volts, current in gate_feeds)
+    gate_dbm = power.dbm(gate_w) if gate_feeds else math.nan
     return Point(input_dbm, output_dbm, supply_w, idd_a, peak_vds, peak_vdg,
-                 output_dbm - earlier_dbm)
+                 output_dbm - earlier_dbm, lowest_drain, lowest_driver, gate_dbm)
 
 
 def figures(low, high):
@@ -79,6 +90,9 @@ def figures(low, high):
         "peak_vds_v": high_point.peak_vds_v if high_point else nan,
         "peak_vdg_v": high_point.peak_vdg_v if high_point else nan,
         "pout_high_drift_db": high_point.drift_db if high_point else nan,
+        "lowest_drain_v": high_point.lowest_drain_v if high_point else nan,
+        "lowest_driver_drain_v": high_point.lowest_driver_drain_v if high_point else nan,
+        "gate_power_dbm": high_point.gate_power_dbm if high_point else nan,
         "vds_rating_v": VDS_RATING_V,
     }
     return result

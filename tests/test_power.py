@@ -166,6 +166,12 @@ def point_traces(time, first, second):
         "v(d_n)": 2.5 - second * swing,
         "v(g_p)": 0.6 - 0.5 * swing,
         "v(g_n)": 0.6 + 0.5 * swing,
+        "v(k_p)": 2.4 + 1.5 * swing,
+        "v(k_n)": 2.4 - 1.1 * swing,
+        "v(in_p)": 0.8 - 0.6 * swing,
+        "v(in_n)": 0.8 + 0.6 * swing,
+        "i(in_p)": -0.01 * swing,
+        "i(in_n)": 0.01 * swing,
     }
 
 
@@ -195,3 +201,40 @@ def test_drift_compares_the_window_with_the_cycles_before():
     point = measure_point(time, traces, 0.0, "v(rf_out)", SUPPLIES, "i(vvdd)",
                           ["v(d_p)", "v(d_n)"], ["v(g_p)", "v(g_n)"], stop=STOP)
     assert point.drift_db == pytest.approx(20 * math.log10(1.6 / 1.5), abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(1.5, 1.1), (1.1, 1.5)])
+def test_point_takes_the_lowest_drains_and_the_gate_power(first, second):
+    time = uneven_time()
+    traces = point_traces(time, 2.6, 2.2)
+    omega = 2 * np.pi * TONE_HZ
+    traces["v(k_p)"] = 2.4 + first * np.sin(omega * time)
+    traces["v(k_n)"] = 2.4 - second * np.sin(omega * time)
+    point = measure_point(time, traces, 0.0, "v(rf_out)", SUPPLIES, "i(vvdd)",
+                          ["v(d_p)", "v(d_n)"], ["v(g_p)", "v(g_n)"], stop=STOP,
+                          driver_drains=["v(k_p)", "v(k_n)"],
+                          gate_feeds=[("v(in_p)", "i(in_p)"), ("v(in_n)", "i(in_n)")])
+    assert point.lowest_drain_v == pytest.approx(2.5 - 2.6, abs=2e-3)
+    assert point.lowest_driver_drain_v == pytest.approx(2.4 - 1.5, abs=2e-3)
+
+    # each input takes 0.6 V x 10 mA / 2 in phase, 3 mW per side
+    assert point.gate_power_dbm == pytest.approx(10 * math.log10(6.0), abs=0.01)
+
+
+def test_gate_power_sign_follows_the_current():
+    time = uneven_time()
+    traces = point_traces(time, 2.6, 2.2)
+    traces["i(in_p)"] = -traces["i(in_p)"]
+    traces["i(in_n)"] = -traces["i(in_n)"]
+    with pytest.raises(ValueError, match="no value in dBm"):
+        measure_point(time, traces, 0.0, "v(rf_out)", SUPPLIES, "i(vvdd)",
+                      ["v(d_p)", "v(d_n)"], ["v(g_p)", "v(g_n)"], stop=STOP,
+                      gate_feeds=[("v(in_p)", "i(in_p)"), ("v(in_n)", "i(in_n)")])
+
+
+def test_point_without_stage_nodes_gives_nan():
+    time = uneven_time()
+    point = measure_point(time, point_traces(time, 2.6, 2.2), 0.0, "v(rf_out)", SUPPLIES,
+                          "i(vvdd)", ["v(d_p)", "v(d_n)"], ["v(g_p)", "v(g_n)"], stop=STOP)
+    assert math.isnan(point.lowest_driver_drain_v)
+    assert math.isnan(point.gate_power_dbm)
