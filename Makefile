@@ -15,12 +15,35 @@ CORNER ?= tt
 all: build
 
 # Leaf netlists from xschem, sequencer for d_cosim
-build: $(NETLISTS) $(SEQUENCER)
+build: $(NETLISTS) $(SEQUENCER) build/layout/pa_power_stage.gds
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $<
 	@test -s $@
+
+# Power stage from its Magic script. Magic can exit 0 after a failed script,
+# so a stale GDS is removed first and a missing one is an error.
+.PHONY: layout pex layout_png
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/pa_power_stage.gds
+
+build/layout/pa_power_stage.gds: layout/pa_power_stage.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > magic.log 2>&1 \
+		|| { cat magic.log; exit 1; }
+	@test -s $@ || { cat $(@D)/magic.log; echo "error: magic wrote no $@" >&2; exit 1; }
+
+# Extracted netlist of the power stage, with its wiring capacitance
+pex: build/layout/pa_power_stage.gds build/xschem/pa_power_stage.spice
+	signoff extract signoff/pa_power_stage.toml pa_power_stage
+	$(PYTHON) layout/wiring.py build/extracted/pa_power_stage.spice
+
+layout_png: build/layout/pa_power_stage.gds
+	$(PYTHON_EXE) layout/plot_layout.py $< doc/pa_power_stage_layout.png
 
 $(SEQUENCER): rtl/pa_sequencer.sv
 	@mkdir -p $(@D)
