@@ -57,7 +57,7 @@ C {sky130_fd_pr/res_high_po_5p73.sym} 520 250 0 0 {name=R7 L='gate_res_length' m
 C {lab_pin.sym} 520 220 0 1 {name=l48 lab=in_p}
 C {lab_pin.sym} 520 280 0 1 {name=l49 lab=gate_p}
 C {lab_pin.sym} 500 250 0 0 {name=l50 lab=vss}
-T {Seven 5.73 um segments in parallel, 14.6 Ohm at tt} 200 300 0 0 0.2 0.2 {}
+T {Seven 5.73 um segments in parallel, 14.6 Ohm at tt, damp the under-neutralized corner} 200 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 620 250 0 0 {name=R8 L='gate_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 620 220 0 1 {name=l51 lab=in_n}
 C {lab_pin.sym} 620 280 0 1 {name=l52 lab=gate_n}
