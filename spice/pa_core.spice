@@ -24,12 +24,15 @@ rdrv_p drv_lead_p ist_p1 0.2
 ldrv_n drv_out_n drv_lead_n 0.15n
 rdrv_n drv_lead_n ist_p2 0.2
 
-* interstage, 700 Ohm differential at the driver drains
-xinterstage ist_p1 ist_p2 ist_pct ist_s1 ist_s2 ist_sct pa_transformer lp=14.25n ls=2.55n
+* Interstage, about 500 Ohm differential at the driver drains, low enough that
+* the driver's swing fits 2.25 V at 125 C
+xinterstage ist_p1 ist_p2 ist_pct ist_s1 ist_s2 ist_sct pa_transformer lp=10n ls=2.55n
 
 * Common-mode damping at both center taps. Differential current does not
-* flow in these resistors, so they cost no gain.
-xrct_primary ist_pct vdd vss sky130_fd_pr__res_high_po W=27 L=0.5
+* flow in these resistors, so they cost no gain. The primary's 9 Ohm carries
+* the driver's whole current, so its drop is booked in the driver's headroom
+* (0.12 V at ss_hot and 14 dBm); mu_cm held at 20 Ohm and 9 Ohm alike.
+xrct_primary ist_pct vdd vss sky130_fd_pr__res_high_po W=60 L=0.5
 xrct_secondary ist_sct bias_power vss sky130_fd_pr__res_high_po W=16 L=0.5
 xcbias bias_power vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1
 
@@ -41,13 +44,6 @@ rgate_n gate_lead_n pwr_in_n 0.1
 
 * power stage
 xpower pwr_in_p pwr_in_n pwr_out_p pwr_out_n vss pa_power_stage
-
-* Estimated wire capacitance of the power stage. Remove these four once the
-* stage is drawn and its extracted netlist is used.
-cwire_in_p pwr_in_p vss 40f
-cwire_in_n pwr_in_n vss 40f
-cwire_out_p pwr_out_p vss 60f
-cwire_out_n pwr_out_n vss 60f
 
 * drains to the output balun
 lout_p pwr_out_p out_lead_p 0.1n

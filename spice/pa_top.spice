@@ -13,7 +13,8 @@ xcbias_driver bias_driver vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 xcore drv_in_p drv_in_n out_p out_n bias_driver vdd vdd_logic vss iref vthreshold en_bias en_driver
 + en_power bias_ready pa_core
 
-* output balun, 100 Ohm differential at the drains
-xout_balun out_p out_n vdd rf_out vss out_sct pa_transformer lp=4.1n ls=1.7n
-xctune rf_out vss sky130_fd_pr__cap_mim_m3_1 W=33 L=33 MF=1
+* Output balun, about 110 Ohm differential at the drains. A higher load would
+* raise efficiency at 2.75 V but clip the drains at 2.25 V and 125 C.
+xout_balun out_p out_n vdd rf_out vss out_sct pa_transformer lp=4.5n ls=1.7n
+xctune rf_out vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
 .ends pa_top

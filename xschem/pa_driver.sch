@@ -9,17 +9,17 @@ C {ipin.sym} 0 40 0 0 {name=p2 lab=in_n}
 C {iopin.sym} 0 80 0 0 {name=p3 lab=out_p}
 C {iopin.sym} 0 120 0 0 {name=p4 lab=out_n}
 C {iopin.sym} 0 160 0 0 {name=p5 lab=vss}
-T {Class-AB pair, 3 mA a side at the gate bias} 200 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 0 0 0 {name=M1 L=0.5 W=250 nf=25 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {Class-AB pair, 4.2 mA a side at the gate bias at 27 C} 200 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 0 0 0 {name=M1 L=0.5 W=500 nf=50 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {250 um in 10 um fingers} 340 -20 0 0 0.2 0.2 {}
+T {500 um in 10 um fingers, wide for headroom at ss_hot once neutralized} 340 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 -30 0 1 {name=l1 lab=out_p}
 C {lab_pin.sym} 280 0 0 0 {name=l2 lab=gate_p}
 C {lab_pin.sym} 320 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 320 0 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 0 0 0 {name=M2 L=0.5 W=250 nf=25 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 0 0 0 {name=M2 L=0.5 W=500 nf=50 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -56,3 +56,13 @@ C {lab_pin.sym} 1200 350 0 1 {name=l16 lab=vss}
 T {The midpoint is grounded through 2 pF so that common mode sees 225 Ohm at
 each gate. Without it an inductive drain load turns Cgd into a negative
 common-mode input resistance.} 1240 300 0 0 0.2 0.2 {}
+T {Neutralization} 200 560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 650 0 0 {name=C2 W=7.5 L=7.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 620 0 1 {name=l23 lab=out_p}
+C {lab_pin.sym} 300 680 0 1 {name=l24 lab=gate_n}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 650 0 0 {name=C3 W=7.5 L=7.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 620 0 1 {name=l25 lab=out_n}
+C {lab_pin.sym} 600 680 0 1 {name=l26 lab=gate_p}
+T {About 120 fF each, cross-coupled like the power stage. Without them the
+500 um pair has mu below zero near 1.9 GHz, and shunt feedback that holds
+it costs about 6 dB of gain at every corner.} 640 620 0 0 0.2 0.2 {}
