@@ -24,6 +24,7 @@ xdut rf_in rf_out vdd 0 vdd_logic iref vthreshold en_bias en_driver en_power bia
 * Each stage's drain current is read from the inductor branches of the winding
 * that feeds it, so no source is added inside the macro.
 .save i(vvdd) i(vvdd_logic) i(viref_rail) v(bias_ready)
+.save v(xdut.xcore.vbias_power) v(xdut.bias_driver)
 .save l.xdut.xout_balun.lpa#branch l.xdut.xout_balun.lpb#branch
 .save l.xdut.xcore.xinterstage.lpa#branch l.xdut.xcore.xinterstage.lpb#branch
 
@@ -36,11 +37,13 @@ meas tran total_avg avg total from=0.8u to=1u
 meas tran power_avg avg power from=0.8u to=1u
 meas tran driver_avg avg driver from=0.8u to=1u
 meas tran ready_level avg v(bias_ready) from=0.8u to=1u
+meas tran vbias_power_v avg v(xdut.xcore.vbias_power) from=0.8u to=1u
+meas tran vbias_driver_v avg v(xdut.bias_driver) from=0.8u to=1u
 let idd_ma = total_avg * 1e3
 let idd_power_ma = power_avg * 1e3
 let idd_driver_ma = driver_avg * 1e3
 let idd_control_ma = (total_avg - power_avg - driver_avg) * 1e3
-print idd_ma idd_power_ma idd_driver_ma idd_control_ma
+print idd_ma idd_power_ma idd_driver_ma idd_control_ma vbias_power_v vbias_driver_v
 .endc
 
 .end

@@ -38,6 +38,22 @@ let power_rose = vecmax((v(en_power) gt half) * after)
 let timed_out = vecmax((v(timeout_a) gt half) * after)
 let unsettled = gate_out[last]
 
+* bias_ready falls while en_bias is high
+let ready_high = v(bias_ready) gt half
+let bias_high = v(en_bias) gt half
+let fell = ready_high[0,last-1] * (1 - ready_high[1,last]) * bias_high[1,last] * after[1,last]
+let ready_falls = mean(fell) * length(fell)
+print ready_falls
+
+* lowest vbias_power once the power-stage switch has closed
+let power_on = (v(en_power) gt half) * after
+if vecmax(power_on) gt 0
+  let vbias_dip_v = vecmin(vbias + 10 * (1 - power_on))
+  print vbias_dip_v
+else
+  echo "vbias_dip_v = nan"
+end
+
 let timeout = timed_out
 print timeout
 if ready_first lt 1

@@ -37,6 +37,14 @@ let power_rose = power_dropped * (v(en_power)[last] gt half)
 let timed_out = vecmax((v(timeout_a) gt half) * after)
 let unsettled = gate_out[last]
 
+* bias_ready falls while en_bias is high, in both wake-ups
+let from_first = time ge t_first
+let ready_high = v(bias_ready) gt half
+let bias_high = v(en_bias) gt half
+let fell = ready_high[0,last-1] * (1 - ready_high[1,last]) * bias_high[1,last] * from_first[1,last]
+let ready_falls = mean(fell) * length(fell)
+print ready_falls
+
 let timeout = timed_out
 print timeout
 let failed = (power_rose eq 0) + timed_out + unsettled

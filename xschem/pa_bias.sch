@@ -17,11 +17,11 @@ C {opin.sym} 0 360 0 0 {name=p10 lab=tail_gate}
 C {opin.sym} 0 400 0 0 {name=p11 lab=bias_driver}
 C {opin.sym} 0 440 0 0 {name=p12 lab=bias_power}
 C {opin.sym} 0 480 0 0 {name=p13 lab=vbias_power}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 300 0 0 {name=M1 L=1 W=8 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 300 0 0 {name=M1 L=4 W=32 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {reference diode, 20 uA} 340 240 0 0 0.2 0.2 {}
+T {reference diode, 20 uA, long for matching} 340 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 270 0 1 {name=l1 lab=iref}
 C {lab_pin.sym} 280 300 0 0 {name=l2 lab=iref}
 C {lab_pin.sym} 320 330 0 1 {name=l3 lab=reference_source}
@@ -35,7 +35,7 @@ C {lab_pin.sym} 640 270 0 1 {name=l5 lab=reference_source}
 C {lab_pin.sym} 600 300 0 0 {name=l6 lab=bias_on}
 C {lab_pin.sym} 640 330 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 640 300 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 940 300 0 0 {name=M3 L=1 W=8 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 940 300 0 0 {name=M3 L=4 W=32 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -70,14 +70,14 @@ C {lab_pin.sym} 320 530 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 320 590 0 1 {name=l22 lab=tail_gate}
 C {lab_pin.sym} 280 560 0 0 {name=l23 lab=bias_on}
 C {lab_pin.sym} 320 560 0 1 {name=l24 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 560 0 0 {name=M7 L=1 W=20 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 560 0 0 {name=M7 L=2 W=112 nf=16 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {5:1, 100 uA into the class-B replica for a fast wake} 660 500 0 0 0.2 0.2 {}
+T {14:1 copy of the rising current, 200 uA into the class-B replica at tt for a fast wake} 660 500 0 0 0.2 0.2 {}
 C {lab_pin.sym} 640 530 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 640 590 0 1 {name=l26 lab=vbias_power}
-C {lab_pin.sym} 600 560 0 0 {name=l27 lab=tail_gate}
+C {lab_pin.sym} 600 560 0 0 {name=l27 lab=rising_gate}
 C {lab_pin.sym} 640 560 0 1 {name=l28 lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 940 560 0 0 {name=M8 L=1 W=8 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -88,11 +88,11 @@ C {lab_pin.sym} 960 530 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 960 590 0 1 {name=l30 lab=driver_replica}
 C {lab_pin.sym} 920 560 0 0 {name=l31 lab=tail_gate}
 C {lab_pin.sym} 960 560 0 1 {name=l32 lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 560 0 0 {name=M9 L=0.5 W=48 nf=8 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 560 0 0 {name=M9 L=0.5 W=96 nf=16 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {class-B replica, width set against 4 mA a side at vdd} 1300 500 0 0 0.2 0.2 {}
+T {class-B replica, 1:25 of the pair, width set against 4 mA a side at vdd} 1300 500 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1280 530 0 1 {name=l33 lab=vbias_power}
 C {lab_pin.sym} 1240 560 0 0 {name=l34 lab=vbias_power}
 C {lab_pin.sym} 1280 590 0 1 {name=l35 lab=vss}
@@ -123,11 +123,13 @@ C {lab_pin.sym} 640 790 0 1 {name=l45 lab=driver_replica}
 C {lab_pin.sym} 600 820 0 0 {name=l46 lab=bias_off}
 C {lab_pin.sym} 640 850 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 640 820 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 940 820 0 0 {name=C1 W=28 L=28 MF=1 spiceprefix=X}
-T {replica node reservoir, 3 pF with C2} 980 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 940 820 0 0 {name=C1 W=45 L=45 MF=1 spiceprefix=X}
+T {Reservoir, 16 pF with C2 to C4. Closing the class-B switch shares this charge
+with the discharged tap network, and vbias_power must stay above the comparator's
+falling trip.} 980 760 0 0 0.2 0.2 {}
 C {lab_pin.sym} 940 790 0 1 {name=l49 lab=vbias_power}
 C {lab_pin.sym} 940 850 0 1 {name=l50 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 820 0 0 {name=C2 W=28 L=28 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 820 0 0 {name=C2 W=45 L=45 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1260 790 0 1 {name=l51 lab=vbias_power}
 C {lab_pin.sym} 1260 850 0 1 {name=l52 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 820 0 0 {name=M13 L=0.5 W=20 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
@@ -166,3 +168,110 @@ C {lab_pin.sym} 960 1050 0 1 {name=l65 lab=bias_driver}
 C {lab_pin.sym} 920 1080 0 0 {name=l66 lab=driver_off}
 C {lab_pin.sym} 960 1110 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 960 1080 0 1 {name=l68 lab=vss}
+T {Class-B current rising with temperature} 200 1240 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1400 0 0 {name=M23 L=4 W=32 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {second 1:1 copy of iref} 340 1340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 1370 0 1 {name=l69 lab=feed_gate}
+C {lab_pin.sym} 280 1400 0 0 {name=l70 lab=iref}
+C {lab_pin.sym} 320 1430 0 1 {name=l71 lab=feed_source}
+C {lab_pin.sym} 320 1400 0 1 {name=l72 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 1400 0 0 {name=M24 L=0.5 W=10 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {cut-off, matches M2} 660 1340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 640 1370 0 1 {name=l73 lab=feed_source}
+C {lab_pin.sym} 600 1400 0 0 {name=l74 lab=bias_on}
+C {lab_pin.sym} 640 1430 0 1 {name=l75 lab=vss}
+C {lab_pin.sym} 640 1400 0 1 {name=l76 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 940 1400 0 0 {name=M25 L=4 W=16 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {pfet diode, 20 uA} 980 1340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 960 1370 0 1 {name=l77 lab=vdd}
+C {lab_pin.sym} 920 1400 0 0 {name=l78 lab=feed_gate}
+C {lab_pin.sym} 960 1430 0 1 {name=l79 lab=feed_gate}
+C {lab_pin.sym} 960 1400 0 1 {name=l80 lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 1400 0 0 {name=M17 L=4 W=16 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {1:1 feed of the Widlar diode} 1300 1340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1280 1370 0 1 {name=l81 lab=vdd}
+C {lab_pin.sym} 1240 1400 0 0 {name=l82 lab=feed_gate}
+C {lab_pin.sym} 1280 1430 0 1 {name=l83 lab=widlar_ref}
+C {lab_pin.sym} 1280 1400 0 1 {name=l84 lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1580 1400 0 0 {name=M22 L=0.5 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {holds the feed off in power-down} 1620 1340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 1370 0 1 {name=l85 lab=vdd}
+C {lab_pin.sym} 1560 1400 0 0 {name=l86 lab=bias_on}
+C {lab_pin.sym} 1600 1430 0 1 {name=l87 lab=feed_gate}
+C {lab_pin.sym} 1600 1400 0 1 {name=l88 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1660 0 0 {name=M18 L=1 W=40 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {weak inversion at the 4 uA left after R1 (tt)} 340 1600 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 1630 0 1 {name=l89 lab=widlar_ref}
+C {lab_pin.sym} 280 1660 0 0 {name=l90 lab=widlar_ref}
+C {lab_pin.sym} 320 1690 0 1 {name=l91 lab=vss}
+C {lab_pin.sym} 320 1660 0 1 {name=l92 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 620 1660 0 0 {name=R1 L=104 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {draws Vgs/R, falling with T, so the diode current rises with T and with R} 660 1600 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 1630 0 1 {name=l93 lab=widlar_ref}
+C {lab_pin.sym} 620 1690 0 1 {name=l94 lab=vss}
+C {lab_pin.sym} 600 1660 0 0 {name=l95 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 940 1660 0 0 {name=M19 L=1 W=160 nf=16 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {Widlar output, 4:1} 980 1600 0 0 0.2 0.2 {}
+C {lab_pin.sym} 960 1630 0 1 {name=l96 lab=rising_gate}
+C {lab_pin.sym} 920 1660 0 0 {name=l97 lab=widlar_ref}
+C {lab_pin.sym} 960 1690 0 1 {name=l98 lab=widlar_degen}
+C {lab_pin.sym} 960 1660 0 1 {name=l99 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1260 1660 0 0 {name=R2 L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {Widlar degeneration} 1300 1600 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1260 1630 0 1 {name=l100 lab=widlar_degen}
+C {lab_pin.sym} 1260 1690 0 1 {name=l101 lab=vss}
+C {lab_pin.sym} 1240 1660 0 0 {name=l102 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 1660 0 0 {name=M20 L=1 W=80 nf=8 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {2:1 plain copy, mixed with the Widlar current} 1620 1600 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 1630 0 1 {name=l103 lab=rising_gate}
+C {lab_pin.sym} 1560 1660 0 0 {name=l104 lab=widlar_ref}
+C {lab_pin.sym} 1600 1690 0 1 {name=l105 lab=vss}
+C {lab_pin.sym} 1600 1660 0 1 {name=l106 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1920 0 0 {name=M21 L=2 W=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {pfet diode, sums both branches} 340 1860 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 1890 0 1 {name=l107 lab=vdd}
+C {lab_pin.sym} 280 1920 0 0 {name=l108 lab=rising_gate}
+C {lab_pin.sym} 320 1950 0 1 {name=l109 lab=rising_gate}
+C {lab_pin.sym} 320 1920 0 1 {name=l110 lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 1920 0 0 {name=M26 L=0.5 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {holds M7 off in power-down} 660 1860 0 0 0.2 0.2 {}
+C {lab_pin.sym} 640 1890 0 1 {name=l111 lab=vdd}
+C {lab_pin.sym} 600 1920 0 0 {name=l112 lab=bias_on}
+C {lab_pin.sym} 640 1950 0 1 {name=l113 lab=rising_gate}
+C {lab_pin.sym} 640 1920 0 1 {name=l114 lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 940 1920 0 0 {name=C3 W=45 L=45 MF=1 spiceprefix=X}
+C {lab_pin.sym} 940 1890 0 1 {name=l115 lab=vbias_power}
+C {lab_pin.sym} 940 1950 0 1 {name=l116 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1920 0 0 {name=C4 W=45 L=45 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1260 1890 0 1 {name=l117 lab=vbias_power}
+C {lab_pin.sym} 1260 1950 0 1 {name=l118 lab=vss}
