@@ -1,21 +1,37 @@
 # pirouette-pa build and verification
 
 PDK_ROOT ?= /opt/pdk
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := pa_power_stage pa_driver pa_bias pa_level_shifter pa_bias_ready
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 SEQUENCER := build/rtl/pa_sequencer.vvp
+MERGED := build/extracted/pa_power_stage_merged.spice
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all build test pytest signoff typ corners stability wake quiescent power_down input_match large_signal wake_iref_off wake_reenable clean
+# Benches started by signoff run python3 from PATH, so the venv goes first
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+BENCHES := large_signal stability wake quiescent power_down input_match wake_iref_off wake_reenable bias_ready_threshold
+
+.PHONY: all build venv test pytest signoff typ corners crossings $(BENCHES) clean
 
 all: build
 
-# Leaf netlists from xschem, sequencer for d_cosim
-build: $(NETLISTS) $(SEQUENCER) build/layout/pa_power_stage.gds
+# Python environment of every target that runs Python
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+# Leaf netlists from xschem, sequencer for d_cosim, drawn power stage
+build: venv $(NETLISTS) $(SEQUENCER) build/layout/pa_power_stage.gds $(MERGED)
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
@@ -37,9 +53,14 @@ build/layout/pa_power_stage.gds: layout/pa_power_stage.tcl
 		|| { cat magic.log; exit 1; }
 	@test -s $@ || { cat $(@D)/magic.log; echo "error: magic wrote no $@" >&2; exit 1; }
 
-# Extracted netlist of the power stage, with its wiring capacitance
-pex: build/layout/pa_power_stage.gds build/xschem/pa_power_stage.spice
+# Extracted netlist of the power stage, and a copy with its fingers merged
+# that the amplifier's transients simulate
+$(MERGED): build/layout/pa_power_stage.gds build/xschem/pa_power_stage.spice layout/merge_fingers.py | venv
 	signoff extract signoff/pa_power_stage.toml pa_power_stage
+	$(PYTHON) layout/merge_fingers.py build/extracted/pa_power_stage.spice $@
+
+# Wiring capacitance of the extracted stage
+pex: $(MERGED)
 	$(PYTHON) layout/wiring.py build/extracted/pa_power_stage.spice
 
 layout_png: build/layout/pa_power_stage.gds
@@ -54,7 +75,7 @@ test: build pytest signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
@@ -64,7 +85,7 @@ signoff: build
 typ: build
 	signoff sim signoff/pa.toml large_signal stability quiescent power_down input_match wake --corner $(CORNER) --samples 0
 
-large_signal stability wake quiescent power_down input_match wake_iref_off wake_reenable: build
+$(BENCHES): build
 	signoff sim signoff/pa.toml $@ --corner $(CORNER)
 
 # Every bench at every corner of the locked limits

@@ -79,14 +79,14 @@ C {lab_pin.sym} 640 530 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 640 590 0 1 {name=l26 lab=vbias_power}
 C {lab_pin.sym} 600 560 0 0 {name=l27 lab=rising_gate}
 C {lab_pin.sym} 640 560 0 1 {name=l28 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 940 560 0 0 {name=M8 L=1 W=8 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 940 560 0 0 {name=M8 L=2 W=28 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {2:1, 40 uA into the class-AB replica} 980 500 0 0 0.2 0.2 {}
+T {copy of the rising current into the class-AB replica, so the driver's gm holds at 125 C} 980 500 0 0 0.2 0.2 {}
 C {lab_pin.sym} 960 530 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 960 590 0 1 {name=l30 lab=driver_replica}
-C {lab_pin.sym} 920 560 0 0 {name=l31 lab=tail_gate}
+C {lab_pin.sym} 920 560 0 0 {name=l31 lab=rising_gate}
 C {lab_pin.sym} 960 560 0 1 {name=l32 lab=vdd}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 560 0 0 {name=M9 L=0.5 W=96 nf=16 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -97,11 +97,11 @@ C {lab_pin.sym} 1280 530 0 1 {name=l33 lab=vbias_power}
 C {lab_pin.sym} 1240 560 0 0 {name=l34 lab=vbias_power}
 C {lab_pin.sym} 1280 590 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 1280 560 0 1 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 560 0 0 {name=M10 L=0.5 W=4.45 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 560 0 0 {name=M10 L=0.5 W=8.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {class-AB replica, width set against 3 mA a side at vdd} 1620 500 0 0 0.2 0.2 {}
+T {class-AB replica, width set against 4.2 mA a side at vdd and 27 C} 1620 500 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1600 530 0 1 {name=l37 lab=driver_replica}
 C {lab_pin.sym} 1560 560 0 0 {name=l38 lab=driver_replica}
 C {lab_pin.sym} 1600 590 0 1 {name=l39 lab=vss}
