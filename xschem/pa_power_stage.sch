@@ -30,77 +30,198 @@ C {lab_pin.sym} 620 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 620 0 0 1 {name=l8 lab=vss}
 T {Gate resistors} 200 160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 220 250 0 0 {name=R1 L='gate_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 220 220 0 1 {name=l30 lab=in_p}
-C {lab_pin.sym} 220 280 0 1 {name=l31 lab=gate_p}
-C {lab_pin.sym} 200 250 0 0 {name=l32 lab=vss}
+C {lab_pin.sym} 220 220 0 1 {name=l100 lab=in_p}
+C {lab_pin.sym} 220 280 0 1 {name=l101 lab=gate_p}
+C {lab_pin.sym} 200 250 0 0 {name=l102 lab=vss}
 C {sky130_fd_pr/res_high_po_5p73.sym} 270 250 0 0 {name=R2 L='gate_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 270 220 0 1 {name=l33 lab=in_p}
-C {lab_pin.sym} 270 280 0 1 {name=l34 lab=gate_p}
-C {lab_pin.sym} 250 250 0 0 {name=l35 lab=vss}
+C {lab_pin.sym} 270 220 0 1 {name=l103 lab=in_p}
+C {lab_pin.sym} 270 280 0 1 {name=l104 lab=gate_p}
+C {lab_pin.sym} 250 250 0 0 {name=l105 lab=vss}
 C {sky130_fd_pr/res_high_po_5p73.sym} 320 250 0 0 {name=R3 L='gate_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 320 220 0 1 {name=l36 lab=in_p}
-C {lab_pin.sym} 320 280 0 1 {name=l37 lab=gate_p}
-C {lab_pin.sym} 300 250 0 0 {name=l38 lab=vss}
+C {lab_pin.sym} 320 220 0 1 {name=l106 lab=in_p}
+C {lab_pin.sym} 320 280 0 1 {name=l107 lab=gate_p}
+C {lab_pin.sym} 300 250 0 0 {name=l108 lab=vss}
 C {sky130_fd_pr/res_high_po_5p73.sym} 370 250 0 0 {name=R4 L='gate_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 370 220 0 1 {name=l39 lab=in_p}
-C {lab_pin.sym} 370 280 0 1 {name=l40 lab=gate_p}
-C {lab_pin.sym} 350 250 0 0 {name=l41 lab=vss}
+C {lab_pin.sym} 370 220 0 1 {name=l109 lab=in_p}
+C {lab_pin.sym} 370 280 0 1 {name=l110 lab=gate_p}
+C {lab_pin.sym} 350 250 0 0 {name=l111 lab=vss}
 C {sky130_fd_pr/res_high_po_5p73.sym} 420 250 0 0 {name=R5 L='gate_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 420 220 0 1 {name=l42 lab=in_p}
-C {lab_pin.sym} 420 280 0 1 {name=l43 lab=gate_p}
-C {lab_pin.sym} 400 250 0 0 {name=l44 lab=vss}
+C {lab_pin.sym} 420 220 0 1 {name=l112 lab=in_p}
+C {lab_pin.sym} 420 280 0 1 {name=l113 lab=gate_p}
+C {lab_pin.sym} 400 250 0 0 {name=l114 lab=vss}
 C {sky130_fd_pr/res_high_po_5p73.sym} 470 250 0 0 {name=R6 L='gate_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 470 220 0 1 {name=l45 lab=in_p}
-C {lab_pin.sym} 470 280 0 1 {name=l46 lab=gate_p}
-C {lab_pin.sym} 450 250 0 0 {name=l47 lab=vss}
+C {lab_pin.sym} 470 220 0 1 {name=l115 lab=in_p}
+C {lab_pin.sym} 470 280 0 1 {name=l116 lab=gate_p}
+C {lab_pin.sym} 450 250 0 0 {name=l117 lab=vss}
 C {sky130_fd_pr/res_high_po_5p73.sym} 520 250 0 0 {name=R7 L='gate_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 520 220 0 1 {name=l48 lab=in_p}
-C {lab_pin.sym} 520 280 0 1 {name=l49 lab=gate_p}
-C {lab_pin.sym} 500 250 0 0 {name=l50 lab=vss}
-T {Seven 5.73 um segments in parallel, 14.6 Ohm at tt, damp the under-neutralized corner} 200 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 620 250 0 0 {name=R8 L='gate_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 620 220 0 1 {name=l51 lab=in_n}
-C {lab_pin.sym} 620 280 0 1 {name=l52 lab=gate_n}
-C {lab_pin.sym} 600 250 0 0 {name=l53 lab=vss}
-C {sky130_fd_pr/res_high_po_5p73.sym} 670 250 0 0 {name=R9 L='gate_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 670 220 0 1 {name=l54 lab=in_n}
-C {lab_pin.sym} 670 280 0 1 {name=l55 lab=gate_n}
-C {lab_pin.sym} 650 250 0 0 {name=l56 lab=vss}
+C {lab_pin.sym} 520 220 0 1 {name=l118 lab=in_p}
+C {lab_pin.sym} 520 280 0 1 {name=l119 lab=gate_p}
+C {lab_pin.sym} 500 250 0 0 {name=l120 lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 570 250 0 0 {name=R8 L='gate_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 570 220 0 1 {name=l121 lab=in_p}
+C {lab_pin.sym} 570 280 0 1 {name=l122 lab=gate_p}
+C {lab_pin.sym} 550 250 0 0 {name=l123 lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 620 250 0 0 {name=R9 L='gate_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 620 220 0 1 {name=l124 lab=in_p}
+C {lab_pin.sym} 620 280 0 1 {name=l125 lab=gate_p}
+C {lab_pin.sym} 600 250 0 0 {name=l126 lab=vss}
+T {Nine 5.73 um segments in parallel a side, 11.9 Ohm at tt, damp the under-neutralized corner} 200 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 720 250 0 0 {name=R10 L='gate_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 720 220 0 1 {name=l57 lab=in_n}
-C {lab_pin.sym} 720 280 0 1 {name=l58 lab=gate_n}
-C {lab_pin.sym} 700 250 0 0 {name=l59 lab=vss}
+C {lab_pin.sym} 720 220 0 1 {name=l127 lab=in_n}
+C {lab_pin.sym} 720 280 0 1 {name=l128 lab=gate_n}
+C {lab_pin.sym} 700 250 0 0 {name=l129 lab=vss}
 C {sky130_fd_pr/res_high_po_5p73.sym} 770 250 0 0 {name=R11 L='gate_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 770 220 0 1 {name=l60 lab=in_n}
-C {lab_pin.sym} 770 280 0 1 {name=l61 lab=gate_n}
-C {lab_pin.sym} 750 250 0 0 {name=l62 lab=vss}
+C {lab_pin.sym} 770 220 0 1 {name=l130 lab=in_n}
+C {lab_pin.sym} 770 280 0 1 {name=l131 lab=gate_n}
+C {lab_pin.sym} 750 250 0 0 {name=l132 lab=vss}
 C {sky130_fd_pr/res_high_po_5p73.sym} 820 250 0 0 {name=R12 L='gate_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 820 220 0 1 {name=l63 lab=in_n}
-C {lab_pin.sym} 820 280 0 1 {name=l64 lab=gate_n}
-C {lab_pin.sym} 800 250 0 0 {name=l65 lab=vss}
+C {lab_pin.sym} 820 220 0 1 {name=l133 lab=in_n}
+C {lab_pin.sym} 820 280 0 1 {name=l134 lab=gate_n}
+C {lab_pin.sym} 800 250 0 0 {name=l135 lab=vss}
 C {sky130_fd_pr/res_high_po_5p73.sym} 870 250 0 0 {name=R13 L='gate_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 870 220 0 1 {name=l66 lab=in_n}
-C {lab_pin.sym} 870 280 0 1 {name=l67 lab=gate_n}
-C {lab_pin.sym} 850 250 0 0 {name=l68 lab=vss}
+C {lab_pin.sym} 870 220 0 1 {name=l136 lab=in_n}
+C {lab_pin.sym} 870 280 0 1 {name=l137 lab=gate_n}
+C {lab_pin.sym} 850 250 0 0 {name=l138 lab=vss}
 C {sky130_fd_pr/res_high_po_5p73.sym} 920 250 0 0 {name=R14 L='gate_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 920 220 0 1 {name=l69 lab=in_n}
-C {lab_pin.sym} 920 280 0 1 {name=l70 lab=gate_n}
-C {lab_pin.sym} 900 250 0 0 {name=l71 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1020 250 0 0 {name=R15 L=2.75 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 1020 220 0 1 {name=l72 lab=gate_p}
-C {lab_pin.sym} 1020 280 0 1 {name=l73 lab=gate_n}
-C {lab_pin.sym} 1000 250 0 0 {name=l74 lab=vss}
-T {932 Ohm gate to gate, differential loss only} 1040 240 0 0 0.2 0.2 {}
-C {code_shown.sym} 620 300 0 0 {name=s1 only_toplevel=false value=".param gate_res_length=0.6"}
-T {Segment length, the same variable as in layout/pa_power_stage.tcl} 620 340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 220 0 1 {name=l139 lab=in_n}
+C {lab_pin.sym} 920 280 0 1 {name=l140 lab=gate_n}
+C {lab_pin.sym} 900 250 0 0 {name=l141 lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 970 250 0 0 {name=R15 L='gate_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 970 220 0 1 {name=l142 lab=in_n}
+C {lab_pin.sym} 970 280 0 1 {name=l143 lab=gate_n}
+C {lab_pin.sym} 950 250 0 0 {name=l144 lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1020 250 0 0 {name=R16 L='gate_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 1020 220 0 1 {name=l145 lab=in_n}
+C {lab_pin.sym} 1020 280 0 1 {name=l146 lab=gate_n}
+C {lab_pin.sym} 1000 250 0 0 {name=l147 lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1070 250 0 0 {name=R17 L='gate_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 1070 220 0 1 {name=l148 lab=in_n}
+C {lab_pin.sym} 1070 280 0 1 {name=l149 lab=gate_n}
+C {lab_pin.sym} 1050 250 0 0 {name=l150 lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1120 250 0 0 {name=R18 L='gate_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 1120 220 0 1 {name=l151 lab=in_n}
+C {lab_pin.sym} 1120 280 0 1 {name=l152 lab=gate_n}
+C {lab_pin.sym} 1100 250 0 0 {name=l153 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1220 250 0 0 {name=R19 L=2.75 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1220 220 0 1 {name=l154 lab=gate_p}
+C {lab_pin.sym} 1220 280 0 1 {name=l155 lab=gate_n}
+C {lab_pin.sym} 1200 250 0 0 {name=l156 lab=vss}
+T {911 Ohm gate to gate, differential loss only} 1240 240 0 0 0.2 0.2 {}
+C {code_shown.sym} 720 300 0 0 {name=s1 only_toplevel=false value=".param gate_res_length=0.6 series_res_length=0.6"}
+T {Segment lengths, the same variables as in layout/pa_power_stage.tcl} 720 340 0 0 0.2 0.2 {}
 T {Neutralization} 200 380 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 470 0 0 {name=C1 W=12 L=12 MF=1 spiceprefix=X}
-C {lab_pin.sym} 300 440 0 1 {name=l18 lab=out_p}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 470 0 0 {name=C1 W=12.6 L=12.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 440 0 1 {name=l18 lab=cap_top_p}
 C {lab_pin.sym} 300 500 0 1 {name=l19 lab=gate_n}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 470 0 0 {name=C2 W=12 L=12 MF=1 spiceprefix=X}
-C {lab_pin.sym} 600 440 0 1 {name=l20 lab=out_n}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 470 0 0 {name=C2 W=12.6 L=12.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 440 0 1 {name=l20 lab=cap_top_n}
 C {lab_pin.sym} 600 500 0 1 {name=l21 lab=gate_p}
-T {12 x 12 um gives 295 fF at tt, 0.85 of the 348 fF Cgd that an ac run
-finds for one device at 0.875 V gate and 2.5 V drain. The MIM moves
-about 12% with its corner and Cgd about 4% against it, so at ss the
-ratio is near 1 and no corner is over-neutralized.} 640 430 0 0 0.2 0.2 {}
+T {12.6 x 12.6 um, the neutralization_side of the layout script, to be
+retuned from the extracted netlist. Each capacitor meets its drain
+through a series resistor.} 640 430 0 0 0.2 0.2 {}
+T {Series resistors} 200 560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 220 650 0 0 {name=R20 L='series_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 220 620 0 1 {name=l157 lab=out_p}
+C {lab_pin.sym} 220 680 0 1 {name=l158 lab=cap_top_p}
+C {lab_pin.sym} 200 650 0 0 {name=l159 lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 270 650 0 0 {name=R21 L='series_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 270 620 0 1 {name=l160 lab=out_p}
+C {lab_pin.sym} 270 680 0 1 {name=l161 lab=cap_top_p}
+C {lab_pin.sym} 250 650 0 0 {name=l162 lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 320 650 0 0 {name=R22 L='series_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 320 620 0 1 {name=l163 lab=out_p}
+C {lab_pin.sym} 320 680 0 1 {name=l164 lab=cap_top_p}
+C {lab_pin.sym} 300 650 0 0 {name=l165 lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 370 650 0 0 {name=R23 L='series_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 370 620 0 1 {name=l166 lab=out_p}
+C {lab_pin.sym} 370 680 0 1 {name=l167 lab=cap_top_p}
+C {lab_pin.sym} 350 650 0 0 {name=l168 lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 420 650 0 0 {name=R24 L='series_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 420 620 0 1 {name=l169 lab=out_p}
+C {lab_pin.sym} 420 680 0 1 {name=l170 lab=cap_top_p}
+C {lab_pin.sym} 400 650 0 0 {name=l171 lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 470 650 0 0 {name=R25 L='series_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 470 620 0 1 {name=l172 lab=out_p}
+C {lab_pin.sym} 470 680 0 1 {name=l173 lab=cap_top_p}
+C {lab_pin.sym} 450 650 0 0 {name=l174 lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 520 650 0 0 {name=R26 L='series_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 520 620 0 1 {name=l175 lab=out_p}
+C {lab_pin.sym} 520 680 0 1 {name=l176 lab=cap_top_p}
+C {lab_pin.sym} 500 650 0 0 {name=l177 lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 570 650 0 0 {name=R27 L='series_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 570 620 0 1 {name=l178 lab=out_p}
+C {lab_pin.sym} 570 680 0 1 {name=l179 lab=cap_top_p}
+C {lab_pin.sym} 550 650 0 0 {name=l180 lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 620 650 0 0 {name=R28 L='series_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 620 620 0 1 {name=l181 lab=out_p}
+C {lab_pin.sym} 620 680 0 1 {name=l182 lab=cap_top_p}
+C {lab_pin.sym} 600 650 0 0 {name=l183 lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 670 650 0 0 {name=R29 L='series_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 670 620 0 1 {name=l184 lab=out_p}
+C {lab_pin.sym} 670 680 0 1 {name=l185 lab=cap_top_p}
+C {lab_pin.sym} 650 650 0 0 {name=l186 lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 720 650 0 0 {name=R30 L='series_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 720 620 0 1 {name=l187 lab=out_p}
+C {lab_pin.sym} 720 680 0 1 {name=l188 lab=cap_top_p}
+C {lab_pin.sym} 700 650 0 0 {name=l189 lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 770 650 0 0 {name=R31 L='series_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 770 620 0 1 {name=l190 lab=out_p}
+C {lab_pin.sym} 770 680 0 1 {name=l191 lab=cap_top_p}
+C {lab_pin.sym} 750 650 0 0 {name=l192 lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 820 650 0 0 {name=R32 L='series_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 820 620 0 1 {name=l193 lab=out_p}
+C {lab_pin.sym} 820 680 0 1 {name=l194 lab=cap_top_p}
+C {lab_pin.sym} 800 650 0 0 {name=l195 lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 220 750 0 0 {name=R33 L='series_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 220 720 0 1 {name=l196 lab=out_n}
+C {lab_pin.sym} 220 780 0 1 {name=l197 lab=cap_top_n}
+C {lab_pin.sym} 200 750 0 0 {name=l198 lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 270 750 0 0 {name=R34 L='series_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 270 720 0 1 {name=l199 lab=out_n}
+C {lab_pin.sym} 270 780 0 1 {name=l200 lab=cap_top_n}
+C {lab_pin.sym} 250 750 0 0 {name=l201 lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 320 750 0 0 {name=R35 L='series_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 320 720 0 1 {name=l202 lab=out_n}
+C {lab_pin.sym} 320 780 0 1 {name=l203 lab=cap_top_n}
+C {lab_pin.sym} 300 750 0 0 {name=l204 lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 370 750 0 0 {name=R36 L='series_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 370 720 0 1 {name=l205 lab=out_n}
+C {lab_pin.sym} 370 780 0 1 {name=l206 lab=cap_top_n}
+C {lab_pin.sym} 350 750 0 0 {name=l207 lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 420 750 0 0 {name=R37 L='series_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 420 720 0 1 {name=l208 lab=out_n}
+C {lab_pin.sym} 420 780 0 1 {name=l209 lab=cap_top_n}
+C {lab_pin.sym} 400 750 0 0 {name=l210 lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 470 750 0 0 {name=R38 L='series_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 470 720 0 1 {name=l211 lab=out_n}
+C {lab_pin.sym} 470 780 0 1 {name=l212 lab=cap_top_n}
+C {lab_pin.sym} 450 750 0 0 {name=l213 lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 520 750 0 0 {name=R39 L='series_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 520 720 0 1 {name=l214 lab=out_n}
+C {lab_pin.sym} 520 780 0 1 {name=l215 lab=cap_top_n}
+C {lab_pin.sym} 500 750 0 0 {name=l216 lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 570 750 0 0 {name=R40 L='series_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 570 720 0 1 {name=l217 lab=out_n}
+C {lab_pin.sym} 570 780 0 1 {name=l218 lab=cap_top_n}
+C {lab_pin.sym} 550 750 0 0 {name=l219 lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 620 750 0 0 {name=R41 L='series_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 620 720 0 1 {name=l220 lab=out_n}
+C {lab_pin.sym} 620 780 0 1 {name=l221 lab=cap_top_n}
+C {lab_pin.sym} 600 750 0 0 {name=l222 lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 670 750 0 0 {name=R42 L='series_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 670 720 0 1 {name=l223 lab=out_n}
+C {lab_pin.sym} 670 780 0 1 {name=l224 lab=cap_top_n}
+C {lab_pin.sym} 650 750 0 0 {name=l225 lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 720 750 0 0 {name=R43 L='series_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 720 720 0 1 {name=l226 lab=out_n}
+C {lab_pin.sym} 720 780 0 1 {name=l227 lab=cap_top_n}
+C {lab_pin.sym} 700 750 0 0 {name=l228 lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 770 750 0 0 {name=R44 L='series_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 770 720 0 1 {name=l229 lab=out_n}
+C {lab_pin.sym} 770 780 0 1 {name=l230 lab=cap_top_n}
+C {lab_pin.sym} 750 750 0 0 {name=l231 lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 820 750 0 0 {name=R45 L='series_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 820 720 0 1 {name=l232 lab=out_n}
+C {lab_pin.sym} 820 780 0 1 {name=l233 lab=cap_top_n}
+C {lab_pin.sym} 800 750 0 0 {name=l234 lab=vss}
+T {Thirteen 5.73 um segments in parallel a side, 8.2 Ohm at tt, lift the differential mu near 20 GHz} 200 800 0 0 0.2 0.2 {}
