@@ -1,12 +1,12 @@
 # pa_power_stage: neutralized class-B pair, drawn for Magic in batch
 
 # Sizes shared with xschem/pa_power_stage.sch
-set neutralization_side 12.6
+set neutralization_side 12.3
 set series_res_length 0.6
 set series_res_segments 13
 set gate_res_length 0.6
 set gate_res_segments 9
-set bridge_res_length 2.75
+set bridge_res_length 0.5
 
 set finger_width 10
 set half_fingers 60

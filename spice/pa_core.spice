@@ -24,15 +24,15 @@ rdrv_p drv_lead_p ist_p1 0.2
 ldrv_n drv_out_n drv_lead_n 0.15n
 rdrv_n drv_lead_n ist_p2 0.2
 
-* Interstage, about 500 Ohm differential at the driver drains, low enough that
+* Interstage, about 450 Ohm differential at the driver drains, low enough that
 * the driver's swing fits 2.25 V at 125 C
-xinterstage ist_p1 ist_p2 ist_pct ist_s1 ist_s2 ist_sct pa_transformer lp=10n ls=2.55n
+xinterstage ist_p1 ist_p2 ist_pct ist_s1 ist_s2 ist_sct pa_transformer lp=9n ls=2.55n
 
 * Common-mode damping at both center taps. Differential current does not
-* flow in these resistors, so they cost no gain. The primary's 9 Ohm carries
+* flow in these resistors, so they cost no gain. The primary's 6 Ohm carries
 * the driver's whole current, so its drop is booked in the driver's headroom
-* (0.12 V at ss_hot and 14 dBm); mu_cm held at 20 Ohm and 9 Ohm alike.
-xrct_primary ist_pct vdd vss sky130_fd_pr__res_high_po W=60 L=0.5
+* (about 0.1 V at ss_hot and 14 dBm). At 3.6 Ohm mu_cm falls below zero.
+xrct_primary ist_pct vdd vss sky130_fd_pr__res_high_po W=90 L=0.5
 xrct_secondary ist_sct bias_power vss sky130_fd_pr__res_high_po W=16 L=0.5
 xcbias bias_power vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1
 

@@ -5,7 +5,7 @@
 .subckt pa_top rf_in rf_out vdd vss vdd_logic iref vthreshold en_bias en_driver en_power bias_ready
 
 * input balun, 50 Ohm single-ended to the driver gates
-xcin rf_in vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=1
+xcin rf_in vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
 xin_balun rf_in vss in_pct drv_in_p drv_in_n in_sct pa_transformer lp=1.2n ls=9n
 xrct_input in_sct bias_driver vss sky130_fd_pr__res_high_po W=2 L=0.5
 xcbias_driver bias_driver vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1

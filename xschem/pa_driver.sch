@@ -57,12 +57,12 @@ T {The midpoint is grounded through 2 pF so that common mode sees 225 Ohm at
 each gate. Without it an inductive drain load turns Cgd into a negative
 common-mode input resistance.} 1240 300 0 0 0.2 0.2 {}
 T {Neutralization} 200 560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 650 0 0 {name=C2 W=7.5 L=7.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 650 0 0 {name=C2 W=9.2 L=9.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 620 0 1 {name=l23 lab=out_p}
 C {lab_pin.sym} 300 680 0 1 {name=l24 lab=gate_n}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 650 0 0 {name=C3 W=7.5 L=7.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 650 0 0 {name=C3 W=9.2 L=9.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 620 0 1 {name=l25 lab=out_n}
 C {lab_pin.sym} 600 680 0 1 {name=l26 lab=gate_p}
-T {About 120 fF each, cross-coupled like the power stage. Without them the
+T {About 175 fF each, cross-coupled like the power stage, sized for the input match. Without them the
 500 um pair has mu below zero near 1.9 GHz, and shunt feedback that holds
 it costs about 6 dB of gain at every corner.} 640 620 0 0 0.2 0.2 {}
