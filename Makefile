@@ -92,5 +92,10 @@ $(BENCHES): build
 corners: build
 	signoff run signoff/pa.toml --only spec
 
+# Shortest benches once at the crossings outside the locked corners, and the
+# typical neutralization and lead variants, into doc/crossings.rst
+crossings: build
+	$(PYTHON) crossings/run.py
+
 clean:
 	rm -rf build
