@@ -32,7 +32,15 @@ xinterstage ist_p1 ist_p2 ist_pct ist_s1 ist_s2 ist_sct pa_transformer lp=9n ls=
 * flow in these resistors, so they cost no gain. The primary's 6 Ohm carries
 * the driver's whole current, so its drop is booked in the driver's headroom
 * (about 0.1 V at ss_hot and 14 dBm). At 3.6 Ohm mu_cm falls below zero.
-xrct_primary ist_pct vdd vss sky130_fd_pr__res_high_po W=90 L=0.5
+xrct_primary ist_pct feed_lead vss sky130_fd_pr__res_high_po W=90 L=0.5
+
+* Estimated supply lead to the primary tap. Any inductance there makes the
+* driver's common-mode input conductance negative (mu_cm about -2.5 with
+* 0.5 nH), so the tap is damped by 10 Ohm and 5 pF to vss, which keep it
+* resistive from 1 to 4 GHz for leads of 0.5 to 2 nH.
+lfeed feed_lead vdd 0.5n
+xsnub_r ist_pct snub vss sky130_fd_pr__res_high_po W=54 L=0.5
+xsnub_c snub vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1
 xrct_secondary ist_sct bias_power vss sky130_fd_pr__res_high_po W=16 L=0.5
 xcbias bias_power vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1
 
