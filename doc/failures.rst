@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each note gives what failed, why, and what the design or bench does now. Figures are from the schematic.
+Each note gives what failed, why, and what the design or bench does now. Notes up to "Compression 1.21 dB at tt" are from the first cut, on the schematic. The later notes name their runs: scratch runs of the repository's netlists with ngspice 45 at the corner's models, or signoff sim, and whether the power stage was the schematic or its extraction.
 
 Reference current short at ss_cold
 ----------------------------------
@@ -43,10 +43,95 @@ Compression 1.21 dB at tt
 -------------------------
 The driver compressed by 1.4 dB before the power stage did. The interstage was redesigned for the measured power-stage input (33 - j60 Ohm differential) to show about 750 Ohm at the driver drains, and the input balun was retuned at large signal. Compression at tt is now 0.86 dB.
 
-Still open: gain and compression at 125 C
------------------------------------------
-At ss_hot the interstage and power stage give about 4.6 dB against the 6.5 dB budget, so the driver must deliver about 10 mW where its linear limit at 6 mA from 2.25 V is about 5 mW, and it saturates in voltage. Gain at 14 dBm is then 3.1 dB with 9.4 dB of compression and 12.2% PAE. ff_hot misses by less (14.3 dB gain, 1.17 dB compression). A wider driver at 300 to 350 um brings tt compression down to 0.35 to 0.63 dB but drops mu_dm to 0.99 at tt, and 8 mA in the driver helps tt but not ss_hot. Closing ss_hot needs a change to the driver, for example neutralizing it so that it can be wider and carry more current.
+Gain and compression at 125 C in the first cut
+----------------------------------------------
+At ss_hot the first cut reached 14 dBm only at 3.1 dB of gain and 9.4 dB of compression, with 12.2% PAE, and ff_hot missed by less (14.3 dB, 1.17 dB). Both stages ran at a current fixed by the 20 uA reference, so their gm fell with temperature (gain at 4 dBm fell from 18.5 to 12.5 dB at ss between -40 C and 125 C), and the 250 um driver clipped in voltage at 125 C (drains from 0.10 V to 4.32 V). An ac probe of pa_top at 2.44 GHz put 3.7 to 4.1 dB of the spread in the power stage at a nearly fixed current. The fixes are in the notes below: a bias that rises with temperature, a neutralized 500 um driver, a lower impedance at the driver drains, and a different output load.
 
-Still open: differential mu at ff_cold
---------------------------------------
-mu_dm is 0.924 at 2.0 GHz at ff_cold. Cn/Cgd falls to about 0.71 at the fast corner (0.99 at the slow one), so the pair is under-neutralized where its gain is highest. 20 Ohm gate resistors give 1.037 at ff_cold, but gain at tt then drops to 15.0 dB with 1.76 dB of compression, and 350 Ohm between the gates gives 1.000 at a cost of 1.1 dB. Neutralization scaled at tt gave mu_dm 0.983 at 0.7 times and 1.028 at 1.2 times, and lead inductances halved or doubled moved mu_dm by less than 0.003 (scratch runs with the same netlists).
+Power-stage current against temperature
+---------------------------------------
+Scratch ac probes of pa_top on the first-cut netlists, with the class-B replica's mirror scaled at each corner, showed that the stage's gain holds from -40 C to 125 C when its quiescent current goes about as T^1.5: ss_hot and ss_cold then gave 4.65 and 4.63 dB of power-stage voltage gain, against 2.7 and 6.5 dB at a fixed current. A plain weak-inversion Widlar mirror of the fixed reference gave only 0.87 times the 27 C current at -40 C and 1.15 times at 125 C, because the ln(K iref / I) term shrinks as the output rises and res_high_po's temperature coefficient is positive (+0.51e-3/K in the kit). Subtracting a fixed copy of iref to steepen it amplified the resistor corner (ss at 27 C fell to 0.74 of tt). The cell in pa_bias instead feeds a Widlar diode whose feed loses Vgs/R through a long res_high_po, and sums its Widlar output with a plain copy, which gives about T^1.4 at tt (5.17, 7.92 and 11.59 mA at -40, 27 and 125 C). Short devices in that feed multiplied mismatch about four times (class-B current sigma 15% at tt), so the feed and mirror devices are 2 to 4 um long.
+
+Rising class-B current took the expansion out of the stage
+----------------------------------------------------------
+With the whole class-B replica from the rising current the stage carried 10.6 mA at ss_hot, no longer expanded at 14 dBm, and compression at ss_hot was 2.6 dB on the extracted stage (scratch run, same netlists as signoff). Half of the replica's 200 uA now comes from a fixed 5:1 copy of the reference and half from the rising current, so the pair carries 9.0 mA at ss_hot, 8.0 mA at tt and 6.9 mA at ff_cold. With a quarter from the rising current, ff_hot's compression fell from 1.06 to 0.93 dB but ff_cold's rose from 0.69 to 1.07 dB and ss_hot's was still 1.68 dB (signoff sim large_signal, extracted stage), so the half split stays.
+
+A wider driver without neutralization
+-------------------------------------
+Widening the driver to 400 um for headroom made the whole pa_core four-port unconditionally unstable in differential mode, mu_dm -1.09 at ss_hot and -0.35 at ff_hot near 1.9 GHz, and the input match fell apart (schematic, scratch run). Shunt feedback of 1.5 kOhm from each drain to its gate held it stable but cost about 6 dB of gain at every corner through the input match. The driver is now neutralized like the power stage, with cross-coupled MIM capacitors from each drain to the other gate, which made the same pair stable at every corner (mu_dm at least 1.03) with the spread of small-signal gain over the corners at 3.9 dB. The shunt feedback of the plan is not used.
+
+Extracted stage eight times slower
+----------------------------------
+Magic writes each of the 240 fingers of the pair as its own device. One 25 ns transient of pa_top took 58 s of CPU with that netlist against 7 to 10 s with the schematic's two devices (large_signal search logs, scratch runs at tt), past the 30 s budget. make merges the fingers of the extracted netlist into one device a side (layout/merge_fingers.py, widths, areas and perimeters summed, nf counted), and signoff matches the merged netlist against the schematic before it simulates it. The merged netlist is not identical: the kit's model puts a fixed 50 Ohm body network behind every instance, so one device a side reads about 0.15 dB less large-signal gain and mu 0.02 (mu_dm) to 0.07 (mu_cm) higher than the fingers. signoff/pa_flat.toml therefore holds the two stability rows on the flat netlist too, where an sp run costs seconds.
+
+Drawn drain-gate capacitance
+----------------------------
+The first layout added 55 fF from each drain to its own gate and 120 fF from each gate to vss. With it the power needed into the stage's inputs at 14 dBm rose from 8.4 to 9.8 dBm at ss_hot and gain at 14 dBm fell 2 dB (scratch runs, schematic against extracted stage, same everything else). The second layout takes the drain straps out at the end of the fingers away from the gate contacts and moves the gate resistors onto the track ends. Gate to vss fell to 111 fF and drain to vss from 216 to 178 fF, but the own-gate coupling stayed at 55 fF: a 60-finger half extracted alone, with only a gate bar and a small drain strap, gives 24 fF, so about 48 fF a side comes from the kit device's own drain contacts beside the poly and no wiring change removes it.
+
+Gate resistors eat the drive
+----------------------------
+At ss_hot and 14 dBm each gate takes 22 mA peak into about 2.2 pF, and the 14.6 Ohm series gate resistor of the first layout dissipated 3.45 of the 4.6 mW that each input took (scratch run on the extracted stage, phasors of the lead current and the gate voltages). Lowering it to 8 Ohm gave 2 to 3 dB more gain but dropped mu_dm to 0.99 at ff_cold near 1.8 GHz, 6 Ohm to 0.92 at ss_cold and 4 Ohm below zero there. On the second layout, 6 Ohm with 230 Ohm between the gates still gave 0.97 at ss_cold. The drawn stage has 11.9 Ohm in each gate and 430 Ohm between the gates, which damps the in-band dip at less drive than a larger series resistor costs.
+
+Differential mu at 20 GHz after extraction
+------------------------------------------
+With the first layout every corner's mu_dm fell to 1.001 to 1.018 at 20 GHz (power_stage_stability on the extracted stage), where the schematic gave 1.014 to 1.043. A resistor in series with each neutralization capacitor makes that path lossy at 20 GHz at little cost at 2.44 GHz: 5 Ohm raised the 20 GHz figure from 1.005 to 1.028 and 10 Ohm to 1.05 (scratch runs, extracted stage). The drawn stage has 8.2 Ohm, and the least mu_dm of the amplifier now lies in band, not at 20 GHz.
+
+Neutralization capacitance, schematic and extracted
+---------------------------------------------------
+Cn is chosen where the worst mu_dm of ss_cold, ss_hot and ff_cold is largest. On the schematic (first-cut stage with 15 Ohm gate resistors and 950 Ohm between the gates, class-B current scaled as T^1.5, whole pa_core four-port, scratch runs):
+
+======== ======= ======= =======
+Cn side  ss_hot  ss_cold ff_cold
+======== ======= ======= =======
+11 um    1.049   1.035   0.904
+12 um    1.037   1.034   0.949
+12.2 um  1.035   0.991   0.959
+12.4 um  0.988   0.928   0.970
+12.6 um  0.942   0.866   0.981
+13 um    0.856   0.756   1.003
+14 um    0.673   0.532   1.025
+======== ======= ======= =======
+
+No value reached 1 at all three, so the gate network was changed (above). On the second extracted layout with its final resistors, driver and bias (scratch runs of the merged netlist with only the two MIM sides changed):
+
+======== ======= ======= =======
+Cn side  ss_hot  ss_cold ff_cold
+======== ======= ======= =======
+11.7 um  1.047   1.025   1.011
+12.0 um  1.045   1.025   1.016
+12.3 um  1.040   1.019   1.021
+12.6 um  1.026   1.002   1.026
+======== ======= ======= =======
+
+12.3 um gives the largest worst case, 1.019.
+
+Supply lead at the interstage tap
+---------------------------------
+pa_core fed the interstage primary's center tap from an ideal vdd through its resistor. With 0.5 nH of supply lead in series the driver's common-mode input conductance turned negative and mu_cm fell to -2.5 at tt, ss_cold, ff_hot and ff_cold near 2.3 GHz (abs(Scc11) 1.07 to 1.09). Lowering the feed resistor to 3.6 Ohm for headroom had the same effect. The lead is now modelled (0.5 nH), and the tap is damped to vss by 10 Ohm and 5 pF, which keep it resistive from 1 to 4 GHz: mu_cm returns to 1.19 to 1.21 with leads of 0.5, 1 and 2 nH (scratch runs, extracted stage).
+
+bias_ready dropped on every wake
+--------------------------------
+Closing the power-stage switch shared vbias_power's charge with the discharged tap network, so vbias_power dipped to 0.24 to 0.34 V and bias_ready fell once on every wake at every corner (twice in the re-enable run). The replica node now has a 16 pF MIM reservoir. The lowest dip is 0.54 V at ff_hot against falling trips of 0.42 to 0.45 V, and the wake benches print ready_falls, held at zero by a row of the project's own.
+
+Wake slowed by large Widlar gates
+---------------------------------
+With the Widlar devices 2 um long, about 1100 um2 of gate on the Widlar reference took about 200 ns to charge and coupled rising_gate about 0.5 V above vdd, and one ff_cold sample woke in 1135 ns. The Widlar devices are now 1 um long and the replica branch carries 200 uA, and the worst wake is well inside 1 us.
+
+Compression at 125 C
+--------------------
+The compression row still misses at ss_hot (1.81 dB) and ff_hot (1.06 dB) in the sign-off run. At ss_hot the driver compresses by about 1.7 dB between 4 and 14 dBm while its drain reaches 0.53 V, and the power stage adds little (the interstage and the stage together move by 0.1 dB). Attempts, each on the extracted stage at ss_hot and 2.25 V, large_signal:
+
+1. Lower impedance at the driver drains. Interstage primary 10 nH, then 9 nH (about 500 and 450 Ohm), feed resistor from 20 Ohm to 9 and 6 Ohm, output load about 110 Ohm instead of 100 Ohm: compression went from 4.3 dB (first neutralized driver) to 1.6 to 2.6 dB, depending on the bias. A 7 nH primary (about 350 Ohm) gave 1.69 dB but gain at 14 dBm fell to 14.9 dB, under its 15 dB row.
+2. More driver current at 125 C. A driver bias rising as T^2 instead of T^1.4 gave 1.40 to 1.55 dB against 1.61 to 1.73 dB, and cost PAE at 2.75 V (17.3% against 17.9%).
+3. Less power-stage current at 125 C, so the stage expands and offsets the driver: a class-B bias fixed over temperature gave 1.61 dB with ff_hot at 0.72 dB, the half fixed, half rising split 1.81 dB, and a quarter rising 1.68 dB with ff_cold at 1.07 dB.
+
+The driver compresses even with 1 V of drain headroom (0.9 dB at ss_hot with vdd at 2.75 V), so the class-AB pair's own gm compression dominates, not only its knee. The next step is a driver with a fixed floor current and a larger device, which must be booked against the 17 mA quiescent limit (16.66 mA at tt now).
+
+PAE at ss_hot and 2.75 V
+------------------------
+PAE at 14 dBm at ss_hot with vdd at 2.75 V is 17.8% against 18% (row of the project's own). At that point the driver draws 14.8 mA, 28% of the dc power, because its bias rises to 11.4 mA at 125 C, and the output load set for 2.25 V leaves the drains 1.24 V above ground at the bottom of the swing. Attempts (extracted stage, large_signal at ss_hot and 2.75 V):
+
+1. Output load about 120 Ohm (balun primary 4.9 nH) gave 20.7% but 1.6 dB of compression at 2.25 V, where the drains then reach 0.64 V.
+2. Output load about 110 Ohm (4.5 nH), as now, gives 17.8 to 17.9%.
+3. Less driver current at 125 C (driver bias rising as T^0.7) gave 17.9% and raised compression at 2.25 V from 1.69 to 1.84 dB.
+
+The efficiency and the compression at 125 C pull the load and the driver current in opposite directions over the 2.25 to 2.75 V supply range, so the row stays open with the compression row.

@@ -1,7 +1,7 @@
 # pa_power_stage: neutralized class-B pair, drawn for Magic in batch
 
 # Sizes shared with xschem/pa_power_stage.sch
-set neutralization_side 12.3
+set neutralization_side 12.0
 set series_res_length 0.6
 set series_res_segments 13
 set gate_res_length 0.6

@@ -110,15 +110,15 @@ T {About 430 Ohm gate to gate. It damps the in-band dip of mu that the 11.9 Ohm 
 C {code_shown.sym} 720 300 0 0 {name=s1 only_toplevel=false value=".param gate_res_length=0.6 series_res_length=0.6"}
 T {Segment lengths, the same variables as in layout/pa_power_stage.tcl} 720 340 0 0 0.2 0.2 {}
 T {Neutralization} 200 380 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 470 0 0 {name=C1 W=12.3 L=12.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 470 0 0 {name=C1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 440 0 1 {name=l18 lab=cap_top_p}
 C {lab_pin.sym} 300 500 0 1 {name=l19 lab=gate_n}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 470 0 0 {name=C2 W=12.3 L=12.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 470 0 0 {name=C2 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 440 0 1 {name=l20 lab=cap_top_n}
 C {lab_pin.sym} 600 500 0 1 {name=l21 lab=gate_p}
-T {12.3 x 12.3 um, the neutralization_side of the layout script, chosen on
-the extracted stage where the worst mu_dm of ss_cold, ss_hot and ff_cold
-is largest. Each capacitor meets its drain through a series resistor.} 640 430 0 0 0.2 0.2 {}
+T {12 x 12 um, the neutralization_side of the layout script, chosen on the
+extracted stage where the worst mu_dm of ss_cold, ss_hot, ff_cold and ss_cold
+at 2.75 V is largest. Each capacitor meets its drain through a series resistor.} 640 430 0 0 0.2 0.2 {}
 T {Series resistors} 200 560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 220 650 0 0 {name=R20 L='series_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 220 620 0 1 {name=l157 lab=out_p}
