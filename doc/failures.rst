@@ -91,18 +91,18 @@ Cn side  ss_hot  ss_cold ff_cold
 14 um    0.673   0.532   1.025
 ======== ======= ======= =======
 
-No value reached 1 at all three, so the gate network was changed (above). On the second extracted layout with its final resistors, driver and bias (scratch runs of the merged netlist with only the two MIM sides changed):
+No value reached 1 at all three, so the gate network was changed (above). On the second extracted layout with its final resistors, driver and bias (scratch runs of the merged netlist with only the two MIM sides changed; the last column is ss_cold with vdd at 2.75 V, a crossing):
 
-======== ======= ======= =======
-Cn side  ss_hot  ss_cold ff_cold
-======== ======= ======= =======
-11.7 um  1.047   1.025   1.011
-12.0 um  1.045   1.025   1.016
-12.3 um  1.040   1.019   1.021
+======== ======= ======= ======= ==============
+Cn side  ss_hot  ss_cold ff_cold ss_cold 2.75 V
+======== ======= ======= ======= ==============
+11.7 um  1.047   1.025   1.011   1.006
+12.0 um  1.045   1.025   1.016   1.005
+12.3 um  1.040   1.019   1.021   0.995
 12.6 um  1.026   1.002   1.026
-======== ======= ======= =======
+======== ======= ======= ======= ==============
 
-12.3 um gives the largest worst case, 1.019.
+12.3 um gave the largest worst case of the three locked corners, 1.019, and was drawn first. The crossings then showed mu_dm 0.995 at 2.455 GHz at ss_cold with vdd at 2.75 V, where the slow pair is over-neutralized most, so the stage is now drawn at 12 um, the largest worst case of all four (1.005), and that crossing is a row of the project's own (mu_differential_ss_cold_high_supply).
 
 Supply lead at the interstage tap
 ---------------------------------

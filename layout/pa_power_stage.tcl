@@ -6,7 +6,7 @@ set series_res_length 0.6
 set series_res_segments 13
 set gate_res_length 0.6
 set gate_res_segments 9
-set bridge_res_length 0.5
+set bridge_res_length 0.6
 
 set finger_width 10
 set half_fingers 60

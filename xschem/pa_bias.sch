@@ -70,11 +70,11 @@ C {lab_pin.sym} 320 530 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 320 590 0 1 {name=l22 lab=tail_gate}
 C {lab_pin.sym} 280 560 0 0 {name=l23 lab=bias_on}
 C {lab_pin.sym} 320 560 0 1 {name=l24 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 560 0 0 {name=M7 L=2 W=56 nf=8 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 560 0 0 {name=M7 L=2 W=45.5 nf=7 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {7:1 copy of the rising current, half of the class-B replica's 200 uA at tt} 660 500 0 0 0.2 0.2 {}
+T {copy of the rising current, half of the class-B replica's 160 uA at tt} 660 500 0 0 0.2 0.2 {}
 C {lab_pin.sym} 640 530 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 640 590 0 1 {name=l26 lab=vbias_power}
 C {lab_pin.sym} 600 560 0 0 {name=l27 lab=rising_gate}
@@ -92,7 +92,7 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 560 0 0 {name=M9 L=0.5 W=96 nf=16 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {class-B replica, 1:25 of the pair, width set against 4 mA a side at vdd} 1300 500 0 0 0.2 0.2 {}
+T {class-B replica, 1:25 of the pair, width set against its current at the drain voltage of the pair} 1300 500 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1280 530 0 1 {name=l33 lab=vbias_power}
 C {lab_pin.sym} 1240 560 0 0 {name=l34 lab=vbias_power}
 C {lab_pin.sym} 1280 590 0 1 {name=l35 lab=vss}
@@ -275,13 +275,14 @@ C {lab_pin.sym} 940 1950 0 1 {name=l116 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1920 0 0 {name=C4 W=45 L=45 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1260 1890 0 1 {name=l117 lab=vbias_power}
 C {lab_pin.sym} 1260 1950 0 1 {name=l118 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 2300 0 0 {name=M27 L=1 W=20 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 2300 0 0 {name=M27 L=1 W=16.25 nf=5 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {5:1 copy of iref, the fixed half of the class-B replica. With the rising
+T {4:1 copy of iref, the fixed half of the class-B replica. With the rising
 half alone the pair's current rose as T^1.4, which took the expansion out of
-the stage at 125 C and left 2.6 dB of compression at ss_hot.} 340 2240 0 0 0.2 0.2 {}
+the stage at 125 C and left 2.6 dB of compression at ss_hot. The pair runs
+at 6.8 mA at tt, where 8 mA compressed by 1.0 dB.} 340 2240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 2270 0 1 {name=l119 lab=vdd}
 C {lab_pin.sym} 320 2330 0 1 {name=l120 lab=vbias_power}
 C {lab_pin.sym} 280 2300 0 0 {name=l121 lab=tail_gate}

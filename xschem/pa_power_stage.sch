@@ -102,7 +102,7 @@ C {sky130_fd_pr/res_high_po_5p73.sym} 1120 250 0 0 {name=R18 L='gate_res_length'
 C {lab_pin.sym} 1120 220 0 1 {name=l151 lab=in_n}
 C {lab_pin.sym} 1120 280 0 1 {name=l152 lab=gate_n}
 C {lab_pin.sym} 1100 250 0 0 {name=l153 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1220 250 0 0 {name=R19 L=0.5 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1220 250 0 0 {name=R19 L=0.6 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1220 220 0 1 {name=l154 lab=gate_p}
 C {lab_pin.sym} 1220 280 0 1 {name=l155 lab=gate_n}
 C {lab_pin.sym} 1200 250 0 0 {name=l156 lab=vss}
