@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and read only the requirements and the plan. They worked concrete cases through it by hand from the kit's model files and reported faults that they could show. A second reading of the plan and the specification added two cases (S1 and S2). The table keeps each finding with the fix that the design carries and the bench or run that covers it. Results are from the schematic, in the sign-off run named in the README unless the row says otherwise.
+The plan was reviewed before any design work by reviewers who had no part in it and read only the requirements and the plan. They worked concrete cases through it by hand from the kit's model files and reported faults that they could show. A second reading of the plan and the specification added two cases (S1 and S2). The first circuit's sign-off run and probes of its decks gave R12 to R15, a second review of the revised plan gave R16 to R22, and the changes that the corners then forced (a neutralized driver, a split class-B bias and the merged extraction) were reviewed once more by hand calculation and short ngspice runs against the specification and the plan, which gave C1 to C5. The table keeps each finding with the fix that the design carries and the bench or run that covers it. Results are from the sign-off run of make test named in the README (leaf cells from their schematics, the power stage extracted from its layout) unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -16,15 +16,15 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - R1
      - Neutralization capacitors equal to Cgd at typical are over-neutralized at the slow corners, because MIM capacitance rises about 12% there while Cgd falls about 4%. A half-circuit at ss_cold then shows a negative differential drain conductance near 2.75 GHz.
      - serious
-     - Cn sized at about 0.85 Cgd at typical, series gate resistors of 10 to 20 Ohm, both slow corners treated as stability corners.
-     - Row mu_differential at every corner. The typical run with Cn scaled from 0.7 to 1.2 is outside CI.
-     - mu_dm 1.041 at tt, 1.035 at ss_hot, 1.037 at ss_cold, 0.924 at ff_cold (missed, pending). Scratch runs at tt: 0.983 with Cn x 0.7, 1.028 with Cn x 1.2.
+     - Superseded by R19: Cn is chosen where the worst mu_dm of ss_cold, ss_hot and ff_cold is largest, on the schematic and again on the extracted stage, and after the crossings with ss_cold at 2.75 V too (12 x 12 um drawn). Gate resistors of 11.9 Ohm, about 450 Ohm between the gates, and 8.2 Ohm in series with each Cn.
+     - Rows mu_differential at every corner and mu_differential_ss_cold_high_supply, the flat-netlist row of signoff/pa_flat.toml, and make crossings with Cn scaled from 0.7 to 1.3 at tt.
+     - mu_dm 1.015 (ff_cold) to 1.043, 1.006 at ss_cold with vdd at 2.75 V, 1.023 at worst with the fingers unmerged. Crossings: see doc/crossings.rst.
    * - R2
      - Nothing damps common mode, since the gate-to-gate resistor and the neutralization carry no common-mode current, so abs(Scc) can exceed 1 between about 1 and 19 GHz.
      - serious
      - About 20 Ohm between the interstage primary center tap and vdd, 25 to 50 Ohm between the secondary center tap and the bias bypass, a resistor at the input balun center tap, lead inductance kept in pa_core after extraction.
      - Row mu_common_mode at every corner, with the largest abs(Scc11) and abs(Scc22) printed. The typical run with lead inductances halved and doubled is outside CI.
-     - mu_cm at least 1.268 at every corner, largest abs(Scc22) 0.79. Scratch runs at tt with leads halved and doubled: mu_cm 1.305 and 1.296.
+     - mu_cm at least 1.179 at every corner (1.119 with the fingers unmerged). Leads halved and doubled at tt: see doc/crossings.rst.
    * - R3
      - bias_ready reads ready when the comparator has no tail current, so the sequencer enables the stages unbiased and never times out with iref missing.
      - serious
@@ -36,25 +36,25 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - serious
      - A class-B replica branch of at least 60 uA, and a budget that books the replica rise and the gate network's settling after en_power.
      - Row wake_time at every corner with eight mismatch samples.
-     - wake_ns 282 to 359 ns over 40 samples, worst at ss_cold.
+     - wake_ns 322 to 390 ns over 40 samples, worst at ss_cold.
    * - R5
      - A stage biased near threshold expands, so compression prints negative and the stage is not linear as first claimed.
      - moderate
      - 8 mA of power-stage bias and 6 mA of driver bias. Compression is printed signed and listed in as_printed.
      - Row compression at every corner, and the measurement test on an expanding curve.
-     - compression 0.86 dB at tt, 0.71 to 0.74 dB at the cold corners. ss_hot and ff_hot compress (pending).
+     - compression 0.66 dB at tt, 0.44 to 0.48 dB at the cold corners, 0.77 dB at ff_hot, 1.63 dB at ss_hot (missed, pending, C2).
    * - R6
      - Clipping headroom at ss_hot was about 1 dB, because Vdsat near the current peak is about 0.5 V at 125 C and the winding drops 0.1 V.
      - moderate
      - A differential load of about 100 Ohm, which puts clipping near 15.8 dBm output.
      - Rows compression and output_power at ss_hot.
-     - ss_hot reaches 14 dBm only deep in compression (9.4 dB). Pending.
+     - 14 dBm reached at every corner. Lowest power-stage drain 0.75 V at ss_hot with about 110 Ohm at the drains, where compression is 1.63 dB (C2).
    * - R7
      - Transformer loss was booked below the bound of a Q = 10 transformer, and the gate loading of the secondary moves loss between stages.
      - moderate
      - k of 0.75 to 0.8, self-resonance at 15 GHz or above, interstage and power stage booked as one figure.
      - Row power_gain at every corner.
-     - gain at 14 dBm 16.8 dB at tt, 3.1 dB at ss_hot and 14.3 dB at ff_hot (pending).
+     - gain at 14 dBm 18.1 dB at tt and at least 15.4 dB (ss_hot).
    * - R8
      - The wake figure could pass while the amplifier never wakes, since a gate held at 0 V from the start sits inside a band taken from the end of its own record.
      - moderate
@@ -66,28 +66,124 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - moderate
      - The crossing joins the runs made outside CI, and the shifters are sized for it.
      - The wake and power_down benches once at that crossing, outside CI.
-     - wake_ns 341 ns and power-down 6.5e-5 uA at that crossing (nominal devices, outside CI).
+     - See doc/crossings.rst (ss_cold_high_supply, nominal devices, outside CI).
    * - R10
      - Diode-connected replicas set the current at Vds near Vgs while the stages sit at 2.5 V, so DIBL raises the power-stage current about 1.5 times.
      - moderate
      - Replica ratios set by simulation with each stage at its own drain voltage, and each stage's current printed.
      - Row quiescent_current at tt, with idd_power_ma and idd_driver_ma printed.
-     - quiescent 14.3 mA at tt: power stage 8.10 mA, driver 6.00 mA, control 0.20 mA.
+     - quiescent 15.4 mA at tt: power stage 6.81 mA, driver 8.26 mA, control 0.33 mA.
    * - R11
      - CPU time was booked 2.5 to 3 times low.
      - moderate
      - Searches seeded and capped at four transients for each target, a six-point model sweep, a 1.5 us wake record.
      - The CPU time of each bench in the CI run, and one transient timed alone.
-     - one 25 ns transient of pa_top 4.1 s on one thread, whole .ci/run on a clean clone 96 s on 8 cores.
+     - See the README for one transient of pa_top with the extracted stage and the CI run's time. Fingers merged in extraction (C3), since the flat netlist made each transient about eight times slower.
    * - S1
      - PAE is never simulated at its worst point. Slow transistors at 125 C draw the most current for 14 dBm, and no corner runs them at 2.75 V, where the same current costs the most power.
      - serious
      - A row of the project's own runs large_signal at ss_hot with vdd raised to 2.75 V and holds it to the 18% limit.
      - Row power_added_efficiency_ss_hot_high_supply.
-     - 18.7% at ss_hot with vdd at 2.75 V (met, margin 0.7 point).
+     - 18.01% at ss_hot with vdd at 2.75 V (met, margin 0.01 point, C5).
    * - S2
      - The power-down row passes only if the bench removes the 20 uA reference, while the wake row needs it present, so no single use of the macro is shown to meet both.
      - serious
      - pa_bias cuts iref off while en_bias is low. Every deck uses the same always-on, compliance-limited reference source, and its current counts in idd_ua and idd_ma.
      - Rows power_down_current and wake_time with the same reference source.
-     - power-down 0.78 uA at ff_hot with the reference source connected; wake 282 to 359 ns with the same source.
+     - power-down 0.92 uA at ff_hot with the reference source connected; wake 322 to 390 ns with the same source.
+   * - R12
+     - Gain falls with temperature, because both stages run at a current fixed by the bench reference: gain at 4 dBm fell from 18.5 to 12.5 dB at ss and from 21.3 to 15.4 dB at ff between -40 C and 125 C.
+     - serious
+     - A class-B current from a degenerated (Widlar) mirror that rises about as T^1.4, taken half with a fixed copy of the reference (R18, C5), and the neutralized driver biased from the rising current.
+     - Rows power_gain and compression at every corner, with gain_low_db printed at each.
+     - gain at 4 dBm 17.0 dB (ss_hot) to 20.0 dB (ss_cold), a spread of 3.0 dB against the 5 dB aim. Gain at 14 dBm at least 15.4 dB (ss_hot), below the 16 dB target there.
+   * - R13
+     - The driver clips in voltage at ss_hot, since about 700 Ohm at its drains asks for more swing than 2.25 V allows at 125 C.
+     - serious
+     - A neutralized 500 um driver in place of the 250 um pair, about 450 Ohm at its drains (interstage primary 9 nH) and a 6 Ohm feed. Shunt feedback, the plan's choice, cost about 6 dB of gain at every corner and is not used (doc/failures.rst).
+     - large_signal prints the lowest drain voltage of each stage and the power into the power-stage inputs.
+     - Lowest driver drain 0.48 V at ss_hot (0.10 V in the first cut). The driver still compresses about 1.7 dB there, and compression is 1.63 dB at ss_hot (missed, pending after three attempts, C2).
+   * - R14
+     - The neutralization was centred too low, Cn/Cgd 0.71 at ff, and mu_dm was 0.924 at ff_cold.
+     - serious
+     - See R19.
+     - Row mu_differential at every corner.
+     - mu_dm at least 1.015 at every corner.
+   * - R15
+     - The mu_dm minimum lay at 20 GHz, where extraction adds capacitance.
+     - moderate
+     - 8.2 Ohm in series with each neutralization capacitor makes that path lossy at 20 GHz. The first drawing had lost most of the margin there (1.001 to 1.018).
+     - Row power_stage_mu_differential on the drawn stage, and mu_differential with its frequency printed.
+     - Every minimum of the amplifier's mu_dm now lies between 1.8 and 2.4 GHz, none at 20 GHz. The drawn stage alone: 1.005 (ff_cold) to 1.052.
+   * - R16
+     - The temperature-rising bias had no circuit.
+     - serious
+     - A Widlar diode fed from a long copy of the reference, losing Vgs/R through a res_high_po, with its Widlar output summed with a plain copy. It has no loop, so it needs no start-up.
+     - Rows power_down_current and wake_time at every corner, quiescent_current at tt.
+     - Power-down 0.92 uA at ff_hot, wake at most 390 ns over 40 samples, quiescent 15.4 mA at tt.
+   * - R17
+     - A 50 mV limit on the primary feed would remove its common-mode damping.
+     - serious
+     - The feed is 6 Ohm, its drop (about 0.1 V at ss_hot and 14 dBm) booked in the driver's headroom. See C1 for the tap's supply lead.
+     - Row mu_common_mode at every corner.
+     - mu_cm at least 1.179 (1.119 with the fingers unmerged).
+   * - R18
+     - PAE was booked with 27 C currents.
+     - serious
+     - The 125 C currents are simulated, and the class-B pair runs at 6.8 mA at tt. The driver's rising bias costs PAE at 2.75 V (C5).
+     - Rows power_added_efficiency at every corner and power_added_efficiency_ss_hot_high_supply.
+     - PAE at least 19.7% (ff_hot) and 18.01% at ss_hot with vdd at 2.75 V, met by 0.01 point.
+   * - R19
+     - No scale of Cn fits a window around 1, because the spread from fast to slow is 1.39.
+     - serious
+     - Cn chosen where the worst mu_dm of ss_cold, ss_hot and ff_cold is largest, on the schematic and again on the extracted stage. No value reached 1 at all three with the first cut's gate network, which was changed. The crossing at ss_cold and 2.75 V moved the drawn side from 12.3 to 12 um.
+     - Both sweeps in doc/failures.rst, and make crossings with Cn from 0.7 to 1.3.
+     - Worst of the three corners 1.019 at 12.3 um and 1.016 at 12 um, and 1.005 at ss_cold with 2.75 V (scratch runs on the extracted stage). Sign-off run: 1.015 at ff_cold, 1.006 at ss_cold with 2.75 V.
+   * - R20
+     - The planted layout fault could change nothing, since the two capacitors are equal and mirrored.
+     - moderate
+     - The layout fault lands one capacitor on its own side's gate.
+     - The [[fault]] layout_neutralization_own_gate on lvs in signoff/pa_power_stage.toml.
+     - Caught: netgen finds gate_p and gate_n unmatched.
+   * - R21
+     - bias_ready drops on every wake, because closing the power-stage switch shares vbias_power's charge with the tap network.
+     - moderate
+     - A 16 pF reservoir on vbias_power, and the wake benches print ready_falls.
+     - Row bias_ready_steady, ready_falls at most 0 at every corner and sample.
+     - 0 falls over 40 samples. Lowest vbias_power after en_power 0.52 V (ff_hot, nominal devices) against falling trips of 0.42 to 0.45 V.
+   * - R22
+     - One row of A B B A is not symmetric.
+     - moderate
+     - Common centroid in two rows, A B over B A, with the cross-coupling wires mirror images.
+     - LVS, the extracted mu rows and power_stage_mu_differential.
+     - Extracted couplings match between the sides within 0.01 fF.
+   * - C1
+     - Any supply inductance at the interstage primary's tap makes the driver's common-mode input conductance negative: with 0.5 nH mu_cm fell to -2.5 at four corners near 2.3 GHz.
+     - serious
+     - The supply lead (0.5 nH) is modelled in pa_core, and the tap is damped to vss by 10 Ohm and 5 pF.
+     - Row mu_common_mode, and make crossings with every lead of pa_core from half to double.
+     - mu_cm 1.179 to 1.196. Scratch runs with the lead at 0.5, 1 and 2 nH gave the same figures.
+   * - C2
+     - The ss_hot compression comes from the driver compressing near its knee, so the lower interstage impedance has not closed R13.
+     - serious
+     - Three attempts recorded in doc/failures.rst. The row stays pending.
+     - Row compression at every corner.
+     - 1.63 dB at ss_hot (missed), 0.44 to 0.77 dB elsewhere.
+   * - C3
+     - The merged-finger netlist makes the stability rows look better: the kit's model puts a fixed 50 Ohm body network behind every instance, so mu_cm reads 0.06 to 0.08 high and mu_dm about 0.02 high.
+     - moderate
+     - signoff/pa_flat.toml holds both mu rows on the unmerged extraction, which an sp run can afford. The transients keep the merged netlist for speed.
+     - Rows mu_differential_flat and mu_common_mode_flat.
+     - mu_dm 1.023 and mu_cm 1.119 at worst, unmerged.
+   * - C4
+     - No bench sees the interstage node: with both stages neutralized the four-port reads the output stage alone, and a per-finger driver shows a slightly negative output conductance above 15 GHz at the slow corners. The node stays capacitive, so no oscillation was shown.
+     - moderate
+     - None yet. A check of the node admittance at the driver drains at every corner is listed in signoff/pending.
+     - signoff/pending (interstage_node_check).
+     - open
+   * - C5
+     - The PAE row at ss_hot and 2.75 V missed mostly because of the driver's rising current, 28% of the dc power there.
+     - moderate
+     - The class-B pair at 6.8 mA instead of 8 mA at tt. A fixed floor in the driver's current is the next step with the compression row.
+     - Row power_added_efficiency_ss_hot_high_supply.
+     - 18.01%, met by 0.01 point.

@@ -61,7 +61,7 @@ Widening the driver to 400 um for headroom made the whole pa_core four-port unco
 
 Extracted stage eight times slower
 ----------------------------------
-Magic writes each of the 240 fingers of the pair as its own device. One 25 ns transient of pa_top took 58 s of CPU with that netlist against 7 to 10 s with the schematic's two devices (large_signal search logs, scratch runs at tt), past the 30 s budget. make merges the fingers of the extracted netlist into one device a side (layout/merge_fingers.py, widths, areas and perimeters summed, nf counted), and signoff matches the merged netlist against the schematic before it simulates it. The merged netlist is not identical: the kit's model puts a fixed 50 Ohm body network behind every instance, so one device a side reads about 0.15 dB less large-signal gain and mu 0.02 (mu_dm) to 0.07 (mu_cm) higher than the fingers. signoff/pa_flat.toml therefore holds the two stability rows on the flat netlist too, where an sp run costs seconds.
+Magic writes each of the 240 fingers of the pair as its own device. One 25 ns transient of pa_top took 33 s on an idle machine with that netlist (58 s while other runs shared it) against 8 s with the schematic's two devices (a deck of the large_signal search at tt, one thread), past the 30 s budget. make merges the fingers of the extracted netlist into one device a side (layout/merge_fingers.py, widths, areas and perimeters summed, nf counted), and signoff matches the merged netlist against the schematic before it simulates it. The merged netlist is not identical: the kit's model puts a fixed 50 Ohm body network behind every instance, so one device a side reads about 0.15 dB less large-signal gain and mu 0.02 (mu_dm) to 0.07 (mu_cm) higher than the fingers. signoff/pa_flat.toml therefore holds the two stability rows on the flat netlist too, where an sp run costs seconds.
 
 Drawn drain-gate capacitance
 ----------------------------
@@ -118,20 +118,14 @@ With the Widlar devices 2 um long, about 1100 um2 of gate on the Widlar referenc
 
 Compression at 125 C
 --------------------
-The compression row still misses at ss_hot (1.81 dB) and ff_hot (1.06 dB) in the sign-off run. At ss_hot the driver compresses by about 1.7 dB between 4 and 14 dBm while its drain reaches 0.53 V, and the power stage adds little (the interstage and the stage together move by 0.1 dB). Attempts, each on the extracted stage at ss_hot and 2.25 V, large_signal:
+The compression row still misses at ss_hot, 1.63 dB against 1 dB, in the sign-off run (0.44 to 0.77 dB at the other corners). At ss_hot the driver compresses by about 1.7 dB between 4 and 14 dBm while its drain reaches 0.48 V, and the interstage and the power stage together move by about 0.1 dB. Attempts, each on the extracted stage at ss_hot and 2.25 V, large_signal:
 
-1. Lower impedance at the driver drains. Interstage primary 10 nH, then 9 nH (about 500 and 450 Ohm), feed resistor from 20 Ohm to 9 and 6 Ohm, output load about 110 Ohm instead of 100 Ohm: compression went from 4.3 dB (first neutralized driver) to 1.6 to 2.6 dB, depending on the bias. A 7 nH primary (about 350 Ohm) gave 1.69 dB but gain at 14 dBm fell to 14.9 dB, under its 15 dB row.
+1. Lower impedance at the driver drains. Interstage primary 10 nH, then 9 nH (about 500 and 450 Ohm), feed resistor from 20 Ohm to 9 and 6 Ohm, output load about 110 Ohm instead of 100 Ohm: compression went from 4.3 dB (first neutralized driver) to 1.6 to 2.6 dB, depending on the bias. A 7 nH primary (about 350 Ohm) gave 1.69 dB, but gain at 14 dBm fell to 14.9 dB, under its 15 dB row.
 2. More driver current at 125 C. A driver bias rising as T^2 instead of T^1.4 gave 1.40 to 1.55 dB against 1.61 to 1.73 dB, and cost PAE at 2.75 V (17.3% against 17.9%).
-3. Less power-stage current at 125 C, so the stage expands and offsets the driver: a class-B bias fixed over temperature gave 1.61 dB with ff_hot at 0.72 dB, the half fixed, half rising split 1.81 dB, and a quarter rising 1.68 dB with ff_cold at 1.07 dB.
+3. Less power-stage current, so the stage expands and offsets the driver. A class-B bias fixed over temperature gave 1.61 dB with ff_hot at 0.72 dB. Half fixed and half rising at 8 mA gave 1.87 dB, with tt at 1.01 dB and ff_hot at 1.09 dB. The same split at 6.8 mA, as drawn, gives 1.63 dB and brings every other corner to 0.77 dB or less.
 
-The driver compresses even with 1 V of drain headroom (0.9 dB at ss_hot with vdd at 2.75 V), so the class-AB pair's own gm compression dominates, not only its knee. The next step is a driver with a fixed floor current and a larger device, which must be booked against the 17 mA quiescent limit (16.66 mA at tt now).
+The driver compresses even with 1 V of drain headroom (0.9 dB at ss_hot with vdd at 2.75 V), so the class-AB pair's own gm compression dominates, not only its knee. The next step is a driver with a fixed floor current and a larger device, which must be booked against the 17 mA quiescent limit (15.4 mA at tt now).
 
 PAE at ss_hot and 2.75 V
 ------------------------
-PAE at 14 dBm at ss_hot with vdd at 2.75 V is 17.8% against 18% (row of the project's own). At that point the driver draws 14.8 mA, 28% of the dc power, because its bias rises to 11.4 mA at 125 C, and the output load set for 2.25 V leaves the drains 1.24 V above ground at the bottom of the swing. Attempts (extracted stage, large_signal at ss_hot and 2.75 V):
-
-1. Output load about 120 Ohm (balun primary 4.9 nH) gave 20.7% but 1.6 dB of compression at 2.25 V, where the drains then reach 0.64 V.
-2. Output load about 110 Ohm (4.5 nH), as now, gives 17.8 to 17.9%.
-3. Less driver current at 125 C (driver bias rising as T^0.7) gave 17.9% and raised compression at 2.25 V from 1.69 to 1.84 dB.
-
-The efficiency and the compression at 125 C pull the load and the driver current in opposite directions over the 2.25 to 2.75 V supply range, so the row stays open with the compression row.
+PAE at 14 dBm at ss_hot with vdd at 2.75 V, a row of the project's own, missed at 17.8% until the class-B pair went to 6.8 mA at tt, and now meets 18% by 0.01 point. At that point the driver draws about 15 mA, 28% of the dc power, because its bias rises to 11.4 mA at 125 C, and the output load set for 2.25 V leaves the drains 1.24 V above ground at the bottom of the swing. An output load of about 120 Ohm (balun primary 4.9 nH) gave 20.7% but 1.6 dB of compression at 2.25 V, where the drains then reach 0.64 V, and a driver bias rising as T^0.7 gave 17.9% and more compression at 2.25 V. The margin is the thinnest of the met rows.

@@ -2,7 +2,7 @@
 
 pirouette-pa is a 2.4 GHz power amplifier hard macro for an industrial wireless sensor chip on SKY130. It delivers 14 dBm into 50 Ohm from a 2.25 to 2.75 V supply over -40 to 125 C, and sleeps between bursts in a power-down state from which a sequencer wakes it in well under a microsecond.
 
-The power stage is a differential class-B pair of nfet_g5v0d10v5 devices biased near threshold. Cross-coupled cap_mim_m3_1 capacitors at about 0.85 of Cgd cancel most of the gate-drain feedback in differential mode, and a poly resistor between the gates with small series gate resistors keeps the stability factor mu above 1. A class-AB driver feeds it through an interstage transformer, and baluns turn the 50 Ohm single-ended ports into the differential core. A mirror bias generator, three level shifters and a bias-ready comparator bring the stages up in order under the control of a 1.8 V sequencer.
+The power stage is a differential class-B pair of nfet_g5v0d10v5 devices biased near threshold. Cross-coupled cap_mim_m3_1 capacitors, each behind an 8 Ohm resistor, cancel most of the gate-drain feedback in differential mode, and 12 Ohm gate resistors with about 450 Ohm between the gates keep the stability factor mu above 1. The class-AB driver is a 2 x 500 um pair neutralized the same way, and it feeds the power stage through an interstage transformer. Baluns turn the 50 Ohm single-ended ports into the differential core. A mirror bias generator sets both stages from the bench reference: the driver's current and half of the power stage's rise with temperature, from a degenerated (Widlar) mirror, so that gain holds from -40 C to 125 C. Three level shifters and a bias-ready comparator bring the stages up in order under the control of a 1.8 V sequencer. The power stage is drawn in Magic, and every row of the amplifier simulates its extracted netlist.
 
 ```
             vdd_logic domain (1.8 V)            |            vdd domain (2.25 to 2.75 V)
@@ -16,49 +16,66 @@ The power stage is a differential class-B pair of nfet_g5v0d10v5 devices biased 
 
 ## Results
 
-The figures below come from `signoff run signoff/pa.toml` as `make test` runs it, on the schematic netlists (leaf cells from xschem, estimated wire loads, no layout yet). The run writes every value to build/signoff/pa/spec/values.csv. The worst corner is named for each row, and the five corners are those of the locked limits: tt (2.5 V, 27 C), ss_hot (2.25 V, 125 C), ss_cold (2.25 V, -40 C), ff_hot (2.75 V, 125 C) and ff_cold (2.75 V, -40 C).
+The figures below come from `signoff run signoff/pa.toml` as `make test` runs it: leaf cells from their xschem netlists, the power stage extracted from its layout (capacitance only, fingers merged into one device a side), and the levels above as hand-written SPICE. The run writes every row to build/signoff/pa/spec/values.csv. The five corners are those of the locked limits: tt (2.5 V, 27 C), ss_hot (2.25 V, 125 C), ss_cold (2.25 V, -40 C), ff_hot (2.75 V, 125 C) and ff_cold (2.75 V, -40 C).
 
 | Row | Limit | Typical | Worst (corner) | Status |
 |---|---|---|---|---|
-| Output power at 2.44 GHz | at least 13.95 dBm | 14.00 dBm | 13.98 dBm (ss_hot) | met |
-| Compression, gain at 4 dBm minus gain at 14 dBm output | at most 1 dB | 0.86 dB | 9.41 dB (ss_hot) | missed at ss_hot and ff_hot |
-| Power-added efficiency at 14 dBm | at least 18% | 23.1% | 12.2% (ss_hot) | missed at ss_hot |
-| Power gain at 14 dBm | at least 15 dB | 16.8 dB | 3.1 dB (ss_hot) | missed at ss_hot and ff_hot |
-| PAE at ss, 125 C, 2.75 V | at least 18% | | 18.7% | met |
-| Differential mu, 10 MHz to 20 GHz | above 1 | 1.041 | 0.924 (ff_cold) | missed at ff_cold |
-| Common-mode mu, 10 MHz to 20 GHz | above 1 | 1.312 | 1.268 (ss_hot) | met |
-| Wake time, enable to gate bias within 5%, 8 mismatch samples | at most 1000 ns | 295 to 337 ns | 359 ns (ss_cold) | met |
-| Second wake 100 ns after enable falls | at most 1000 ns | | 369 ns (ss_cold) | met |
-| Power-down current | at most 5 uA | 0.002 uA | 0.78 uA (ff_hot) | met |
-| Quiescent current | at most 17 mA | 14.3 mA | | met |
+| Output power at 2.44 GHz | at least 13.95 dBm | 14.00 dBm | 14.00 dBm (ff_hot) | met |
+| Compression, gain at 4 dBm minus gain at 14 dBm output | at most 1 dB | 0.66 dB | 1.63 dB (ss_hot) | missed at ss_hot, pending |
+| Power-added efficiency at 14 dBm | at least 18% | 22.6% | 19.7% (ff_hot) | met |
+| PAE at ss, 125 C, 2.75 V (row of the project's own) | at least 18% | | 18.01% | met |
+| Power gain at 14 dBm | at least 15 dB | 18.1 dB | 15.4 dB (ss_hot) | met |
+| Differential mu, 10 MHz to 20 GHz | above 1 | 1.043 | 1.015 (ff_cold, 1.8 GHz) | met |
+| Differential mu at ss, -40 C, 2.75 V (row of the project's own) | above 1 | | 1.006 | met |
+| Common-mode mu, 10 MHz to 20 GHz | above 1 | 1.196 | 1.179 (ff_hot) | met |
+| Both mu rows with the stage's 240 fingers unmerged (signoff/pa_flat.toml) | above 1 | | mu_dm 1.023, mu_cm 1.119 | met |
+| Wake time, enable to gate bias within 5%, 8 mismatch samples | at most 1000 ns | 364 to 367 ns | 390 ns (ss_cold) | met |
+| Falls of bias_ready during a wake, 8 samples | 0 | 0 | 0 | met |
+| Second wake 100 ns after enable falls | at most 1000 ns | | 330 ns (ff_cold) | met |
+| Comparator hysteresis, 8 untrimmed samples | above 0 | | 17.6 mV (ff_cold) | met |
+| Power-down current | at most 5 uA | | 0.92 uA (ff_hot) | met |
+| Quiescent current | at most 17 mA | 15.4 mA | | met |
 | Reference missing: en_driver never rises, timeout after en_bias | 0, and 4000 ns within one cycle | 0, 3999.9 ns | | met |
-| S11, 2.40 to 2.48 GHz (stretch) | at most -10 dB | -14.7 dB | | met |
+| S11, 2.40 to 2.48 GHz (stretch) | at most -10 dB | -15.5 dB | | met |
 
-At typical the stage sits at a peak drain-source voltage of 3.9 V and a peak drain-gate voltage of 3.3 V at 14 dBm, against the 10.5 V rating of the device. The behavioural model, the sequencer's own bench and flow, and the drawn power stage are not built yet. signoff/pending lists them with every row still missed, and doc/failures.rst keeps the design failures met so far.
+Gain at 4 dBm output spans 17.0 dB (ss_hot) to 20.0 dB (ss_cold), 3.0 dB over the five corners, where the first cut spanned 8.8 dB. At typical the pair sits at a peak drain-source voltage of 3.9 V and a peak drain-gate voltage of 3.3 V at 14 dBm (4.2 V and 3.8 V at worst, ss_hot at 2.75 V and ff_hot), against the 10.5 V rating. The drawn stage alone meets its own row in signoff/pa_power_stage.toml (DRC, LVS and extraction pass, and its differential mu fed through the interstage secondary is 1.005 at ff_cold and 1.05 at tt). doc/extracted.rst sets the schematic and extracted figures side by side, doc/crossings.rst holds the runs outside the locked corners, and doc/failures.rst the design failures met so far. The behavioural model, the sequencer's own bench and flow, and the datasheet are not built yet. signoff/pending lists them with the compression row and the crossing misses.
 
-One 25 ns single-tone transient of pa_top at 14 dBm output takes 4.1 s of wall time on one thread, SKY130 model loading included (ngspice 45, `set num_threads=1`, a deck of the large_signal search at tt run alone). The whole of `.ci/run` on a clean clone, `make test` included, took 96 s of wall time on 8 cores.
+One 25 ns single-tone transient of pa_top at 14 dBm output takes 8.4 s of wall time on one thread with the extracted, finger-merged stage, against the 30 s budget (ngspice 45, `set num_threads=1`, a deck of the large_signal search at tt run alone on an idle machine, SKY130 model loading included). The same deck takes 7.8 s with the stage's schematic and 33.3 s with the 240 fingers unmerged. CI_TIME_PLACEHOLDER
 
 ## Use
 
 ```
 make typ       # every bench once at the typical corner, with figures (CORNER=ss_hot for another)
-make test      # netlists and sequencer from source, pytest, signoff run, then signoff/pending
+make test      # venv, netlists, layout, extraction and sequencer from source, pytest, signoff run, then signoff/pending
 ```
 
-Other targets: `make build`, `make stability`, `make wake`, `make corners` (every row at every corner) and one target for each bench.
+`make` builds its own Python environment under build/venv from requirements.txt, so these two commands need nothing else on a machine with the tools below. Other targets:
+
+| Target | What it does |
+|---|---|
+| build | venv, leaf netlists, sequencer, the power stage's GDS and its extracted and merged netlists |
+| stability, wake, large_signal, quiescent, power_down, input_match, bias_ready_threshold | one bench at CORNER (tt by default) |
+| corners | every row at every corner of the locked limits |
+| layout | build/layout/pa_power_stage.gds from layout/pa_power_stage.tcl |
+| pex | extracts the power stage and prints its wiring capacitance net pair by net pair |
+| layout_png | redraws doc/pa_power_stage_layout.png from the GDS |
+| crossings | each block's shortest bench at the crossings outside the locked corners, written to doc/crossings.rst |
 
 ## Tools
 
 | Tool | Use |
 |---|---|
-| signoff | the project's sign-off. `signoff run signoff/pa.toml` runs every bench at every corner and judges each row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. |
+| signoff | the project's sign-off. `signoff run CONFIG` runs every bench at every corner and judges each row of the specification, and for the drawn stage DRC, LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. |
 | ngspice 45 | all simulation, with d_cosim and Icarus for the sequencer in the wake benches |
 | xschem | netlists the leaf cells |
+| Magic | draws the power stage from layout/pa_power_stage.tcl with the kit's device generators, and extracts it (through signoff) |
+| netgen | LVS of the drawn stage (through signoff) |
+| KLayout | the kit's DRC deck (through signoff), and the layout picture through $PYTHON_EXE |
 | Icarus Verilog | compiles rtl/pa_sequencer.sv for d_cosim |
 | SKY130 (sky130A under PDK_ROOT) | g5v0d10v5 devices, cap_mim_m3_1, res_high_po and sky130_fd_sc_hd buffers in the wake benches |
-| Python 3 with numpy, scipy, scikit-rf, pytest | measurement code in pirouette_pa/ and its tests (requirements.txt) |
+| Python 3 with numpy, scipy, scikit-rf, pytest | measurement code in pirouette_pa/, layout/merge_fingers.py, crossings/run.py and their tests (requirements.txt) |
 
-.ci/run installs the Python packages in a virtual environment under build/, checks that the other tools are present, and runs `make test`.
+.ci/run checks that the tools are present and runs `make test`, which builds the venv itself.
 
 ## Layout of the repository
 
@@ -66,9 +83,11 @@ Other targets: `make build`, `make stability`, `make wake`, `make corners` (ever
 |---|---|
 | xschem/ | leaf cells: pa_power_stage, pa_driver, pa_bias, pa_level_shifter, pa_bias_ready |
 | spice/ | hand-written levels above them (pa_control, pa_core, pa_top) and the transformer model |
+| layout/ | the power stage's Magic script, the finger merge of its extraction, the wiring report and the picture script |
 | benches/ | ngspice decks and the large-signal command bench |
 | rtl/ | pa_sequencer |
 | pirouette_pa/ | measurement code (fundamental power, PAE, compression, mixed-mode mu, search) |
 | tests/ | pytest tests, cases/ written here, faults/ with the planted faults |
-| signoff/ | pa.toml, the locked limits copy, pending |
-| doc/ | design review table and failure notes |
+| signoff/ | pa.toml (the amplifier), pa_power_stage.toml (the drawn stage), pa_flat.toml (stability on the unmerged extraction), the locked limits copies, pending |
+| crossings/ | the configuration and script of the crossings, run outside CI |
+| doc/ | design review table, failure notes, crossings, schematic against extracted figures, layout picture |
