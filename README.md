@@ -40,7 +40,7 @@ The figures below come from `signoff run signoff/pa.toml` as `make test` runs it
 
 Gain at 4 dBm output spans 17.0 dB (ss_hot) to 20.0 dB (ss_cold), 3.0 dB over the five corners, where the first cut spanned 8.8 dB. At typical the pair sits at a peak drain-source voltage of 3.9 V and a peak drain-gate voltage of 3.3 V at 14 dBm (4.2 V and 3.8 V at worst, ss_hot at 2.75 V and ff_hot), against the 10.5 V rating. The drawn stage alone meets its own row in signoff/pa_power_stage.toml (DRC, LVS and extraction pass, and its differential mu fed through the interstage secondary is 1.005 at ff_cold and 1.05 at tt). doc/extracted.rst sets the schematic and extracted figures side by side, doc/crossings.rst holds the runs outside the locked corners, and doc/failures.rst the design failures met so far. The behavioural model, the sequencer's own bench and flow, and the datasheet are not built yet. signoff/pending lists them with the compression row and the crossing misses.
 
-One 25 ns single-tone transient of pa_top at 14 dBm output takes 8.4 s of wall time on one thread with the extracted, finger-merged stage, against the 30 s budget (ngspice 45, `set num_threads=1`, a deck of the large_signal search at tt run alone on an idle machine, SKY130 model loading included). The same deck takes 7.8 s with the stage's schematic and 33.3 s with the 240 fingers unmerged. CI_TIME_PLACEHOLDER
+One 25 ns single-tone transient of pa_top at 14 dBm output takes 8.4 s of wall time on one thread with the extracted, finger-merged stage, against the 30 s budget (ngspice 45, `set num_threads=1`, a deck of the large_signal search at tt run alone on an idle machine, SKY130 model loading included). The same deck takes 7.8 s with the stage's schematic and 33.3 s with the 240 fingers unmerged. The whole of `.ci/run` on a clean clone with shared/ beside it and an empty HOME, the venv and `make test` included, took 2 min 58 s of wall time on 8 cores.
 
 ## Use
 
