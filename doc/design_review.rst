@@ -130,7 +130,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - R18
      - PAE was booked with 27 C currents.
      - serious
-     - The 125 C currents are simulated, and the class-B pair runs at 6.8 mA at tt. The driver's rising bias costs PAE at 2.75 V (C5).
+     - The 125 C currents are simulated. The class-B pair runs at 6.8 mA at tt and 7.5 mA at ss_hot, the driver at 8.3 and 11.4 mA. The driver's rising bias costs PAE at 2.75 V (C5).
      - Rows power_added_efficiency at every corner and power_added_efficiency_ss_hot_high_supply.
      - PAE at least 19.7% (ff_hot) and 18.01% at ss_hot with vdd at 2.75 V, met by 0.01 point.
    * - R19

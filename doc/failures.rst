@@ -53,7 +53,7 @@ Scratch ac probes of pa_top on the first-cut netlists, with the class-B replica'
 
 Rising class-B current took the expansion out of the stage
 ----------------------------------------------------------
-With the whole class-B replica from the rising current the stage carried 10.6 mA at ss_hot, no longer expanded at 14 dBm, and compression at ss_hot was 2.6 dB on the extracted stage (scratch run, same netlists as signoff). Half of the replica's 200 uA now comes from a fixed 5:1 copy of the reference and half from the rising current, so the pair carries 9.0 mA at ss_hot, 8.0 mA at tt and 6.9 mA at ff_cold. With a quarter from the rising current, ff_hot's compression fell from 1.06 to 0.93 dB but ff_cold's rose from 0.69 to 1.07 dB and ss_hot's was still 1.68 dB (signoff sim large_signal, extracted stage), so the half split stays.
+With the whole class-B replica from the rising current the stage carried 10.6 mA at ss_hot, no longer expanded at 14 dBm, and compression at ss_hot was 2.6 dB on the extracted stage (scratch run, same netlists as signoff). Half of the replica's current now comes from a fixed copy of the reference and half from the rising current. With a quarter from the rising current, ff_hot's compression fell from 1.06 to 0.93 dB but ff_cold's rose from 0.69 to 1.07 dB and ss_hot's was still 1.68 dB (signoff sim large_signal, extracted stage), so the half split stays. The pair then went from 8 mA to 6.8 mA at tt (below), and carries 7.5 mA at ss_hot, 5.2 mA at ss_cold, 9.2 mA at ff_hot and 6.0 mA at ff_cold (signoff sim quiescent at each corner).
 
 A wider driver without neutralization
 -------------------------------------
