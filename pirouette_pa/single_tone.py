@@ -76,23 +76,27 @@ def figures(low, high):
     nan = float("nan")
     low_point = low.reached.result if low.reached else None
     high_point = high.reached.result if high.reached else None
+
+    def of(point, name, scale=1.0):
+        return scale * getattr(point, name) if point else nan
+
     result = {
-        "pout_low_dbm": low_point.output_dbm if low_point else nan,
-        "pout_high_dbm": high_point.output_dbm if high_point else nan,
-        "pin_low_dbm": low_point.input_dbm if low_point else nan,
-        "pin_high_dbm": high_point.input_dbm if high_point else nan,
-        "gain_low_db": low_point.gain_db if low_point else nan,
-        "gain_high_db": high_point.gain_db if high_point else nan,
+        "pout_low_dbm": of(low_point, "output_dbm"),
+        "pout_high_dbm": of(high_point, "output_dbm"),
+        "pin_low_dbm": of(low_point, "input_dbm"),
+        "pin_high_dbm": of(high_point, "input_dbm"),
+        "gain_low_db": of(low_point, "gain_db"),
+        "gain_high_db": of(high_point, "gain_db"),
         "compression_db": power.compression(low_point.gain_db, high_point.gain_db)
         if low_point and high_point else nan,
-        "pae_high_pct": 100 * high_point.pae if high_point else nan,
-        "idd_high_ma": 1e3 * high_point.idd_a if high_point else nan,
-        "peak_vds_v": high_point.peak_vds_v if high_point else nan,
-        "peak_vdg_v": high_point.peak_vdg_v if high_point else nan,
-        "pout_high_drift_db": high_point.drift_db if high_point else nan,
-        "lowest_drain_v": high_point.lowest_drain_v if high_point else nan,
-        "lowest_driver_drain_v": high_point.lowest_driver_drain_v if high_point else nan,
-        "gate_power_dbm": high_point.gate_power_dbm if high_point else nan,
+        "pae_high_pct": of(high_point, "pae", 100),
+        "idd_high_ma": of(high_point, "idd_a", 1e3),
+        "peak_vds_v": of(high_point, "peak_vds_v"),
+        "peak_vdg_v": of(high_point, "peak_vdg_v"),
+        "pout_high_drift_db": of(high_point, "drift_db"),
+        "lowest_drain_v": of(high_point, "lowest_drain_v"),
+        "lowest_driver_drain_v": of(high_point, "lowest_driver_drain_v"),
+        "gate_power_dbm": of(high_point, "gate_power_dbm"),
         "vds_rating_v": VDS_RATING_V,
     }
     return result
