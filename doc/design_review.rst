@@ -78,7 +78,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - moderate
      - Searches seeded and capped at four transients for each target, a six-point model sweep, a 1.5 us wake record.
      - The CPU time of each bench in the CI run, and one transient timed alone.
-     - See the README for one transient of pa_top with the extracted stage and the CI run's time. Fingers merged in extraction (C3), since the flat netlist made each transient about eight times slower.
+     - See the README for one transient of pa_top with the extracted stage and the CI run's time. Fingers merged in extraction (C3), since the flat netlist made each transient about four times slower.
    * - S1
      - PAE is never simulated at its worst point. Slow transistors at 125 C draw the most current for 14 dBm, and no corner runs them at 2.75 V, where the same current costs the most power.
      - serious

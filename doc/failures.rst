@@ -59,8 +59,8 @@ A wider driver without neutralization
 -------------------------------------
 Widening the driver to 400 um for headroom made the whole pa_core four-port unconditionally unstable in differential mode, mu_dm -1.09 at ss_hot and -0.35 at ff_hot near 1.9 GHz, and the input match fell apart (schematic, scratch run). Shunt feedback of 1.5 kOhm from each drain to its gate held it stable but cost about 6 dB of gain at every corner through the input match. The driver is now neutralized like the power stage, with cross-coupled MIM capacitors from each drain to the other gate, which made the same pair stable at every corner (mu_dm at least 1.03) with the spread of small-signal gain over the corners at 3.9 dB. The shunt feedback of the plan is not used.
 
-Extracted stage eight times slower
-----------------------------------
+Extracted stage four times slower
+---------------------------------
 Magic writes each of the 240 fingers of the pair as its own device. One 25 ns transient of pa_top took 33 s on an idle machine with that netlist (58 s while other runs shared it) against 8 s with the schematic's two devices (a deck of the large_signal search at tt, one thread), past the 30 s budget. make merges the fingers of the extracted netlist into one device a side (layout/merge_fingers.py, widths, areas and perimeters summed, nf counted), and signoff matches the merged netlist against the schematic before it simulates it. The merged netlist is not identical: the kit's model puts a fixed 50 Ohm body network behind every instance, so one device a side reads about 0.15 dB less large-signal gain and mu 0.02 (mu_dm) to 0.07 (mu_cm) higher than the fingers. signoff/pa_flat.toml therefore holds the two stability rows on the flat netlist too, where an sp run costs seconds.
 
 Drawn drain-gate capacitance

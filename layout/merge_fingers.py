@@ -2,7 +2,7 @@
 
 Magic writes every finger as its own instance, and ngspice then evaluates 240
 BSIM4 devices where the schematic has two, which makes a transient of the
-amplifier about eight times slower. Fingers with the same terminals, model and
+amplifier about four times slower. Fingers with the same terminals, model and
 length become one device with their widths, areas and perimeters summed and
 nf counted, the form the schematic uses. Every other line passes unchanged.
 """
