@@ -69,7 +69,7 @@ The first layout added 55 fF from each drain to its own gate and 120 fF from eac
 
 Gate resistors eat the drive
 ----------------------------
-At ss_hot and 14 dBm each gate takes 22 mA peak into about 2.2 pF, and the 14.6 Ohm series gate resistor of the first layout dissipated 3.45 of the 4.6 mW that each input took (scratch run on the extracted stage, phasors of the lead current and the gate voltages). Lowering it to 8 Ohm gave 2 to 3 dB more gain but dropped mu_dm to 0.99 at ff_cold near 1.8 GHz, 6 Ohm to 0.92 at ss_cold and 4 Ohm below zero there. On the second layout, 6 Ohm with 230 Ohm between the gates still gave 0.97 at ss_cold. The drawn stage has 11.9 Ohm in each gate and 430 Ohm between the gates, which damps the in-band dip at less drive than a larger series resistor costs.
+At ss_hot and 14 dBm each gate takes 22 mA peak into about 2.2 pF, and the 14.6 Ohm series gate resistor of the first layout dissipated 3.45 of the 4.6 mW that each input took (scratch run on the extracted stage, phasors of the lead current and the gate voltages). Lowering it to 8 Ohm gave 2 to 3 dB more gain but dropped mu_dm to 0.99 at ff_cold near 1.8 GHz, 6 Ohm to 0.92 at ss_cold and 4 Ohm below zero there. On the second layout, 6 Ohm with 230 Ohm between the gates still gave 0.97 at ss_cold. The drawn stage has 11.9 Ohm in each gate and about 450 Ohm between the gates, which damps the in-band dip at less drive than a larger series resistor costs.
 
 Differential mu at 20 GHz after extraction
 ------------------------------------------

@@ -106,7 +106,7 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 1220 250 0 0 {name=R19 L=0.6 model=res_hig
 C {lab_pin.sym} 1220 220 0 1 {name=l154 lab=gate_p}
 C {lab_pin.sym} 1220 280 0 1 {name=l155 lab=gate_n}
 C {lab_pin.sym} 1200 250 0 0 {name=l156 lab=vss}
-T {About 430 Ohm gate to gate. It damps the in-band dip of mu that the 11.9 Ohm gate resistors leave, at less drive than larger gate resistors cost} 1240 240 0 0 0.2 0.2 {}
+T {About 450 Ohm gate to gate. It damps the in-band dip of mu that the 11.9 Ohm gate resistors leave, at less drive than larger gate resistors cost} 1240 240 0 0 0.2 0.2 {}
 C {code_shown.sym} 720 300 0 0 {name=s1 only_toplevel=false value=".param gate_res_length=0.6 series_res_length=0.6"}
 T {Segment lengths, the same variables as in layout/pa_power_stage.tcl} 720 340 0 0 0.2 0.2 {}
 T {Neutralization} 200 380 0 0 0.3 0.3 {}
