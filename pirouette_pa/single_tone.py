@@ -3,6 +3,8 @@
 import math
 from dataclasses import dataclass
 
+import numpy as np
+
 from . import power
 from .power import Window
 
@@ -25,6 +27,7 @@ class Point:
     lowest_drain_v: float = math.nan
     lowest_driver_drain_v: float = math.nan
     gate_power_dbm: float = math.nan
+    phase_deg: float = math.nan
 
     @property
     def gain_db(self):
@@ -47,7 +50,12 @@ def measure_point(time, traces, input_dbm, output, supplies, vdd_current, drains
     power-stage input voltage with the current flowing into that input.
     """
     window = Window(time, TONE_HZ, WINDOW_CYCLES, stop=stop)
-    output_dbm = power.dbm(power.load_power(window.phasor(traces[output])))
+    output_phasor = window.phasor(traces[output])
+    output_dbm = power.dbm(power.load_power(output_phasor))
+
+    # output phase against the source, a sine of zero phase at time zero
+    source_phasor = window.phasor(np.sin(2 * np.pi * TONE_HZ * np.asarray(time, dtype=float)))
+    phase_deg = math.degrees(np.angle(output_phasor / source_phasor))
 
     # same cycle count just before the window, for settling
     before = time <= window.start
@@ -64,7 +72,7 @@ def measure_point(time, traces, input_dbm, output, supplies, vdd_current, drains
     gate_w = sum(window.mean(traces[volts] * traces[current]) for volts, current in gate_feeds)
     gate_dbm = power.dbm(gate_w) if gate_feeds else math.nan
     return Point(input_dbm, output_dbm, supply_w, idd_a, peak_vds, peak_vdg,
-                 output_dbm - earlier_dbm, lowest_drain, lowest_driver, gate_dbm)
+                 output_dbm - earlier_dbm, lowest_drain, lowest_driver, gate_dbm, phase_deg)
 
 
 def figures(low, high):

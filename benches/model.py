@@ -1,0 +1,155 @@
+"""Behavioural model of pa_top fitted to single-tone transients and a .noise run at one corner."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from pirouette_pa import noise, single_tone  # noqa: E402
+from pirouette_pa.burst import backoff_case, spectrum  # noqa: E402
+from pirouette_pa.model import Points, fit_model, write_points  # noqa: E402
+from pirouette_pa.records import RecordError, figure_lines, read_wrdata  # noqa: E402
+from pirouette_pa.tone_bench import ToneBench  # noqa: E402
+
+# Fit points: the first at about 10 dB below the 4 dBm point of a typical gain,
+# the last 3 dB beyond the 14 dBm point, with 1.5 dB for the compression there
+FIT_POINTS = 6
+FIRST_INPUT_DBM = -24.0
+BEYOND_HIGH_DB = 3.0
+COMPRESSION_ALLOWANCE_DB = 1.5
+BACKOFF_DB = 6.0
+BURST_SEED = 2440
+
+NOISE_DECK = """\
+* pa_top output and input-referred noise from 2.40 to 2.48 GHz
+{setup}
+* 50 Ohm source, noiseless load so that the floor is the amplifier's and the source's
+vsource source 0 dc 0 ac 1
+rsource source rf_in 50
+rload rf_out 0 50 noisy=0
+
+* KLU breaks .noise
+.options sparse
+
+.control
+set num_threads=1
+noise v(rf_out) vsource lin 3 2.40e9 2.48e9
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata {record} onoise_spectrum inoise_spectrum
+.endc
+.end
+"""
+
+
+class Bench(ToneBench):
+    def __init__(self):
+        super().__init__("model.log")
+        self.transient_seconds = []
+        self.temp_c = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+        if not math.isfinite(self.temp_c):
+            sys.exit("model: SIGNOFF_TEMP is not set")
+
+    def point(self, label, input_dbm):
+        point = self.simulate(label, input_dbm)
+        self.transient_seconds.append(self.cpu_seconds[-1])
+        self.note(f"{label}: input {input_dbm:.4f} dBm, output {point.output_dbm:.4f} dBm,"
+                  f" gain {point.gain_db:.4f} dB, phase {point.phase_deg:.2f} deg,"
+                  f" drift {point.drift_db:.4f} dB, cpu {self.cpu_seconds[-1]:.1f} s")
+        return point
+
+    def noise(self):
+        """Output noise floor in dBm/Hz and noise figure at 2.44 GHz."""
+        record = self.run_deck("noise", NOISE_DECK.format(setup=self.setup(), record="noise.txt"),
+                               "noise.txt")
+        names, data = read_wrdata(record)
+        if [name.lower() for name in names] != ["frequency", "onoise_spectrum", "inoise_spectrum"]:
+            raise RecordError(f"{record}: columns {names}")
+        row = int(np.argmin(np.abs(data[:, 0] - single_tone.TONE_HZ)))
+        if abs(data[row, 0] - single_tone.TONE_HZ) > 1e6:
+            raise RecordError(f"{record}: no point at 2.44 GHz")
+        floor = noise.floor_dbm_hz(data[row, 1])
+        figure = noise.noise_figure_db(data[row, 2], temp_c=self.temp_c)
+        self.note(f"noise: output {data[row, 1]:.4g} V/rtHz, input-referred {data[row, 2]:.4g} V/rtHz,"
+                  f" floor {floor:.2f} dBm/Hz, noise figure {figure:.2f} dB (estimate from .noise)")
+        return floor, figure
+
+    def run(self):
+        first = self.point("fit_1", FIRST_INPUT_DBM)
+        top = (single_tone.HIGH_TARGET_DBM - first.gain_db + BEYOND_HIGH_DB
+               + COMPRESSION_ALLOWANCE_DB)
+        inputs = np.linspace(FIRST_INPUT_DBM, top, FIT_POINTS)
+        points = [first] + [self.point(f"fit_{k + 1}", float(pin))
+                            for k, pin in enumerate(inputs[1:], start=1)]
+
+        fitted = Points(
+            input_dbm=np.array([p.input_dbm for p in points]),
+            output_dbm=np.array([p.output_dbm for p in points]),
+            phase_deg=np.array([p.phase_deg for p in points]),
+            supply_w=np.array([p.supply_w for p in points]))
+        write_points(self.folder / "fit_points.csv", fitted)
+
+        floor, figure = self.noise()
+        model, errors = fit_model(fitted, noise_floor_dbm_hz=floor, noise_figure_db=figure)
+        (self.folder / "model.txt").write_text(model.describe() + "\n")
+        self.note(model.describe())
+
+        # point kept out of the fit, at the input the model gives for 14 dBm
+        high_input = model.input_for_output(single_tone.HIGH_TARGET_DBM)
+        if not math.isfinite(high_input):
+            raise RuntimeError("the model does not reach 14 dBm inside its fitted range")
+        check = self.point("check", high_input)
+        write_points(self.folder / "check_point.csv", Points(
+            input_dbm=np.array([check.input_dbm]), output_dbm=np.array([check.output_dbm]),
+            phase_deg=np.array([check.phase_deg]), supply_w=np.array([check.supply_w])))
+
+        model_gain = model.gain_db(high_input)
+        figures = {
+            "op1db_dbm": model.op1db_dbm(single_tone.LOW_TARGET_DBM),
+            "model_gain_high_db": model_gain,
+            "gain_error_db": abs(model_gain - check.gain_db),
+            "check_gain_db": check.gain_db,
+            "check_output_dbm": check.output_dbm,
+            "am_pm_high_deg": model.phase_deg(high_input) - model.phase_deg(fitted.input_dbm[0]),
+            "noise_floor_dbm_hz": floor,
+            "noise_figure_db": figure,
+        }
+        for name, error in errors.items():
+            figures[f"fit_rms_{name.lower()}_db"] = error
+
+        case = backoff_case(model, backoff_db=BACKOFF_DB, seed=BURST_SEED)
+        figures["backoff_output_dbm"] = case.output_dbm
+        figures["acpr_dbc"] = case.acpr_dbc
+        if math.isfinite(case.acpr_dbc):
+            self.write_spectra(case)
+
+        figures["transients"] = len(self.transient_seconds)
+        figures["seconds_per_transient"] = float(np.mean(self.transient_seconds))
+        return figures
+
+    def write_spectra(self, case):
+        frequency, source = spectrum(case.input_envelope, case.sample_rate)
+        _, output = spectrum(case.output_envelope, case.sample_rate)
+        table = np.column_stack([frequency, source, output])
+        np.savetxt(self.folder / "backoff_spectrum.csv", table, delimiter=",",
+                   header="frequency_hz,input_w_per_hz,output_w_per_hz", comments="")
+
+
+def main():
+    bench = Bench()
+    try:
+        figures = bench.run()
+    except (RuntimeError, RecordError, ValueError) as error:
+        bench.note(f"model: {error}")
+        sys.exit(1)
+    bench.log.close()
+    print("\n".join(figure_lines(figures)))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,137 @@
+"""Single-tone transients of pa_top through the sign-off's header and netlist, one folder a bench."""
+
+import math
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+from . import power, single_tone
+from .records import read_transient
+
+STOP_S = 25e-9
+STEP_S = 1e-12
+LARGEST_STEP_S = 2e-12
+RAMP_CYCLES = 2
+
+OUTPUT = "v(rf_out)"
+VDD_CURRENT = "i(vvdd)"
+DRAINS = ["v(xdut.xcore.pwr_out_p)", "v(xdut.xcore.pwr_out_n)"]
+GATES = ["v(xdut.xcore.xpower.gate_p)", "v(xdut.xcore.xpower.gate_n)"]
+DRIVER_DRAINS = ["v(xdut.xcore.drv_out_p)", "v(xdut.xcore.drv_out_n)"]
+
+# power-stage inputs and the lead currents flowing into them
+GATE_FEEDS = [("v(xdut.xcore.pwr_in_p)", "l.xdut.xcore.lgate_p#branch"),
+              ("v(xdut.xcore.pwr_in_n)", "l.xdut.xcore.lgate_n#branch")]
+VECTORS = ([OUTPUT, VDD_CURRENT, "i(vvdd_logic)", "i(viref_rail)"] + DRAINS + GATES + DRIVER_DRAINS
+           + [name for pair in GATE_FEEDS for name in pair])
+
+# pa_top with its supplies, reference and enables, as every deck of a tone bench has it
+SETUP = """\
+.include {header}
+.include {netlist}
+.include {pa_top}
+
+xdut rf_in rf_out vdd 0 vdd_logic iref vthreshold en_bias en_driver en_power bias_ready pa_top
+
+* supplies, threshold and reference current
+.include {supplies}
+.include {reference}
+
+* enables held on, bias_ready into a flop input
+ren_bias vdd_logic en_bias 1k
+ren_driver vdd_logic en_driver 1k
+ren_power vdd_logic en_power 1k
+cbias_ready bias_ready 0 5f
+"""
+
+TRANSIENT = """\
+* pa_top single tone at 2.44 GHz, {input_dbm:.4f} dBm available ({label})
+{setup}
+* 50 Ohm source ramped over two cycles, 50 Ohm load
+bsource source 0 v = {amplitude:.9g}*min(time/{ramp:.9g},1)*sin({omega:.9g}*time)
+rsource source rf_in 50
+rload rf_out 0 50
+
+.save {saves}
+.tran {step:g} {stop:g} 0 {largest:g}
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata {record} {vectors}
+.endc
+.end
+"""
+
+FAILURE_MARKS = ("timestep too small", "simulation(s) aborted", "error:", "fatal")
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        sys.exit(f"{Path(sys.argv[0]).stem}: {name} is not set")
+    return value
+
+
+class ToneBench:
+    def __init__(self, log_name):
+        self.folder = Path(environment("SIGNOFF_DIR")).resolve()
+        root = Path.cwd()
+        self.header = (root / environment("SIGNOFF_HEADER")).resolve()
+        self.netlist = (root / environment("SIGNOFF_NETLIST")).resolve()
+        self.pa_top = (root / "spice" / "pa_top.spice").resolve()
+        self.supply_file = (root / "benches" / "supplies.spice").resolve()
+        self.reference = (root / "benches" / "reference.spice").resolve()
+        self.vdd = float(environment("SIGNOFF_VDD"))
+        self.vdd_logic = float(environment("SIGNOFF_VDD_LOGIC"))
+        self.supplies = {VDD_CURRENT: self.vdd, "i(vvdd_logic)": self.vdd_logic,
+                         "i(viref_rail)": self.vdd}
+        self.cpu_seconds = []
+        self.log = open(self.folder / log_name, "w")
+
+    def note(self, text):
+        print(text, file=self.log, flush=True)
+        print(text, file=sys.stderr, flush=True)
+
+    def setup(self):
+        return SETUP.format(header=self.header, netlist=self.netlist, pa_top=self.pa_top,
+                            supplies=self.supply_file, reference=self.reference)
+
+    def deck(self, label, input_dbm):
+        period = 1 / single_tone.TONE_HZ
+        return TRANSIENT.format(
+            label=label, input_dbm=input_dbm, setup=self.setup(),
+            amplitude=power.source_amplitude(input_dbm), ramp=RAMP_CYCLES * period,
+            omega=2 * math.pi * single_tone.TONE_HZ, saves=" ".join(VECTORS),
+            step=STEP_S, stop=STOP_S, largest=LARGEST_STEP_S, record=f"{label}.txt",
+            vectors=" ".join(VECTORS))
+
+    def run_deck(self, label, text, record):
+        """Run one deck in the bench's folder and fail on any ngspice error."""
+        deck = self.folder / f"{label}.sp"
+        log = self.folder / f"{label}.log"
+        deck.write_text(text)
+        (self.folder / record).unlink(missing_ok=True)
+
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        run = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=self.folder,
+                             stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu_seconds.append(after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime)
+
+        text = log.read_text(errors="replace").lower() if log.exists() else ""
+        marks = [mark for mark in FAILURE_MARKS if mark in text]
+        if run.returncode != 0 or marks:
+            raise RuntimeError(f"{label}: ngspice exit {run.returncode} {marks}, see {log}")
+        return self.folder / record
+
+    def simulate(self, label, input_dbm):
+        record = self.run_deck(label, self.deck(label, input_dbm), f"{label}.txt")
+        time, traces = read_transient(record, VECTORS)
+        return single_tone.measure_point(time, traces, input_dbm, OUTPUT, self.supplies,
+                                         VDD_CURRENT, DRAINS, GATES, stop=STOP_S,
+                                         driver_drains=DRIVER_DRAINS, gate_feeds=GATE_FEEDS)
