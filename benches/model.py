@@ -47,6 +47,14 @@ wrdata {record} onoise_spectrum inoise_spectrum
 """
 
 
+def as_points(points):
+    points = sorted(points, key=lambda point: point.input_dbm)
+    return Points(input_dbm=np.array([point.input_dbm for point in points]),
+                  output_dbm=np.array([point.output_dbm for point in points]),
+                  phase_deg=np.array([point.phase_deg for point in points]),
+                  supply_w=np.array([point.supply_w for point in points]))
+
+
 class Bench(ToneBench):
     def __init__(self):
         super().__init__("model.log")
@@ -87,11 +95,7 @@ class Bench(ToneBench):
         points = [first] + [self.point(f"fit_{k + 1}", float(pin))
                             for k, pin in enumerate(inputs[1:], start=1)]
 
-        fitted = Points(
-            input_dbm=np.array([p.input_dbm for p in points]),
-            output_dbm=np.array([p.output_dbm for p in points]),
-            phase_deg=np.array([p.phase_deg for p in points]),
-            supply_w=np.array([p.supply_w for p in points]))
+        fitted = as_points(points)
         write_points(self.folder / "fit_points.csv", fitted)
 
         floor, figure = self.noise()
@@ -104,9 +108,7 @@ class Bench(ToneBench):
         if not math.isfinite(high_input):
             raise RuntimeError("the model does not reach 14 dBm inside its fitted range")
         check = self.point("check", high_input)
-        write_points(self.folder / "check_point.csv", Points(
-            input_dbm=np.array([check.input_dbm]), output_dbm=np.array([check.output_dbm]),
-            phase_deg=np.array([check.phase_deg]), supply_w=np.array([check.supply_w])))
+        write_points(self.folder / "transistor_points.csv", as_points(points + [check]))
 
         model_gain = model.gain_db(high_input)
         figures = {
