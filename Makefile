@@ -17,7 +17,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 BENCHES := large_signal stability wake quiescent power_down input_match wake_iref_off wake_reenable bias_ready_threshold
 
-.PHONY: all build venv test pytest signoff typ corners crossings $(BENCHES) clean
+.PHONY: all build venv test pytest signoff typ corners crossings $(BENCHES) sequencer clean
 
 all: build
 
@@ -87,6 +87,10 @@ typ: build
 
 $(BENCHES): build
 	signoff sim signoff/pa.toml $@ --corner $(CORNER)
+
+# Sequencer testbenches in Icarus, once, since they simulate no corner
+sequencer:
+	signoff sim signoff/pa.toml sequencer
 
 # Every bench at every corner of the locked limits
 corners: build

@@ -55,6 +55,7 @@ make test      # venv, netlists, layout, extraction and sequencer from source, p
 |---|---|
 | build | venv, leaf netlists, sequencer, the power stage's GDS and its extracted and merged netlists |
 | stability, wake, large_signal, quiescent, power_down, input_match, bias_ready_threshold | one bench at CORNER (tt by default) |
+| sequencer | the sequencer's self-checking testbench and reset test in Icarus, once (doc/sequencer.rst) |
 | corners | every row at every corner of the locked limits |
 | layout | build/layout/pa_power_stage.gds from layout/pa_power_stage.tcl |
 | pex | extracts the power stage and prints its wiring capacitance net pair by net pair |
