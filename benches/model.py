@@ -21,6 +21,11 @@ FIT_POINTS = 6
 FIRST_INPUT_DBM = -24.0
 BEYOND_HIGH_DB = 3.0
 COMPRESSION_ALLOWANCE_DB = 1.5
+
+# The fast corners at 2.75 V have not lost 1 dB of gain there, so the sweep
+# goes on in 3 dB steps until the fit finds the 1 dB point
+EXTENSION_STEP_DB = 3.0
+MOST_EXTENSIONS = 3
 BACKOFF_DB = 6.0
 BURST_SEED = 2440
 
@@ -95,11 +100,20 @@ class Bench(ToneBench):
         points = [first] + [self.point(f"fit_{k + 1}", float(pin))
                             for k, pin in enumerate(inputs[1:], start=1)]
 
+        floor, figure = self.noise()
+        model, errors = fit_model(as_points(points), noise_floor_dbm_hz=floor,
+                                  noise_figure_db=figure)
+        extensions = 0
+        while (not math.isfinite(model.op1db_dbm(single_tone.LOW_TARGET_DBM))
+               and extensions < MOST_EXTENSIONS):
+            extensions += 1
+            top += EXTENSION_STEP_DB
+            points.append(self.point(f"fit_{len(points) + 1}", top))
+            model, errors = fit_model(as_points(points), noise_floor_dbm_hz=floor,
+                                      noise_figure_db=figure)
+
         fitted = as_points(points)
         write_points(self.folder / "fit_points.csv", fitted)
-
-        floor, figure = self.noise()
-        model, errors = fit_model(fitted, noise_floor_dbm_hz=floor, noise_figure_db=figure)
         (self.folder / "model.txt").write_text(model.describe() + "\n")
         self.note(model.describe())
 
@@ -130,6 +144,7 @@ class Bench(ToneBench):
         if math.isfinite(case.acpr_dbc):
             self.write_spectra(case)
 
+        figures["fit_points"] = len(points)
         figures["transients"] = len(self.transient_seconds)
         figures["seconds_per_transient"] = float(np.mean(self.transient_seconds))
         return figures

@@ -74,6 +74,11 @@ if gate_first_in lt 1
 else
   echo "gate_band_ns = nan"
 end
+* waveform for the datasheet, in the run's folder
+set wr_singlescale
+set wr_vecnames
+wrdata wake_waveform.txt v(enable) v(en_bias) v(en_driver) v(en_power) v(bias_ready) vbias gate
+
 let failed = (power_rose eq 0) + timed_out + unsettled
 if failed gt 0
   echo "wake_ns = nan"
