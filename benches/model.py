@@ -117,24 +117,33 @@ class Bench(ToneBench):
         (self.folder / "model.txt").write_text(model.describe() + "\n")
         self.note(model.describe())
 
-        # point kept out of the fit, at the input the model gives for 14 dBm
-        high_input = model.input_for_output(single_tone.HIGH_TARGET_DBM)
-        if not math.isfinite(high_input):
-            raise RuntimeError("the model does not reach 14 dBm inside its fitted range")
-        check = self.point("check", high_input)
-        write_points(self.folder / "transistor_points.csv", as_points(points + [check]))
-
-        model_gain = model.gain_db(high_input)
         figures = {
             "op1db_dbm": model.op1db_dbm(single_tone.LOW_TARGET_DBM),
-            "model_gain_high_db": model_gain,
-            "gain_error_db": abs(model_gain - check.gain_db),
-            "check_gain_db": check.gain_db,
-            "check_output_dbm": check.output_dbm,
-            "am_pm_high_deg": model.phase_deg(high_input) - model.phase_deg(fitted.input_dbm[0]),
             "noise_floor_dbm_hz": floor,
             "noise_figure_db": figure,
         }
+
+        # Point kept out of the fit, at the input the model gives for 14 dBm. An
+        # amplifier that never reaches 14 dBm leaves the check and its figures as nan.
+        high_input = model.input_for_output(single_tone.HIGH_TARGET_DBM)
+        if math.isfinite(high_input):
+            check = self.point("check", high_input)
+            write_points(self.folder / "transistor_points.csv", as_points(points + [check]))
+            model_gain = model.gain_db(high_input)
+            figures.update({
+                "model_gain_high_db": model_gain,
+                "gain_error_db": abs(model_gain - check.gain_db),
+                "check_gain_db": check.gain_db,
+                "check_output_dbm": check.output_dbm,
+                "am_pm_high_deg": model.phase_deg(high_input) - model.phase_deg(fitted.input_dbm[0]),
+            })
+        else:
+            self.note(f"model: the fit reaches {model.output_dbm(fitted.input_dbm[-1]):.2f} dBm at most,"
+                      " so there is no 14 dBm point to check")
+            write_points(self.folder / "transistor_points.csv", fitted)
+            figures.update({name: math.nan for name in (
+                "model_gain_high_db", "gain_error_db", "check_gain_db", "check_output_dbm",
+                "am_pm_high_deg")})
         for name, error in errors.items():
             figures[f"fit_rms_{name.lower()}_db"] = error
 

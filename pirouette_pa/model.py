@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq, least_squares
 
 from . import power
@@ -264,7 +265,60 @@ class Polynomial(Form):
                 f"{self.low_dbm:g} to {self.high_dbm:g} dBm")
 
 
-FORMS = (Rapp, Saleh, Polynomial)
+class Table(Form):
+    """Gain in dB against input power in dBm, a monotone cubic (PCHIP) through every point.
+
+    A table passes through the points, so its error means something only at a
+    point kept out of the fit. It follows the slow gain droop of the class-B
+    pair below compression that the three-parameter curves average away.
+    Outside the fitted range the input is held at the nearer end, as for the
+    polynomial.
+    """
+
+    name = "table"
+
+    def __init__(self, input_dbm, gain_db):
+        self.input_dbm = np.asarray(input_dbm, dtype=float)
+        self.gains_db = np.asarray(gain_db, dtype=float)
+        self.curve = PchipInterpolator(self.input_dbm, self.gains_db)
+
+    def gain_db(self, input_dbm):
+        held = np.clip(np.asarray(input_dbm, dtype=float), self.input_dbm[0], self.input_dbm[-1])
+        return _scalar(self.curve(held))
+
+    def amplitude_gain(self, amplitude):
+        input_dbm = _dbm(np.asarray(amplitude, dtype=float) ** 2)
+        return 10 ** (np.asarray(self.gain_db(input_dbm)) / 20)
+
+    @classmethod
+    def fit(cls, points):
+        return cls(points.input_dbm, points.gain_db)._fitted(points)
+
+    def describe(self):
+        pairs = ", ".join(f"{x:.3f} dBm: {g:.4f} dB" for x, g in zip(self.input_dbm, self.gains_db))
+        return ("table, gain in dB by monotone cubic interpolation in the input power in dBm, "
+                f"held at the ends, through {pairs}")
+
+
+FORMS = (Rapp, Saleh, Polynomial, Table)
+
+
+def held_out_error_db(form, points):
+    """Rms gain error at each inner point, predicted by the form fitted to the others.
+
+    The two end points stay in every fit, since no form is asked to
+    extrapolate. The polynomial keeps the degree of its fit to all points.
+    """
+    options = {}
+    if form is Polynomial:
+        options["degree"] = 3 if len(points.input_dbm) >= 6 else 2
+    errors = []
+    for kept_out in range(1, len(points.input_dbm) - 1):
+        keep = np.arange(len(points.input_dbm)) != kept_out
+        others = Points(points.input_dbm[keep], points.output_dbm[keep], points.phase_deg[keep])
+        predicted = form.fit(others, **options).gain_db(points.input_dbm[kept_out])
+        errors.append(predicted - points.gain_db[kept_out])
+    return float(np.sqrt(np.mean(np.square(errors))))
 
 
 # AM-PM
@@ -400,20 +454,21 @@ class Model:
                  f"{self.amam.rms_error_db:.4f} dB, largest {self.amam.max_error_db:.4f} dB"]
         if self.form_errors_db:
             others = ", ".join(f"{name} {value:.4f} dB" for name, value in self.form_errors_db.items())
-            lines.append(f"rms gain error of each form: {others}")
+            lines.append(f"rms gain error of each form at points kept out of its fit: {others}")
         lines += [f"output noise floor {self.noise_floor_dbm_hz:.2f} dBm/Hz",
                   f"noise figure {self.noise_figure_db:.2f} dB (estimate from .noise)"]
         return "\n".join(lines)
 
 
 def fit_model(points, noise_floor_dbm_hz=math.nan, noise_figure_db=math.nan):
-    """Fit every AM-AM form and keep the one with the least rms gain error.
+    """Fit every AM-AM form and keep the one that best predicts points kept out of its fit.
 
-    Returns the model and the rms error in dB of each form by name.
+    The choice goes by held_out_error_db rather than by the error at the
+    fitted points, which a table would always win with zero. Returns the model
+    and the held-out rms error in dB of each form by name.
     """
-    fits = [form.fit(points) for form in FORMS]
-    errors = {fit.name: fit.rms_error_db for fit in fits}
-    chosen = min(fits, key=lambda fit: fit.rms_error_db)
+    errors = {form.name: held_out_error_db(form, points) for form in FORMS}
+    chosen = min(FORMS, key=lambda form: errors[form.name]).fit(points)
     model = Model(chosen, PhaseCurve.fit(points),
                   (float(points.input_dbm[0]), float(points.input_dbm[-1])),
                   noise_floor_dbm_hz, noise_figure_db, errors)

@@ -32,9 +32,10 @@ def test_rapp_is_recovered_and_chosen():
     assert fitted.max_error_db < 0.01
 
     model, errors = fit_model(points, noise_floor_dbm_hz=-150.0, noise_figure_db=6.0)
-    assert set(errors) == {"rapp", "saleh", "polynomial"}
+    assert set(errors) == {"rapp", "saleh", "polynomial", "table"}
     assert model.amam.name == "rapp"
-    assert model.amam.rms_error_db == errors["rapp"] < 0.01
+    assert errors["rapp"] < 0.01 < errors["table"]
+    assert model.amam.rms_error_db < 0.01
     assert model.input_range_dbm == (-22.0, 2.0)
     assert "Rapp" in model.describe() and "estimate from .noise" in model.describe()
 
