@@ -17,7 +17,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 BENCHES := large_signal stability wake quiescent power_down input_match wake_iref_off wake_reenable bias_ready_threshold
 
-.PHONY: all build venv test pytest signoff typ corners crossings $(BENCHES) clean
+.PHONY: all build venv test pytest signoff typ corners crossings flow $(BENCHES) clean
 
 all: build
 
@@ -96,6 +96,11 @@ corners: build
 # typical neutralization and lead variants, into doc/crossings.rst
 crossings: build
 	$(PYTHON) crossings/run.py
+
+# Sequencer through the stock OpenROAD flow on sky130hd, with its slack and
+# routing figures
+flow:
+	python3 flow/run.py build/flow
 
 clean:
 	rm -rf build

@@ -60,6 +60,7 @@ make test      # venv, netlists, layout, extraction and sequencer from source, p
 | pex | extracts the power stage and prints its wiring capacitance net pair by net pair |
 | layout_png | redraws doc/pa_power_stage_layout.png from the GDS |
 | crossings | each block's shortest bench at the crossings outside the locked corners, written to doc/crossings.rst |
+| flow | the sequencer through the stock OpenROAD flow on sky130hd into build/flow, with its worst slack at the slow and fast views and its routing violations |
 
 ## Tools
 
