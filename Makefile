@@ -15,9 +15,9 @@ CORNER ?= tt
 # Benches started by signoff run python3 from PATH, so the venv goes first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-BENCHES := large_signal stability wake quiescent power_down input_match wake_iref_off wake_reenable bias_ready_threshold
+BENCHES := large_signal stability wake quiescent power_down input_match wake_iref_off wake_reenable bias_ready_threshold model
 
-.PHONY: all build venv test pytest signoff typ corners crossings flow $(BENCHES) sequencer clean
+.PHONY: all build venv test pytest signoff typ corners crossings flow $(BENCHES) sequencer model_forms clean
 
 all: build
 
@@ -105,6 +105,19 @@ crossings: build
 # routing figures
 flow:
 	python3 flow/run.py build/flow
+
+# AM-AM forms of the model against dense transistor sweeps at the five corners,
+# into doc/model_forms.rst
+MODEL_FORMS_CORNERS := tt ss_hot ss_cold ff_hot ff_cold
+model_forms: build
+	rm -rf build/model_forms
+	@jobs=""; for corner in $(MODEL_FORMS_CORNERS); do \
+		signoff sim benches/model_forms.toml model_forms --corner $$corner -j 1 \
+			--out build/model_forms/$$corner > build/model_forms.$$corner.log 2>&1 & \
+		jobs="$$jobs $$!"; \
+	done; status=0; for job in $$jobs; do wait $$job || status=1; done; \
+	cat build/model_forms.*.log; exit $$status
+	$(PYTHON) benches/model_forms.py --report build/model_forms doc/model_forms.rst
 
 clean:
 	rm -rf build

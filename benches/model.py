@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from pirouette_pa import noise, single_tone  # noqa: E402
 from pirouette_pa.burst import backoff_case, spectrum  # noqa: E402
-from pirouette_pa.model import Points, fit_model, write_points  # noqa: E402
+from pirouette_pa.model import Points, Table, fit_model, write_points  # noqa: E402
 from pirouette_pa.records import RecordError, figure_lines, read_wrdata  # noqa: E402
 from pirouette_pa.tone_bench import ToneBench  # noqa: E402
 
@@ -26,6 +26,9 @@ COMPRESSION_ALLOWANCE_DB = 1.5
 # goes on in 3 dB steps until the fit finds the 1 dB point
 EXTENSION_STEP_DB = 3.0
 MOST_EXTENSIONS = 3
+# Chosen by its error against dense transistor sweeps at every corner (make model_forms)
+MODEL_FORM = Table
+
 BACKOFF_DB = 6.0
 BURST_SEED = 2440
 
@@ -92,7 +95,8 @@ class Bench(ToneBench):
                   f" floor {floor:.2f} dBm/Hz, noise figure {figure:.2f} dB (estimate from .noise)")
         return floor, figure
 
-    def run(self):
+    def sweep(self, form=MODEL_FORM, floor=math.nan, figure=math.nan):
+        """Fit points and the model fitted to them with the given AM-AM form."""
         first = self.point("fit_1", FIRST_INPUT_DBM)
         top = (single_tone.HIGH_TARGET_DBM - first.gain_db + BEYOND_HIGH_DB
                + COMPRESSION_ALLOWANCE_DB)
@@ -100,17 +104,19 @@ class Bench(ToneBench):
         points = [first] + [self.point(f"fit_{k + 1}", float(pin))
                             for k, pin in enumerate(inputs[1:], start=1)]
 
-        floor, figure = self.noise()
-        model, errors = fit_model(as_points(points), noise_floor_dbm_hz=floor,
-                                  noise_figure_db=figure)
+        model, errors = fit_model(as_points(points), floor, figure, form=form)
         extensions = 0
         while (not math.isfinite(model.op1db_dbm(single_tone.LOW_TARGET_DBM))
                and extensions < MOST_EXTENSIONS):
             extensions += 1
             top += EXTENSION_STEP_DB
             points.append(self.point(f"fit_{len(points) + 1}", top))
-            model, errors = fit_model(as_points(points), noise_floor_dbm_hz=floor,
-                                      noise_figure_db=figure)
+            model, errors = fit_model(as_points(points), floor, figure, form=form)
+        return points, model, errors
+
+    def run(self):
+        floor, figure = self.noise()
+        points, model, errors = self.sweep(MODEL_FORM, floor, figure)
 
         fitted = as_points(points)
         write_points(self.folder / "fit_points.csv", fitted)
@@ -145,7 +151,7 @@ class Bench(ToneBench):
                 "model_gain_high_db", "gain_error_db", "check_gain_db", "check_output_dbm",
                 "am_pm_high_deg")})
         for name, error in errors.items():
-            figures[f"fit_rms_{name.lower()}_db"] = error
+            figures[f"held_out_rms_{name.lower()}_db"] = error
 
         case = backoff_case(model, backoff_db=BACKOFF_DB, seed=BURST_SEED)
         figures["backoff_output_dbm"] = case.output_dbm

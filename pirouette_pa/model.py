@@ -460,16 +460,17 @@ class Model:
         return "\n".join(lines)
 
 
-def fit_model(points, noise_floor_dbm_hz=math.nan, noise_figure_db=math.nan):
-    """Fit every AM-AM form and keep the one that best predicts points kept out of its fit.
+def fit_model(points, noise_floor_dbm_hz=math.nan, noise_figure_db=math.nan, form=None):
+    """Fit the AM-AM form given, or else the one that best predicts points kept out of its fit.
 
-    The choice goes by held_out_error_db rather than by the error at the
-    fitted points, which a table would always win with zero. Returns the model
-    and the held-out rms error in dB of each form by name.
+    Every form's held_out_error_db is returned, by name, either way. The
+    choice goes by that error rather than by the error at the fitted points,
+    which a table would always win with zero.
     """
-    errors = {form.name: held_out_error_db(form, points) for form in FORMS}
-    chosen = min(FORMS, key=lambda form: errors[form.name]).fit(points)
-    model = Model(chosen, PhaseCurve.fit(points),
+    errors = {candidate.name: held_out_error_db(candidate, points) for candidate in FORMS}
+    if form is None:
+        form = min(FORMS, key=lambda candidate: errors[candidate.name])
+    model = Model(form.fit(points), PhaseCurve.fit(points),
                   (float(points.input_dbm[0]), float(points.input_dbm[-1])),
                   noise_floor_dbm_hz, noise_figure_db, errors)
     return model, errors

@@ -5,8 +5,8 @@ import pytest
 from scipy.optimize import brentq
 
 from pirouette_pa import power
-from pirouette_pa.model import (Model, PhaseCurve, Points, Polynomial, Rapp, Saleh, fit_model,
-                                read_points, write_points)
+from pirouette_pa.model import (Model, PhaseCurve, Points, Polynomial, Rapp, Saleh, Table, fit_model,
+                                held_out_error_db, read_points, write_points)
 from pirouette_pa.records import RecordError
 
 INPUTS = np.linspace(-22, 2, 6)
@@ -191,3 +191,31 @@ def test_record_without_supply_reads(tmp_path):
     points = read_points(path)
     assert np.allclose(points.output_dbm - points.input_dbm, 17)
     assert np.all(np.isnan(points.supply_w))
+
+
+def test_table_passes_through_its_points_and_holds_at_the_ends():
+    gains = np.array([18.9, 18.8, 18.7, 18.6, 18.2, 17.1])
+    points = Points(INPUTS, INPUTS + gains, np.zeros(6))
+    table = Table.fit(points)
+    assert table.max_error_db == pytest.approx(0.0, abs=1e-12)
+    assert table.gain_db(-40.0) == pytest.approx(18.9)
+    assert table.gain_db(10.0) == pytest.approx(17.1)
+
+    # monotone between points: no overshoot of a falling curve
+    between = table.gain_db(np.linspace(-22, 2, 241))
+    assert np.all(np.diff(between) <= 1e-12)
+
+
+def test_held_out_error_is_zero_for_the_true_form():
+    truth = Polynomial([16.5, 0.05, -0.004, -0.0003], -22, 2)
+    points = sampled(truth)
+    assert held_out_error_db(Polynomial, points) == pytest.approx(0.0, abs=1e-9)
+    assert held_out_error_db(Table, points) > 1e-3
+
+
+def test_a_given_form_is_fitted_and_every_error_returned():
+    truth = Rapp(10 ** (18 / 20), SATURATION, 2.0)
+    model, errors = fit_model(sampled(truth), noise_floor_dbm_hz=-150.0, form=Table)
+    assert model.amam.name == "table"
+    assert set(errors) == {"rapp", "saleh", "polynomial", "table"}
+    assert errors["rapp"] < errors["table"]

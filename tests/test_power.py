@@ -238,3 +238,14 @@ def test_point_without_stage_nodes_gives_nan():
                           "i(vvdd)", ["v(d_p)", "v(d_n)"], ["v(g_p)", "v(g_n)"], stop=STOP)
     assert math.isnan(point.lowest_driver_drain_v)
     assert math.isnan(point.gate_power_dbm)
+
+
+@pytest.mark.parametrize("shift_deg", [-120.0, -30.0, 45.0, 170.0])
+def test_point_phase_is_taken_against_the_source_sine(shift_deg):
+    time = uneven_time()
+    traces = point_traces(time, 2.6, 2.2)
+    omega = 2 * np.pi * TONE_HZ
+    traces["v(rf_out)"] = 1.6 * np.sin(omega * time + math.radians(shift_deg))
+    point = measure_point(time, traces, 0.0, "v(rf_out)", SUPPLIES, "i(vvdd)",
+                          ["v(d_p)", "v(d_n)"], ["v(g_p)", "v(g_n)"], stop=STOP)
+    assert point.phase_deg == pytest.approx(shift_deg, abs=0.05)
