@@ -17,7 +17,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 BENCHES := large_signal stability wake quiescent power_down input_match wake_iref_off wake_reenable bias_ready_threshold
 
-.PHONY: all build venv test pytest signoff typ corners crossings $(BENCHES) sequencer clean
+.PHONY: all build venv test pytest signoff typ corners crossings $(BENCHES) sequencer backoff datasheet clean
 
 all: build
 
@@ -91,6 +91,16 @@ $(BENCHES): build
 # Sequencer testbenches in Icarus, once, since they simulate no corner
 sequencer:
 	signoff sim signoff/pa.toml sequencer
+
+# Model bench at tt with its 16-QAM burst at 6 dB back-off, and the spectrum plotted
+backoff: build
+	signoff sim signoff/pa.toml model --corner tt --out build/backoff
+	$(PYTHON) -m pirouette_pa.plots backoff build/backoff/spec/model/tt build/backoff/backoff_spectrum.png
+
+# doc/datasheet.rst and its plots from the sign-off run that make test leaves
+datasheet: venv
+	@test -f build/signoff/pa/report.json || { echo "error: no sign-off run in build/signoff (make test runs it)" >&2; exit 1; }
+	$(PYTHON) -m pirouette_pa.datasheet --run build/signoff --out doc
 
 # Every bench at every corner of the locked limits
 corners: build
