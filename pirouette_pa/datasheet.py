@@ -856,7 +856,7 @@ def model_lines(models, missing, tt_model):
     lines += list_table(["Corner", "AM-AM form", "Fit points", "Rms fit error (dB)",
                          "Largest fit error (dB)", "Model gain at 14 dBm (dB)",
                          "Transistor gain (dB)", "Difference (dB)"], fit_rows)
-    lines += list_table(["Corner", "OP1dB (dBm)", "AM-PM to 14 dBm (deg)",
+    lines += list_table(["Corner", "OP1dB (dBm)", "AM-PM from the lowest point to 14 dBm (deg)",
                          "Noise floor (dBm/Hz)", "Noise figure (dB)",
                          "Back-off output (dBm)", "ACPR (dBc)"], figure_rows)
     for corner, reason in missing.items():
