@@ -71,7 +71,7 @@ $(SEQUENCER): rtl/pa_sequencer.sv
 	iverilog -g2012 -s pa_sequencer -o $@ $<
 
 # Everything from source, then sign-off
-test: build pytest signoff
+test: build pytest signoff datasheet
 	@echo "== signoff/pending"
 	@cat signoff/pending
 

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from pirouette_pa import noise, single_tone  # noqa: E402
 from pirouette_pa.burst import backoff_case, spectrum  # noqa: E402
-from pirouette_pa.model import Points, Table, fit_model, write_points  # noqa: E402
+from pirouette_pa.model import CHOSEN_FORM, Points, fit_model, write_points  # noqa: E402
 from pirouette_pa.records import RecordError, figure_lines, read_wrdata  # noqa: E402
 from pirouette_pa.tone_bench import ToneBench  # noqa: E402
 
@@ -26,9 +26,6 @@ COMPRESSION_ALLOWANCE_DB = 1.5
 # goes on in 3 dB steps until the fit finds the 1 dB point
 EXTENSION_STEP_DB = 3.0
 MOST_EXTENSIONS = 3
-# Chosen by its error against dense transistor sweeps at every corner (make model_forms)
-MODEL_FORM = Table
-
 BACKOFF_DB = 6.0
 BURST_SEED = 2440
 
@@ -95,7 +92,7 @@ class Bench(ToneBench):
                   f" floor {floor:.2f} dBm/Hz, noise figure {figure:.2f} dB (estimate from .noise)")
         return floor, figure
 
-    def sweep(self, form=MODEL_FORM, floor=math.nan, figure=math.nan):
+    def sweep(self, form=CHOSEN_FORM, floor=math.nan, figure=math.nan):
         """Fit points and the model fitted to them with the given AM-AM form."""
         first = self.point("fit_1", FIRST_INPUT_DBM)
         top = (single_tone.HIGH_TARGET_DBM - first.gain_db + BEYOND_HIGH_DB
@@ -116,7 +113,7 @@ class Bench(ToneBench):
 
     def run(self):
         floor, figure = self.noise()
-        points, model, errors = self.sweep(MODEL_FORM, floor, figure)
+        points, model, errors = self.sweep(CHOSEN_FORM, floor, figure)
 
         fitted = as_points(points)
         write_points(self.folder / "fit_points.csv", fitted)
@@ -156,6 +153,8 @@ class Bench(ToneBench):
         case = backoff_case(model, backoff_db=BACKOFF_DB, seed=BURST_SEED)
         figures["backoff_output_dbm"] = case.output_dbm
         figures["acpr_dbc"] = case.acpr_dbc
+        if math.isfinite(case.acpr_dbc):
+            figures["backoff_above_range_pct"] = 100 * model.share_above_range(case.input_envelope)
         if math.isfinite(case.acpr_dbc):
             self.write_spectra(case)
 

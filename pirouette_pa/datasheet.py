@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from . import plots
-from .model import fit_model, read_points
+from .model import CHOSEN_FORM, fit_model, read_points
 from .records import RecordError, read_sparameters, read_transient
 from .stability import HIGH_HZ, LOW_HZ, mixed_mode, mu
 
@@ -590,7 +590,7 @@ def load_model(folder, corner):
     except RecordError as error:
         raise DatasheetError(str(error)) from None
     model, _ = fit_model(fitted, noise_floor_dbm_hz=figure(figures, "noise_floor_dbm_hz", log),
-                         noise_figure_db=figure(figures, "noise_figure_db", log))
+                         noise_figure_db=figure(figures, "noise_figure_db", log), form=CHOSEN_FORM)
     check = np.array([not np.any(np.isclose(value, fitted.input_dbm, rtol=0, atol=1e-9))
                       for value in points.input_dbm])
     if check.sum() != 1:

@@ -303,6 +303,11 @@ class Table(Form):
 FORMS = (Rapp, Saleh, Polynomial, Table)
 
 
+# The form of pa_top's model, for the least error against dense transistor
+# sweeps at every corner (make model_forms, doc/model_forms.rst)
+CHOSEN_FORM = Table
+
+
 def held_out_error_db(form, points):
     """Rms gain error at each inner point, predicted by the form fitted to the others.
 
