@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and read only the requirements and the plan. They worked concrete cases through it by hand from the kit's model files and reported faults that they could show. A second reading of the plan and the specification added two cases (S1 and S2). The first circuit's sign-off run and probes of its decks gave R12 to R15, a second review of the revised plan gave R16 to R22, and the changes that the corners then forced (a neutralized driver, a split class-B bias and the merged extraction) were reviewed once more by hand calculation and short ngspice runs against the specification and the plan, which gave C1 to C5. The table keeps each finding with the fix that the design carries and the bench or run that covers it. Results are from the sign-off run of make test named in the README (leaf cells from their schematics, the power stage extracted from its layout) unless the row says otherwise.
+The plan was reviewed before any design work by reviewers who had no part in it and read only the requirements and the plan. They worked concrete cases through it by hand from the kit's model files and reported faults that they could show. A second reading of the plan and the specification added two cases (S1 and S2). The first circuit's sign-off run and probes of its decks gave R12 to R15, a second review of the revised plan gave R16 to R22, and the changes that the corners then forced (a neutralized driver, a split class-B bias and the merged extraction) were reviewed once more by hand calculation and short ngspice runs against the specification and the plan, which gave C1 to C5. The model, the sequencer's testbench and its flow added D1 to D4 from their own runs. The table keeps each finding with the fix that the design carries and the bench or run that covers it. Results are from the sign-off run of make test named in the README (leaf cells from their schematics, the power stage extracted from its layout) unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +187,27 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The class-B pair at 6.8 mA instead of 8 mA at tt. A fixed floor in the driver's current is the next step with the compression row.
      - Row power_added_efficiency_ss_hot_high_supply.
      - 18.01%, met by 0.01 point.
+   * - D1
+     - A model curve with three or four parameters, chosen by its error at its own fit points, averages away the class-B pair's gain droop below compression and places OP1dB 0.3 to 1.4 dB early.
+     - serious
+     - The model's AM-AM is a monotone-cubic table through the transistor points, chosen against dense transistor sweeps at every corner (doc/model_forms.rst).
+     - Row model_agreement at every corner, and make model_forms outside CI.
+     - gain_error_db 0.003 to 0.029 dB. OP1dB of the table within 0.45 dB of the dense sweeps, 0.2 dB at four corners.
+   * - D2
+     - The model's OP1dB at ss_hot falls below 14 dBm with the compression of C2, and while it does signoff cannot judge the planted balun fault on that row.
+     - serious
+     - None beyond C2. The fault's effect is shown at four corners in doc/model.rst.
+     - Row model_op1db, fault output_balun_swapped, both in signoff/pending.
+     - 13.07 dBm at ss_hot (missed), 14.69 to 18.07 dBm elsewhere. With the fault 9.8 to 11.0 dBm.
+   * - D3
+     - rst_n of the sequencer is an asynchronous reset with no synchronizer, so its release is timed only if it comes from a register on clk outside the block.
+     - moderate
+     - Recorded in doc/sequencer_flow.rst as a condition on the chip's reset.
+     - The flow's recovery and removal checks against the 7.81 ns port budget.
+     - Met under that condition.
+   * - D4
+     - The bias state counts a low bias_ready sampled through the synchronizer at the edge that raised en_bias, which can be the comparator's forced low of the off state.
+     - minor
+     - Kept, because a quick re-enable needs it and the comparator holds bias_ready low while en_bias is low. Documented in doc/sequencer.rst and modelled by the testbench.
+     - Row sequencer_bench, and the row wake_after_reenable.
+     - 0 failures in 176332 checks, second wake 330 ns at worst.

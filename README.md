@@ -16,7 +16,7 @@ The power stage is a differential class-B pair of nfet_g5v0d10v5 devices biased 
 
 ## Results
 
-The figures below come from `signoff run signoff/pa.toml` as `make test` runs it: leaf cells from their xschem netlists, the power stage extracted from its layout (capacitance only, fingers merged into one device a side), and the levels above as hand-written SPICE. The run writes every row to build/signoff/pa/spec/values.csv. The five corners are those of the locked limits: tt (2.5 V, 27 C), ss_hot (2.25 V, 125 C), ss_cold (2.25 V, -40 C), ff_hot (2.75 V, 125 C) and ff_cold (2.75 V, -40 C).
+The figures below come from `signoff run signoff/pa.toml` as `make test` runs it: leaf cells from their xschem netlists, the power stage extracted from its layout (capacitance only, fingers merged into one device a side), and the levels above as hand-written SPICE. The run writes every row to build/signoff/pa/spec/values.csv. The five corners are those of the locked limits: tt (2.5 V, 27 C), ss_hot (2.25 V, 125 C), ss_cold (2.25 V, -40 C), ff_hot (2.75 V, 125 C) and ff_cold (2.75 V, -40 C). The model rows come from the behavioural model fitted at each corner, and the sequencer rows from its testbenches in Icarus and its routed layout.
 
 | Row | Limit | Typical | Worst (corner) | Status |
 |---|---|---|---|---|
@@ -37,8 +37,15 @@ The figures below come from `signoff run signoff/pa.toml` as `make test` runs it
 | Quiescent current | at most 17 mA | 15.4 mA | | met |
 | Reference missing: en_driver never rises, timeout after en_bias | 0, and 4000 ns within one cycle | 0, 3999.9 ns | | met |
 | S11, 2.40 to 2.48 GHz (stretch) | at most -10 dB | -15.5 dB | | met |
+| Model gain at 14 dBm against a transistor transient kept out of the fit | within 0.5 dB | 0.003 dB | 0.029 dB (ss_hot) | met |
+| Model OP1dB, gain referred to 4 dBm output | at least 14 dBm | 15.12 dBm | 13.07 dBm (ss_hot) | missed at ss_hot, pending |
+| ACPR of 16-QAM at 6 dB back-off, from the model (stretch) | at most -30 dBc | -46.7 dBc | -42.9 dBc (ss_cold) | met |
+| Sequencer testbench failures against its reference model (176332 checks) | 0 | 0 | | met |
+| Sequencer outputs unknown after reset in Icarus (692 checks) | 0 | 0 | | met |
+| Sequencer setup and hold slack at the slow and fast views, 5% derate | at least 0 ns | | 21.22 ns and 0.101 ns | met |
+| Sequencer routing, DRC and antenna violations | 0 | 0 | | met |
 
-Gain at 4 dBm output spans 17.0 dB (ss_hot) to 20.0 dB (ss_cold), 3.0 dB over the five corners, where the first cut spanned 8.8 dB. At typical the pair sits at a peak drain-source voltage of 3.9 V and a peak drain-gate voltage of 3.3 V at 14 dBm (4.2 V and 3.8 V at worst, ss_hot at 2.75 V and ff_hot), against the 10.5 V rating. The drawn stage alone meets its own row in signoff/pa_power_stage.toml (DRC, LVS and extraction pass, and its differential mu fed through the interstage secondary is 1.005 at ff_cold and 1.05 at tt). doc/extracted.rst sets the schematic and extracted figures side by side, doc/crossings.rst holds the runs outside the locked corners, and doc/failures.rst the design failures met so far. The behavioural model, the sequencer's own bench and flow, and the datasheet are not built yet. signoff/pending lists them with the compression row and the crossing misses.
+Gain at 4 dBm output spans 17.0 dB (ss_hot) to 20.0 dB (ss_cold), 3.0 dB over the five corners, where the first cut spanned 8.8 dB. At typical the pair sits at a peak drain-source voltage of 3.9 V and a peak drain-gate voltage of 3.3 V at 14 dBm (4.2 V and 3.8 V at worst, ss_hot at 2.75 V and ff_hot), against the 10.5 V rating. The drawn stage alone meets its own row in signoff/pa_power_stage.toml (DRC, LVS and extraction pass, and its differential mu fed through the interstage secondary is 1.005 at ff_cold and 1.05 at tt). doc/extracted.rst sets the schematic and extracted figures side by side, doc/crossings.rst holds the runs outside the locked corners, and doc/failures.rst the design failures met so far. The behavioural model (doc/model.rst) takes its parameters from pa_top's transistors at each corner and holds its gain within 0.03 dB of a check transient, and its OP1dB misses at ss_hot for the same reason as the compression row. The sequencer's testbench, reset test and flow are described in doc/sequencer.rst and doc/sequencer_flow.rst. doc/datasheet.rst is generated from the sign-off run with its plots. signoff/pending lists the open rows with their figures, the planted balun fault that waits for model_op1db, and the crossing misses.
 
 One 25 ns single-tone transient of pa_top at 14 dBm output takes 8.4 s of wall time on one thread with the extracted, finger-merged stage, against the 30 s budget (ngspice 45, `set num_threads=1`, a deck of the large_signal search at tt run alone on an idle machine, SKY130 model loading included). The same deck takes 7.8 s with the stage's schematic and 33.3 s with the 240 fingers unmerged. The whole of `.ci/run` on a clean clone with shared/ beside it and an empty HOME, the venv and `make test` included, took 2 min 58 s of wall time on 8 cores.
 
@@ -46,7 +53,7 @@ One 25 ns single-tone transient of pa_top at 14 dBm output takes 8.4 s of wall t
 
 ```
 make typ       # every bench once at the typical corner, with figures (CORNER=ss_hot for another)
-make test      # venv, netlists, layout, extraction and sequencer from source, pytest, signoff run, then signoff/pending
+make test      # venv, netlists, layout, extraction and sequencer from source, pytest, signoff run, the datasheet, then signoff/pending
 ```
 
 `make` builds its own Python environment under build/venv from requirements.txt, so these two commands need nothing else on a machine with the tools below. Other targets:
@@ -54,11 +61,12 @@ make test      # venv, netlists, layout, extraction and sequencer from source, p
 | Target | What it does |
 |---|---|
 | build | venv, leaf netlists, sequencer, the power stage's GDS and its extracted and merged netlists |
-| stability, wake, large_signal, quiescent, power_down, input_match, bias_ready_threshold | one bench at CORNER (tt by default) |
+| stability, wake, large_signal, model, quiescent, power_down, input_match, bias_ready_threshold | one bench at CORNER (tt by default), with its figures |
 | sequencer | the sequencer's self-checking testbench and reset test in Icarus, once (doc/sequencer.rst) |
 | backoff | the model bench at tt, then build/backoff/backoff_spectrum.png and the ACPR and output of the 16-QAM burst at 6 dB back-off |
 | datasheet | doc/datasheet.rst and its plots from the sign-off run that make test leaves in build/signoff |
 | corners | every row at every corner of the locked limits |
+| model_forms | the model's four AM-AM forms against dense transistor sweeps at the five corners, written to doc/model_forms.rst (about 3 minutes on 5 cores) |
 | layout | build/layout/pa_power_stage.gds from layout/pa_power_stage.tcl |
 | pex | extracts the power stage and prints its wiring capacitance net pair by net pair |
 | layout_png | redraws doc/pa_power_stage_layout.png from the GDS |
@@ -75,9 +83,10 @@ make test      # venv, netlists, layout, extraction and sequencer from source, p
 | Magic | draws the power stage from layout/pa_power_stage.tcl with the kit's device generators, and extracts it (through signoff) |
 | netgen | LVS of the drawn stage (through signoff) |
 | KLayout | the kit's DRC deck (through signoff), and the layout picture through $PYTHON_EXE |
-| Icarus Verilog | compiles rtl/pa_sequencer.sv for d_cosim |
+| Icarus Verilog | compiles rtl/pa_sequencer.sv for d_cosim, and runs the sequencer's testbench and reset test |
+| OpenROAD flow scripts ($FLOW_HOME), Yosys, OpenROAD | the sequencer from RTL to routed layout on sky130_fd_sc_hd (flow/run.py) |
 | SKY130 (sky130A under PDK_ROOT) | g5v0d10v5 devices, cap_mim_m3_1, res_high_po and sky130_fd_sc_hd buffers in the wake benches |
-| Python 3 with numpy, scipy, scikit-rf, pytest | measurement code in pirouette_pa/, layout/merge_fingers.py, crossings/run.py and their tests (requirements.txt) |
+| Python 3 with numpy, scipy, scikit-rf, matplotlib, pytest | measurement and model code in pirouette_pa/, the command benches, the datasheet and its plots, layout/merge_fingers.py, crossings/run.py and their tests (requirements.txt) |
 
 .ci/run checks that the tools are present and runs `make test`, which builds the venv itself.
 
@@ -88,10 +97,12 @@ make test      # venv, netlists, layout, extraction and sequencer from source, p
 | xschem/ | leaf cells: pa_power_stage, pa_driver, pa_bias, pa_level_shifter, pa_bias_ready |
 | spice/ | hand-written levels above them (pa_control, pa_core, pa_top) and the transformer model |
 | layout/ | the power stage's Magic script, the finger merge of its extraction, the wiring report and the picture script |
-| benches/ | ngspice decks and the large-signal command bench |
+| benches/ | ngspice decks and the command benches (large_signal, model, model_forms, sequencer) |
 | rtl/ | pa_sequencer |
-| pirouette_pa/ | measurement code (fundamental power, PAE, compression, mixed-mode mu, search) |
+| tb/ | the sequencer's self-checking testbench and its reset test |
+| flow/ | the sequencer's OpenROAD configuration, constraints and run script |
+| pirouette_pa/ | measurement code (fundamental power, PAE, compression, mixed-mode mu, search), the behavioural model, the 16-QAM burst, the datasheet and its plots |
 | tests/ | pytest tests, cases/ written here, faults/ with the planted faults |
 | signoff/ | pa.toml (the amplifier), pa_power_stage.toml (the drawn stage), pa_flat.toml (stability on the unmerged extraction), the locked limits copies, pending |
 | crossings/ | the configuration and script of the crossings, run outside CI |
-| doc/ | design review table, failure notes, crossings, schematic against extracted figures, layout picture |
+| doc/ | datasheet and its plots, design review table, failure notes, model, sequencer and flow notes, crossings, schematic against extracted figures, layout picture |
