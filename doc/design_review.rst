@@ -178,9 +178,9 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - C4
      - No bench sees the interstage node: with both stages neutralized the four-port reads the output stage alone, and a per-finger driver shows a slightly negative output conductance above 15 GHz at the slow corners. The node stays capacitive, so no oscillation was shown.
      - moderate
-     - None yet. A check of the node admittance at the driver drains at every corner is listed in signoff/pending.
-     - signoff/pending (interstage_node_check).
-     - open
+     - A bench kicks the driver drains with 2 mA for 50 ps, first in opposite and then in the same sense, with the real 50 Ohm terminations and no drive, and compares the ringing 7 ns later with its first peak (benches/interstage_kick.sp).
+     - Rows interstage_ringing_differential and interstage_ringing_common_mode at every corner, at most 0.01 (a mode near 2.4 GHz with a Q above about 11 would keep more).
+     - Differential ringing falls to 1e-6 or less of its first peak and common-mode ringing to 2.4e-4 or less at every corner (signoff sim interstage_kick, extracted stage with merged fingers). The bench shows decay with the real terminations, not unconditional stability of the node.
    * - C5
      - The PAE row at ss_hot and 2.75 V missed mostly because of the driver's rising current, 28% of the dc power there.
      - moderate
