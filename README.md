@@ -29,6 +29,7 @@ The figures below come from `signoff run signoff/pa.toml` as `make test` runs it
 | Differential mu at ss, -40 C, 2.75 V (row of the project's own) | above 1 | | 1.006 | met |
 | Common-mode mu, 10 MHz to 20 GHz | above 1 | 1.196 | 1.179 (ff_hot) | met |
 | Both mu rows with the stage's 240 fingers unmerged (signoff/pa_flat.toml) | above 1 | | mu_dm 1.023, mu_cm 1.119 | met |
+| Ringing at the driver drains 7 ns after a 50 ps kick, against its first peak (rows of the project's own) | at most 0.01 | 5e-10 differential, 2.4e-4 common | 1e-6 (ss_cold), 2.4e-4 (tt, ff_hot) | met |
 | Wake time, enable to gate bias within 5%, 8 mismatch samples | at most 1000 ns | 364 to 367 ns | 390 ns (ss_cold) | met |
 | Falls of bias_ready during a wake, 8 samples | 0 | 0 | 0 | met |
 | Second wake 100 ns after enable falls | at most 1000 ns | | 330 ns (ff_cold) | met |
