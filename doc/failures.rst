@@ -126,6 +126,12 @@ The compression row still misses at ss_hot, 1.63 dB against 1 dB, in the sign-of
 
 The driver compresses even with 1 V of drain headroom (0.9 dB at ss_hot with vdd at 2.75 V), so the class-AB pair's own gm compression dominates, not only its knee. The next step is a driver with a fixed floor current and a larger device, which must be booked against the 17 mA quiescent limit (15.4 mA at tt now).
 
+A fourth look, once the model and the sequencer were built, split the gain between the stages (scratch transients of the sign-off run's netlists at ss_hot, extracted stage). From 4 to 14 dBm output the driver, counted from the available input power to the power into the power-stage gates, loses 2.06 dB, and the power stage gains 0.44 dB. The power stage has only 3.6 to 4.0 dB of gain at ss_hot (5.7 to 6.3 dB at tt), because its 11.9 Ohm gate resistors take most of the 10 dBm that reaches the gates. The driver must therefore deliver 10 dBm at 125 C.
+
+4. A wider driver at the same current (650 and 750 um a side, replica and neutralization scaled) compressed more, 2.66 and 2.92 dB, and a narrower one (400 um) less, 1.40 dB, but with its gain at 14 dBm down to 13.5 dB through the input match. Fewer gate ohms raise the power stage's gain (12 segments, about 8.9 Ohm: 4.9 dB, and 18 segments, about 5.9 Ohm: 5.9 dB at ss_hot), but mu_dm of pa_core then falls to 0.986 and 0.950 at ff_cold on the merged netlist, which reads about 0.02 high.
+
+The row is held by the power stage's stability resistors and the driver's class-AB gm compression together. Closing it needs a stage with more gain per milliwatt of drive at 125 C than these devices give under the mu rows, and it stays pending with its best figure, 1.63 dB.
+
 PAE at ss_hot and 2.75 V
 ------------------------
 PAE at 14 dBm at ss_hot with vdd at 2.75 V, a row of the project's own, missed at 17.8% until the class-B pair went to 6.8 mA at tt, and now meets 18% by 0.01 point. At that point the driver draws about 15 mA, 28% of the dc power, because its bias rises to 11.4 mA at 125 C, and the output load set for 2.25 V leaves the drains 1.24 V above ground at the bottom of the swing. An output load of about 120 Ohm (balun primary 4.9 nH) gave 20.7% but 1.6 dB of compression at 2.25 V, where the drains then reach 0.64 V, and a driver bias rising as T^0.7 gave 17.9% and more compression at 2.25 V. The margin is the thinnest of the met rows.
