@@ -15,7 +15,7 @@ CORNER ?= tt
 # Benches started by signoff run python3 from PATH, so the venv goes first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-BENCHES := large_signal stability wake quiescent power_down input_match wake_iref_off wake_reenable bias_ready_threshold model
+BENCHES := large_signal stability wake quiescent power_down input_match wake_iref_off wake_reenable bias_ready_threshold model interstage_kick
 
 .PHONY: all build venv test pytest signoff typ corners crossings flow $(BENCHES) sequencer model_forms backoff datasheet clean
 

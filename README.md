@@ -62,7 +62,7 @@ make test      # venv, netlists, layout, extraction and sequencer from source, p
 | Target | What it does |
 |---|---|
 | build | venv, leaf netlists, sequencer, the power stage's GDS and its extracted and merged netlists |
-| stability, wake, large_signal, model, quiescent, power_down, input_match, bias_ready_threshold | one bench at CORNER (tt by default), with its figures |
+| stability, wake, large_signal, model, interstage_kick, quiescent, power_down, input_match, bias_ready_threshold | one bench at CORNER (tt by default), with its figures |
 | sequencer | the sequencer's self-checking testbench and reset test in Icarus, once (doc/sequencer.rst) |
 | backoff | the model bench at tt, then build/backoff/backoff_spectrum.png and the ACPR and output of the 16-QAM burst at 6 dB back-off |
 | datasheet | doc/datasheet.rst and its plots from the sign-off run that make test leaves in build/signoff |
