@@ -835,12 +835,15 @@ def model_lines(models, missing, tt_model):
     lines = heading("Behavioural model")
     lines += paragraph(
         "The model is memoryless. At each corner benches/model.py runs single-tone transients",
-        "of the extracted pa_top at 2.44 GHz and a .noise run, and pirouette_pa/model.py fits",
-        "a Rapp curve, a Saleh curve and a cubic polynomial of gain in dB to the points. The",
-        "form with the least rms gain error is kept. AM-PM is a quadratic in input power, and",
-        "the output noise floor comes from .noise. One more transient, at the input where the",
-        "model gives 14 dBm, checks the model against the transistors (the model_agreement row).",
-        "ngspice has no periodic noise analysis, so the noise figure is an estimate from .noise.")
+        "of the extracted pa_top at 2.44 GHz and a .noise run. pirouette_pa/model.py takes the",
+        "gain in dB as a monotone cubic through the points, the form that make model_forms chose",
+        "against dense transistor sweeps (doc/model_forms.rst). AM-PM is a quadratic in input",
+        "power, and the output noise floor comes from .noise. One more transient, at the input",
+        "where the model gives 14 dBm, checks the model against the transistors (the",
+        "model_agreement row). The held-out error is the rms error of the chosen form at each",
+        "inner fit point when that point is kept out of the fit. ngspice has no periodic noise",
+        "analysis, so the noise figure is an estimate from .noise. doc/model.rst gives the",
+        "equations.")
     fit_rows, figure_rows = [], []
     for corner, found in models.items():
         log = found.folder / "command.log"
@@ -848,13 +851,13 @@ def model_lines(models, missing, tt_model):
         check_gain = figure(found.figures, "check_gain_db", log)
         model_gain = figure(found.figures, "model_gain_high_db", log)
         fit_rows.append([corner, amam.name, str(len(found.fitted.input_dbm)),
-                         number(amam.rms_error_db), number(amam.max_error_db), number(model_gain),
+                         number(found.model.form_errors_db.get(amam.name, math.nan)), number(model_gain),
                          number(check_gain), number(figure(found.figures, "gain_error_db", log))])
         figure_rows.append([corner] + [number(figure(found.figures, name, log)) for name in
                                        ("op1db_dbm", "am_pm_high_deg", "noise_floor_dbm_hz",
                                         "noise_figure_db", "backoff_output_dbm", "acpr_dbc")])
-    lines += list_table(["Corner", "AM-AM form", "Fit points", "Rms fit error (dB)",
-                         "Largest fit error (dB)", "Model gain at 14 dBm (dB)",
+    lines += list_table(["Corner", "AM-AM form", "Fit points", "Held-out error (dB)",
+                         "Model gain at 14 dBm (dB)",
                          "Transistor gain (dB)", "Difference (dB)"], fit_rows)
     lines += list_table(["Corner", "OP1dB (dBm)", "AM-PM from the lowest point to 14 dBm (deg)",
                          "Noise floor (dBm/Hz)", "Noise figure (dB)",
