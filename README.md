@@ -48,7 +48,7 @@ The figures below come from `signoff run signoff/pa.toml` as `make test` runs it
 
 Gain at 4 dBm output spans 17.0 dB (ss_hot) to 20.0 dB (ss_cold), 3.0 dB over the five corners, where the first cut spanned 8.8 dB. At typical the pair sits at a peak drain-source voltage of 3.9 V and a peak drain-gate voltage of 3.3 V at 14 dBm (4.2 V and 3.8 V at worst, ss_hot at 2.75 V and ff_hot), against the 10.5 V rating. The drawn stage alone meets its own row in signoff/pa_power_stage.toml (DRC, LVS and extraction pass, and its differential mu fed through the interstage secondary is 1.005 at ff_cold and 1.05 at tt). doc/extracted.rst sets the schematic and extracted figures side by side, doc/crossings.rst holds the runs outside the locked corners, and doc/failures.rst the design failures met so far. The behavioural model (doc/model.rst) takes its parameters from pa_top's transistors at each corner and holds its gain within 0.03 dB of a check transient, and its OP1dB misses at ss_hot for the same reason as the compression row. The sequencer's testbench, reset test and flow are described in doc/sequencer.rst and doc/sequencer_flow.rst. doc/datasheet.rst is generated from the sign-off run with its plots. signoff/pending lists the open rows with their figures, the planted balun fault that waits for model_op1db, and the crossing misses.
 
-One 25 ns single-tone transient of pa_top at 14 dBm output takes 8.4 s of wall time on one thread with the extracted, finger-merged stage, against the 30 s budget (ngspice 45, `set num_threads=1`, a deck of the large_signal search at tt run alone on an idle machine, SKY130 model loading included). The same deck takes 7.8 s with the stage's schematic and 33.3 s with the 240 fingers unmerged. The whole of `.ci/run` on a clean clone with shared/ beside it and an empty HOME, the venv and `make test` included, took 2 min 58 s of wall time on 8 cores.
+One 25 ns single-tone transient of pa_top at 14 dBm output takes 8.4 s of wall time on one thread with the extracted, finger-merged stage, against the 30 s budget (ngspice 45, `set num_threads=1`, a deck of the large_signal search at tt run alone on an idle machine, SKY130 model loading included). The same deck takes 7.8 s with the stage's schematic and 33.3 s with the 240 fingers unmerged. The whole of `.ci/run` on a clean clone with shared/ beside it and an empty HOME, the venv, `make test` and the datasheet included, took 10 min 7 s of wall time on 8 cores (commit 601abec). Of that, the amplifier's rows took 341 s, with the model at five corners, the sequencer's flow and the kick bench added, and its planted faults 176 s. doc/datasheet.rst and its plots are the ones that run wrote.
 
 ## Use
 
