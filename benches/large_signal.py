@@ -6,9 +6,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from pirouette_pa import single_tone  # noqa: E402
-from pirouette_pa.records import RecordError, figure_lines  # noqa: E402
 from pirouette_pa.search import secant_search, seed_from_gain  # noqa: E402
-from pirouette_pa.tone_bench import ToneBench  # noqa: E402
+from pirouette_pa.tone_bench import ToneBench, run_bench  # noqa: E402
 
 LOW_START_DBM = -14.0
 
@@ -49,16 +48,5 @@ class Bench(ToneBench):
         return figures
 
 
-def main():
-    bench = Bench()
-    try:
-        figures = bench.run()
-    except (RuntimeError, RecordError, ValueError) as error:
-        bench.note(f"large_signal: {error}")
-        sys.exit(1)
-    bench.log.close()
-    print("\n".join(figure_lines(figures)))
-
-
 if __name__ == "__main__":
-    main()
+    run_bench(Bench)

@@ -12,8 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from pirouette_pa import noise, single_tone  # noqa: E402
 from pirouette_pa.burst import backoff_case, spectrum  # noqa: E402
 from pirouette_pa.model import CHOSEN_FORM, Points, fit_model, write_points  # noqa: E402
-from pirouette_pa.records import RecordError, figure_lines, read_wrdata  # noqa: E402
-from pirouette_pa.tone_bench import ToneBench  # noqa: E402
+from pirouette_pa.records import RecordError, read_wrdata  # noqa: E402
+from pirouette_pa.tone_bench import ToneBench, run_bench  # noqa: E402
 
 # Fit points: the first at about 10 dB below the 4 dBm point of a typical gain,
 # the last 3 dB beyond the 14 dBm point, with 1.5 dB for the compression there
@@ -155,7 +155,6 @@ class Bench(ToneBench):
         figures["acpr_dbc"] = case.acpr_dbc
         if math.isfinite(case.acpr_dbc):
             figures["backoff_above_range_pct"] = 100 * model.share_above_range(case.input_envelope)
-        if math.isfinite(case.acpr_dbc):
             self.write_spectra(case)
 
         figures["fit_points"] = len(points)
@@ -171,16 +170,5 @@ class Bench(ToneBench):
                    header="frequency_hz,input_w_per_hz,output_w_per_hz", comments="")
 
 
-def main():
-    bench = Bench()
-    try:
-        figures = bench.run()
-    except (RuntimeError, RecordError, ValueError) as error:
-        bench.note(f"model: {error}")
-        sys.exit(1)
-    bench.log.close()
-    print("\n".join(figure_lines(figures)))
-
-
 if __name__ == "__main__":
-    main()
+    run_bench(Bench)

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from . import power, single_tone
-from .records import read_transient
+from .records import RecordError, figure_lines, read_transient
 
 STOP_S = 25e-9
 STEP_S = 1e-12
@@ -135,3 +135,15 @@ class ToneBench:
         return single_tone.measure_point(time, traces, input_dbm, OUTPUT, self.supplies,
                                          VDD_CURRENT, DRAINS, GATES, stop=STOP_S,
                                          driver_drains=DRIVER_DRAINS, gate_feeds=GATE_FEEDS)
+
+
+def run_bench(bench_class):
+    """Run a tone bench and print its figures, or note the failure and exit 1."""
+    bench = bench_class()
+    try:
+        figures = bench.run()
+    except (RuntimeError, RecordError, ValueError) as error:
+        bench.note(f"{Path(sys.argv[0]).stem}: {error}")
+        sys.exit(1)
+    bench.log.close()
+    print("\n".join(figure_lines(figures)))
