@@ -18,6 +18,7 @@ import numpy as np
 
 from . import plots
 from .model import CHOSEN_FORM, fit_model, read_points
+from . import records
 from .records import RecordError, read_sparameters, read_transient
 from .stability import HIGH_HZ, LOW_HZ, mixed_mode, mu
 
@@ -281,20 +282,10 @@ def read_values(path):
 
 def read_figures(path):
     """The "name = value" lines of a bench log, the last of each name."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no such log")
-    figures = {}
-    for line in path.read_text(errors="replace").splitlines():
-        found = re.fullmatch(r"\s*([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*", line)
-        if found:
-            try:
-                figures[found.group(1)] = float(found.group(2))
-            except ValueError:
-                raise DatasheetError(f"{path}: {line.strip()!r} is not a number") from None
-    if not figures:
-        raise DatasheetError(f"{path}: no figure lines")
-    return figures
+    try:
+        return records.read_figures(path)
+    except RecordError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def figure(figures, name, path):

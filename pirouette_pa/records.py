@@ -1,6 +1,7 @@
 """Readers for ngspice wrdata files and the figure lines that benches print."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -99,6 +100,24 @@ def read_sparameters(path, ports):
         _match(names[2 + 2 * k], name, path)
     values = data[:, 1::2] + 1j * data[:, 2::2]
     return data[:, 0], values.reshape(-1, ports, ports)
+
+
+def read_figures(path):
+    """The "name = value" lines of a bench log, the last of each name."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such log")
+    figures = {}
+    for line in path.read_text(errors="replace").splitlines():
+        found = re.fullmatch(r"\s*([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*", line)
+        if found:
+            try:
+                figures[found.group(1)] = float(found.group(2))
+            except ValueError:
+                raise RecordError(f"{path}: {line.strip()!r} is not a number") from None
+    if not figures:
+        raise RecordError(f"{path}: no figure lines")
+    return figures
 
 
 def figure_lines(figures):
