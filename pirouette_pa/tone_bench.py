@@ -33,8 +33,8 @@ SETUP = """\
 .include {netlist}
 .include {pa_top}
 
-xdut rf_in rf_out vdd 0 vdd_logic iref vthreshold en_bias en_driver en_power bias_ready pa_top
-
+xdut rf_in rf_out vdd {vss} vdd_logic iref vthreshold en_bias en_driver en_power bias_ready pa_top
+{ground}
 * supplies, threshold and reference current
 .include {supplies}
 .include {reference}
@@ -49,10 +49,10 @@ cbias_ready bias_ready 0 5f
 TRANSIENT = """\
 * pa_top single tone at 2.44 GHz, {input_dbm:.4f} dBm available ({label})
 {setup}
-* 50 Ohm source ramped over two cycles, 50 Ohm load
+* 50 Ohm source ramped over two cycles, and the load
 bsource source 0 v = {amplitude:.9g}*min(time/{ramp:.9g},1)*sin({omega:.9g}*time)
 rsource source rf_in 50
-rload rf_out 0 50
+{load}
 
 .save {saves}
 .tran {step:g} {stop:g} 0 {largest:g}
@@ -78,6 +78,11 @@ def environment(name):
 
 
 class ToneBench:
+    # Load on rf_out, and the inductance between the macro's vss and the ground
+    # that the supplies and the RF source and load return to (0: vss is that ground)
+    load = "rload rf_out 0 50"
+    ground_lead_h = 0.0
+
     def __init__(self, log_name):
         self.folder = Path(environment("SIGNOFF_DIR")).resolve()
         root = Path.cwd()
@@ -98,13 +103,17 @@ class ToneBench:
         print(text, file=sys.stderr, flush=True)
 
     def setup(self):
+        if self.ground_lead_h > 0:
+            vss, ground = "vss_macro", f"lground vss_macro 0 {self.ground_lead_h:g}\n"
+        else:
+            vss, ground = "0", ""
         return SETUP.format(header=self.header, netlist=self.netlist, pa_top=self.pa_top,
-                            supplies=self.supply_file, reference=self.reference)
+                            supplies=self.supply_file, reference=self.reference, vss=vss, ground=ground)
 
     def deck(self, label, input_dbm):
         period = 1 / single_tone.TONE_HZ
         return TRANSIENT.format(
-            label=label, input_dbm=input_dbm, setup=self.setup(),
+            label=label, input_dbm=input_dbm, setup=self.setup(), load=self.load,
             amplitude=power.source_amplitude(input_dbm), ramp=RAMP_CYCLES * period,
             omega=2 * math.pi * single_tone.TONE_HZ, saves=" ".join(VECTORS),
             step=STEP_S, stop=STOP_S, largest=LARGEST_STEP_S, record=f"{label}.txt",

@@ -15,6 +15,19 @@ xcore drv_in_p drv_in_n out_p out_n bias_driver vdd vdd_logic vss iref vthreshol
 
 * Output balun, about 110 Ohm differential at the drains. A higher load would
 * raise efficiency at 2.75 V but clip the drains at 2.25 V and 125 C.
-xout_balun out_p out_n vdd rf_out vss out_sct pa_transformer lp=4.5n ls=1.7n
+xout_balun out_p out_n out_tap rf_out vss out_sct pa_transformer lp=4.5n ls=1.7n
+
+* Output tap decoupling, at least 20 pF at the low cap corner. With the
+* supply lead it resonates near 1.5 GHz at about 4.6 Ohm in common mode at
+* both drains, so a 6 Ohm, 70 pF damper sits beside it.
+xdecouple_1 out_tap vss sky130_fd_pr__cap_mim_m3_1 W=76 L=76 MF=1
+xdecouple_2 out_tap vss sky130_fd_pr__cap_mim_m3_1 W=76 L=76 MF=1
+xdamper_r out_tap damper vss sky130_fd_pr__res_high_po W=90 L=0.5
+xdamper_1 damper vss sky130_fd_pr__cap_mim_m3_1 W=132 L=132 MF=1
+xdamper_2 damper vss sky130_fd_pr__cap_mim_m3_1 W=132 L=132 MF=1
+
+* Estimated supply lead to the output tap, outside the macro
+lsupply out_tap supply_lead 0.5n
+rsupply supply_lead vdd 0.1
 xctune rf_out vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
 .ends pa_top
