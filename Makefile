@@ -15,7 +15,7 @@ CORNER ?= tt
 # Benches started by signoff run python3 from PATH, so the venv goes first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-BENCHES := large_signal stability wake quiescent power_down input_match wake_iref_off wake_reenable bias_ready_threshold model interstage_kick
+BENCHES := large_signal stability wake quiescent power_down input_match wake_iref_off wake_reenable bias_ready_threshold model ringing
 
 .PHONY: all build venv test pytest signoff typ corners crossings flow $(BENCHES) sequencer model_forms backoff datasheet clean
 
@@ -70,8 +70,10 @@ $(SEQUENCER): rtl/pa_sequencer.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s pa_sequencer -o $@ $<
 
-# Everything from source, then sign-off
-test: build pytest signoff datasheet
+# Everything from source, then sign-off. The datasheet of the run goes under
+# build/, so that the test leaves the working tree as it found it.
+test: build pytest signoff
+	$(PYTHON) -m pirouette_pa.datasheet --run build/signoff --out build/datasheet
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
@@ -97,7 +99,8 @@ backoff: build
 	signoff sim signoff/pa.toml model --corner tt --out build/backoff
 	$(PYTHON) -m pirouette_pa.plots backoff build/backoff/spec/model/tt build/backoff/backoff_spectrum.png
 
-# doc/datasheet.rst and its plots from the sign-off run that make test leaves
+# doc/datasheet.rst and its plots from the sign-off run that make test leaves,
+# the one target that rewrites them
 datasheet: venv
 	@test -f build/signoff/pa/report.json || { echo "error: no sign-off run in build/signoff (make test runs it)" >&2; exit 1; }
 	$(PYTHON) -m pirouette_pa.datasheet --run build/signoff --out doc

@@ -51,7 +51,7 @@ MARKS = {
 DEFAULT_MARK = "extracted"
 
 # Order of the characteristics table, by bench
-BENCH_ORDER = ["large_signal", "input_match", "stability", "power_stage_stability", "interstage_kick", "quiescent",
+BENCH_ORDER = ["large_signal", "input_match", "stability", "power_stage_stability", "ringing", "quiescent",
                "power_down", "wake", "wake_reenable", "wake_iref_off", "bias_ready_threshold",
                "model", "sequencer", "sequencer_flow"]
 
