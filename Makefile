@@ -17,7 +17,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 BENCHES := large_signal stability wake quiescent power_down input_match wake_iref_off wake_reenable bias_ready_threshold model interstage_kick
 
-.PHONY: all build venv test pytest signoff typ corners crossings flow $(BENCHES) sequencer model_forms backoff datasheet clean
+.PHONY: all build venv test pytest signoff typ corners crossings flow $(BENCHES) sequencer model_forms load_mismatch backoff datasheet clean
 
 all: build
 
@@ -128,6 +128,20 @@ model_forms: build
 	done; status=0; for job in $$jobs; do wait $$job || status=1; done; \
 	cat build/model_forms.*.log; exit $$status
 	$(PYTHON) benches/model_forms.py --report build/model_forms doc/model_forms.rst
+
+# pa_top into VSWR 2:1 and 3:1 loads at eight phases, at the matched 14 dBm
+# drive, into doc/load_mismatch.rst (three corners on one core each)
+LOAD_MISMATCH_CORNERS := tt ss_hot ff_hot
+load_mismatch: build
+	rm -rf build/load_mismatch
+	@jobs=""; for corner in $(LOAD_MISMATCH_CORNERS); do \
+		signoff sim benches/load_mismatch.toml load_mismatch --corner $$corner -j 1 \
+			--out build/load_mismatch/$$corner > build/load_mismatch.$$corner.log 2>&1 & \
+		jobs="$$jobs $$!"; \
+	done; status=0; for job in $$jobs; do wait $$job || status=1; done; \
+	cat build/load_mismatch.*.log; exit $$status
+	$(PYTHON) benches/load_mismatch.py --report build/load_mismatch doc/load_mismatch.rst \
+		$$(git describe --always --dirty)
 
 clean:
 	rm -rf build

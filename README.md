@@ -68,6 +68,7 @@ make test      # venv, netlists, layout, extraction and sequencer from source, p
 | datasheet | doc/datasheet.rst and its plots from the sign-off run that make test leaves in build/signoff |
 | corners | every row at every corner of the locked limits |
 | model_forms | the model's four AM-AM forms against dense transistor sweeps at the five corners, written to doc/model_forms.rst (about 3 minutes on 5 cores) |
+| load_mismatch | pa_top at the matched 14 dBm drive into VSWR 2:1 and 3:1 loads at eight phases, at tt, ss_hot and ff_hot, written to doc/load_mismatch.rst (3 cores) |
 | layout | build/layout/pa_power_stage.gds from layout/pa_power_stage.tcl |
 | pex | extracts the power stage and prints its wiring capacitance net pair by net pair |
 | layout_png | redraws doc/pa_power_stage_layout.png from the GDS |
@@ -98,7 +99,7 @@ make test      # venv, netlists, layout, extraction and sequencer from source, p
 | xschem/ | leaf cells: pa_power_stage, pa_driver, pa_bias, pa_level_shifter, pa_bias_ready |
 | spice/ | hand-written levels above them (pa_control, pa_core, pa_top) and the transformer model |
 | layout/ | the power stage's Magic script, the finger merge of its extraction, the wiring report and the picture script |
-| benches/ | ngspice decks and the command benches (large_signal, model, model_forms, sequencer) |
+| benches/ | ngspice decks and the command benches (large_signal, model, model_forms, load_mismatch, sequencer) |
 | rtl/ | pa_sequencer |
 | tb/ | the sequencer's self-checking testbench and its reset test |
 | flow/ | the sequencer's OpenROAD configuration, constraints and run script |
