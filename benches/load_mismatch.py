@@ -152,8 +152,9 @@ ROWS = [
     ("PAE, largest (%)", "pae_max_pct", "{:.1f}"),
     ("Peak drain-source voltage (V)", "peak_vds_max_v", "{:.2f}"),
     ("Peak drain-gate voltage (V)", "peak_vdg_max_v", "{:.2f}"),
-    ("Drain ringing 3 to 5 ns after removal, against the driven swing", "ring_ratio_max", "{:.1e}"),
-    ("The same, 4 to 5 ns after removal", "ring_late_ratio_max", "{:.1e}"),
+    ("Differential drain ringing 3 to 5 ns after the ramp, against the driven swing", "ring_ratio_max",
+     "{:.1e}"),
+    ("The same, 4 to 5 ns after the ramp", "ring_late_ratio_max", "{:.1e}"),
     ("Delivered power, last 12 cycles of drive against the 12 before, largest change (dB)", "drift_max_db", "{:.3f}"),
 ]
 
@@ -167,7 +168,7 @@ def corner_table(corner, figures):
              f"Drive {figures['pin_dbm']:.2f} dBm available, {figures['pout_matched_dbm']:.2f} dBm"
              f" and {figures['pae_matched_pct']:.1f}% PAE into the matched load. Into the matched"
              f" load the drains ring down to {formatted('{:.1e}', figures['ring_ratio_matched'])}"
-             f" of their driven swing 3 to 5 ns after removal"
+             f" of their driven swing 3 to 5 ns after the ramp"
              f" ({formatted('{:.1e}', figures['ring_late_ratio_matched'])} 4 to 5 ns after),"
              f" and the peak drain-source voltage is"
              f" {figures['peak_vds_matched_v']:.2f} V.", ""]
@@ -207,12 +208,13 @@ def report(folder, output, commit):
              "The drive is held at the available input power that gives 14 dBm into the matched"
              " 50 Ohm load at the corner, found by the same secant search as the large-signal bench"
              " (at most four transients). Each transient drives the tone for 25 ns, as the matched"
-             " bench does, and ramps it down over one cycle. Power, PAE and the peak voltages are"
-             " taken over the last 12 cycles of drive, and the peak voltages also over the"
-             " 5 ns after it. Delivered power is that in the load resistor, and PAE counts every"
-             " supply. Ringing is half the peak-to-peak differential drain voltage from 3 to 5 ns"
-             " after the drive is removed, divided by the same under drive. The first reflection"
-             " returns within 0.16 ns, long before the window.",
+             " bench does, then ramps it down over one cycle, and the record is lengthened to"
+             " 30 ns to follow the ringing. Power, PAE and the peak voltages are taken over the"
+             " last 12 cycles before the ramp, and the peak voltages also over the 5 ns after it."
+             " Delivered power is that in the load resistor, and PAE counts every supply. Ringing"
+             " is half the peak-to-peak differential drain voltage from 3 to 5 ns after the ramp"
+             " starts (and from 4 to 5 ns, to show its decay), divided by the same under drive."
+             " The first reflection returns within 0.16 ns, long before the window.",
              "",
              f"The peak voltages are to be read against the {single_tone.VDS_RATING_V:g} V rating"
              " of the nfet_g5v0d10v5 device. A figure of nan could not be measured.",
@@ -221,7 +223,8 @@ def report(folder, output, commit):
              " stage (capacitance only) and the other leaf cells from their schematics, made by"
              " ``make load_mismatch``, which runs"
              " ``signoff sim benches/load_mismatch.toml load_mismatch --corner CORNER -j 1``"
-             f" at {', '.join(CORNERS)}. The three corners took {transients:.0f} transients and"
+             " at tt (2.5 V, 27 C), ss_hot (2.25 V, 125 C) and ff_hot (2.75 V, 125 C), with the"
+             f" corner definitions of the locked limits. The three corners took {transients:.0f} transients and"
              f" {cpu / 60:.0f} min of CPU in all.",
              ""]
     for corner in CORNERS:
