@@ -27,11 +27,14 @@ CROSSINGS = {
     "ff_hot_low_supply": "ff, res and cap low, 2.25 V, 125 C, vdd_logic 1.62 V",
     "ss_cold_high_supply": "ss, res and cap high, 2.75 V, -40 C, vdd_logic 1.62 V",
 }
-CORNER_BENCHES = ["stability", "large_signal", "quiescent", "power_down", "wake", "bias_ready_threshold"]
+CORNER_BENCHES = ["stability", "large_signal", "ringing", "quiescent", "power_down", "wake",
+                  "bias_ready_threshold"]
 NOMINAL_BENCHES = {"wake", "bias_ready_threshold"}
 VARIANT_BENCHES = ["stability", "large_signal"]
 NEUTRALIZATION_FACTORS = [0.7, 0.85, 1.15, 1.3]
 LEAD_FACTORS = [0.5, 2.0]
+SUPPLY_LEAD_H = 1e-9
+GROUND_LEAD_H = 0.1e-9
 AS_DRAWN = "tt_as_drawn"
 
 # Columns of each bench family, in the order of the tables
@@ -41,6 +44,8 @@ FAMILIES = [
     ("Large signal", "large_signal",
      ["pout_high_dbm", "gain_low_db", "gain_high_db", "compression_db", "pae_high_pct",
       "lowest_drain_v", "lowest_driver_drain_v"]),
+    ("Ringing", "ringing",
+     ["interstage_diff_decay", "interstage_common_decay", "output_diff_decay", "output_common_decay"]),
     ("Quiescent current", "quiescent",
      ["idd_ma", "idd_power_ma", "idd_driver_ma", "idd_control_ma"]),
     ("Power-down current", "power_down", ["idd_ua", "iref_ua"]),
@@ -73,6 +78,7 @@ class Variant:
     name: str
     description: str
     edit: object
+    benches: list = field(default_factory=lambda: list(VARIANT_BENCHES))
     runs: list = field(default_factory=list)
     failure: str = ""
     detail: str = ""
@@ -151,22 +157,57 @@ def spice_number(text):
     return float(match.group(1)) * suffixes.get(match.group(2), 1.0)
 
 
+def henry_text(henry):
+    return f"{henry * 1e9:.6g}n"
+
+
+def scale_inductors(path, factor):
+    lines = path.read_text().splitlines()
+    scaled = []
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0][0].lower() == "l":
+            words[3] = henry_text(spice_number(words[3]) * factor)
+            lines[index] = " ".join(words)
+            scaled.append(f"{words[0]} {words[3]}")
+    if not scaled:
+        raise RuntimeError(f"{path.name} has no inductor")
+    path.write_text("\n".join(lines) + "\n")
+    return scaled
+
+
 def lead_edit(factor):
     def edit(tree):
-        path = tree / "spice" / "pa_core.spice"
-        lines = path.read_text().splitlines()
         scaled = []
-        for index, line in enumerate(lines):
-            words = line.split()
-            if words and words[0][0].lower() == "l":
-                henry = spice_number(words[3]) * factor
-                words[3] = f"{henry * 1e9:.6g}n"
-                lines[index] = " ".join(words)
-                scaled.append(f"{words[0]} {words[3]}")
-        if not scaled:
-            raise RuntimeError("pa_core.spice has no inductor")
-        path.write_text("\n".join(lines) + "\n")
+        for name in ("pa_core.spice", "pa_top.spice"):
+            scaled += scale_inductors(tree / "spice" / name, factor)
         return ", ".join(scaled)
+    return edit
+
+
+# The supply leads of the two transformer taps, set to one value
+SUPPLY_LEADS = [("pa_core.spice", "lfeed"), ("pa_top.spice", "lsupply")]
+
+
+def supply_lead_edit(henry):
+    def edit(tree):
+        changed = []
+        for name, inductor in SUPPLY_LEADS:
+            path = tree / "spice" / name
+            drawn = re.findall(rf"(?m)^{inductor} \S+ \S+ (\S+)$", path.read_text())
+            if len(drawn) != 1:
+                raise RuntimeError(f"{name}: expected one {inductor}, found {len(drawn)}")
+            replace_counted(path, rf"(?m)^({inductor} \S+ \S+) \S+$", rf"\g<1> {henry_text(henry)}", 1)
+            changed.append(f"{inductor} {henry_text(henry)} ({drawn[0]} as drawn)")
+        return ", ".join(changed)
+    return edit
+
+
+def ground_lead_edit(henry):
+    def edit(tree):
+        path = tree / "pirouette_pa" / "tone_bench.py"
+        replace_counted(path, r"(?m)^    ground_lead_h = 0\.0$", f"    ground_lead_h = {henry:g}", 1)
+        return f"ToneBench.ground_lead_h {henry:g} H in pirouette_pa/tone_bench.py (0 as drawn)"
     return edit
 
 
@@ -180,7 +221,21 @@ def variants():
         listed.append(Variant(f"cn_{factor_name(factor)}", f"Cn x{factor:g}", neutralization_edit(factor)))
     for factor in LEAD_FACTORS:
         listed.append(Variant(f"leads_{factor_name(factor)}", f"leads x{factor:g}", lead_edit(factor)))
+    listed.append(Variant(f"supply_leads_{factor_name(SUPPLY_LEAD_H * 1e9)}n",
+                          f"supply leads {SUPPLY_LEAD_H * 1e9:g} nH", supply_lead_edit(SUPPLY_LEAD_H),
+                          benches=["stability", "large_signal", "ringing"]))
+    listed.append(Variant(f"ground_lead_{factor_name(GROUND_LEAD_H * 1e9)}n",
+                          f"shared ground {GROUND_LEAD_H * 1e9:g} nH", ground_lead_edit(GROUND_LEAD_H),
+                          benches=["large_signal"]))
     return listed
+
+
+def drawn_benches(variant_list):
+    """Every bench that some variant runs, so that each has its as-drawn reference."""
+    benches = []
+    for variant in variant_list:
+        benches += [bench for bench in variant.benches if bench not in benches]
+    return benches
 
 
 def build_variant(variant):
@@ -372,7 +427,9 @@ def write_document(corner_runs, variant_list, drawn_runs, rows, seconds):
         "ranges allow beyond the five locked corners. Each block's shortest bench runs once at each of "
         "them, outside CI, through crossings/crossings.toml, which simulates the same netlists as "
         "signoff/pa.toml with the extracted and finger-merged power stage. A figure with a limit is "
-        "followed by the word that signoff printed for it against the limit of the locked row. Wake "
+        "followed by the word that signoff printed for it against the limit of the locked row. The "
+        "ringing has no locked row, and its four figures are judged against the rows of the project's "
+        "own in signoff/pa.toml, at most 0.01 of the first peak 7 ns after the kick. Wake "
         "and the comparator threshold run with nominal devices (no mismatch samples). The specification "
         "states the quiescent current at the typical corner only, so its value at a crossing is "
         "reported and binds no locked row.",
@@ -381,29 +438,33 @@ def write_document(corner_runs, variant_list, drawn_runs, rows, seconds):
     lines += simple_table(["Crossing", "Conditions"], [[name, text] for name, text in CROSSINGS.items()])
     lines += [
         "",
-        "At the typical corner the tree itself is varied, since these variants change netlists. Each "
-        "variant is a copy of the tracked files under build/crossings/ that is edited, built with "
-        "``make build`` and simulated there. The neutralization capacitors are redrawn with their "
-        "side scaled by the square root of the factor, in layout/pa_power_stage.tcl "
+        "At the typical corner the tree itself is varied, since these variants change netlists and "
+        "benches. Each variant is a copy of the tracked files under build/crossings/ that is edited, "
+        "built with ``make build`` and simulated there. The neutralization capacitors are redrawn with "
+        "their side scaled by the square root of the factor, in layout/pa_power_stage.tcl "
         "(neutralization_side) and in the two MIM instances of xschem/pa_power_stage.sch, so the "
         "extraction and its wiring capacitance follow. The area then scales exactly by the factor, "
-        "and the kit's perimeter term keeps the capacitance within 0.5% of it. The lead inductances "
-        "are every inductor of "
-        "spice/pa_core.spice. tt_as_drawn is the unchanged tree at the typical corner.",
+        "and the kit's perimeter term keeps the capacitance within 0.5% of it. The lead variants "
+        "scale every inductor of spice/pa_core.spice and the supply lead of the output tap in "
+        "spice/pa_top.spice (lsupply) by one factor. The supply-lead variant sets the leads that "
+        "feed both taps from vdd (lfeed to the interstage primary, lsupply to the output balun) "
+        "to one value and leaves the others as drawn. The shared-ground variant puts an inductor "
+        "between the macro's vss and the ground that the supplies and the RF source and load "
+        "return to, in the tone benches only, so its drain voltages are read against that outer "
+        "ground. tt_as_drawn is the unchanged tree at the typical corner, run with every bench that "
+        "a variant runs.",
         "",
     ]
-    variant_rows = [[AS_DRAWN, "unchanged"]]
+    variant_rows = [[AS_DRAWN, "unchanged", ", ".join(drawn_benches(variant_list))]]
     for variant in variant_list:
         change = variant.detail or f"not built ({variant.failure})"
-        variant_rows.append([variant.name, f"{variant.description}: {change}"])
-    lines += simple_table(["Variant", "Change"], variant_rows)
+        variant_rows.append([variant.name, f"{variant.description}: {change}", ", ".join(variant.benches)])
+    lines += simple_table(["Variant", "Change", "Benches"], variant_rows)
     lines.append("")
 
     variant_runs = [run for variant in variant_list for run in variant.runs]
     for title, bench, columns in FAMILIES:
-        runs = [run for run in corner_runs if run.bench == bench]
-        if bench in VARIANT_BENCHES:
-            runs += [run for run in drawn_runs + variant_runs if run.bench == bench]
+        runs = [run for run in corner_runs + drawn_runs + variant_runs if run.bench == bench]
         lines += family_section(title, bench, columns, runs, rows)
 
     failures = sum(1 for run in corner_runs + drawn_runs + variant_runs if run.failure)
@@ -422,13 +483,13 @@ def main():
 
     corner_runs = [Run(crossing, bench, ROOT, crossing, WORK / "runs" / f"{crossing}.{bench}")
                    for bench in CORNER_BENCHES for crossing in CROSSINGS]
-    drawn_runs = [Run(AS_DRAWN, bench, ROOT, "tt", WORK / "runs" / f"{AS_DRAWN}.{bench}")
-                  for bench in VARIANT_BENCHES]
     variant_list = variants()
+    drawn_runs = [Run(AS_DRAWN, bench, ROOT, "tt", WORK / "runs" / f"{AS_DRAWN}.{bench}")
+                  for bench in drawn_benches(variant_list)]
     for variant in variant_list:
         tree = WORK / variant.name
         variant.runs = [Run(variant.name, bench, tree, "tt", tree / "build" / "crossings" / bench)
-                        for bench in VARIANT_BENCHES]
+                        for bench in variant.benches]
 
     # Variants first, since each builds before it simulates
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
