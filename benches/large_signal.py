@@ -13,6 +13,8 @@ LOW_START_DBM = -14.0
 
 
 class Bench(ToneBench):
+    drive_budget = True
+
     def __init__(self):
         super().__init__("search.log")
 
@@ -43,6 +45,7 @@ class Bench(ToneBench):
                           f" {search.closest.output_dbm:.4f} dBm")
 
         figures = single_tone.figures(low, high)
+        figures.update(single_tone.budget_figures(low, high))
         figures["transients"] = len(self.cpu_seconds)
         figures["seconds_per_transient"] = sum(self.cpu_seconds) / len(self.cpu_seconds)
         return figures

@@ -50,6 +50,7 @@ class Window:
         self.time = time
         self.frequency = frequency
         self.start = end - span
+        self.points_per_cycle = points_per_cycle
         count = cycles * points_per_cycle
         self.grid = self.start + np.arange(count) * (span / count)
         self.inside = time >= self.start
@@ -62,10 +63,12 @@ class Window:
             raise RecordError("non-finite value in a trace")
         return CubicSpline(self.time, values)(self.grid)
 
-    def phasor(self, values):
-        """Complex peak amplitude of the fundamental, by DFT at exactly the tone frequency."""
+    def phasor(self, values, harmonic=1):
+        """Complex peak amplitude of the fundamental or a harmonic, by DFT at exactly that frequency."""
+        if not (isinstance(harmonic, int) and 1 <= harmonic < self.points_per_cycle // 2):
+            raise ValueError(f"harmonic {harmonic!r} does not fit the grid")
         samples = self.resample(values)
-        turns = np.exp(-2j * np.pi * self.frequency * self.grid)
+        turns = np.exp(-2j * np.pi * harmonic * self.frequency * self.grid)
         return 2 * np.mean(samples * turns)
 
     def mean(self, values):

@@ -1,18 +1,84 @@
 """Figures of one single-tone transient and of the two-target large-signal search."""
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
 from . import power
+from .drive_budget import branch_power, harmonic_dbc, tone_power
 from .power import Window
+from .records import RecordError
 
 TONE_HZ = 2.44e9
 WINDOW_CYCLES = 12
 LOW_TARGET_DBM = 4.0
 HIGH_TARGET_DBM = 14.0
 VDS_RATING_V = 10.5
+
+
+@dataclass
+class BudgetVectors:
+    """Vectors of the drive budget, each feed a (voltage, current) pair.
+
+    driver_feeds carry the driver's output into the interstage and
+    drain_feeds the power stage's into the output balun, both with the
+    current leaving the stage. The supply leads carry their current from
+    the tap toward vdd. branches maps each branch of the power stage's
+    input to its pairs (see drive_budget.probes).
+    """
+    driver_feeds: list
+    drain_feeds: list
+    stage_supply: str
+    driver_supply: str
+    branches: dict
+
+    @property
+    def vectors(self):
+        names = [name for pair in self.driver_feeds + self.drain_feeds for name in pair]
+        names += [self.stage_supply, self.driver_supply]
+        names += [name for pairs in self.branches.values() for pair in pairs for name in pair]
+        return names
+
+
+@dataclass
+class Budget:
+    driver_dbm: float
+    stage_input_dbm: float
+    stage_output_dbm: float
+    branch_mw: dict
+    power_stage_idd_a: float
+    driver_idd_a: float
+    harmonic2_dbc: float
+    harmonic3_dbc: float
+
+    @property
+    def devices_mw(self):
+        return power.watts(self.stage_input_dbm) * 1e3 - sum(self.branch_mw.values())
+
+
+def measure_budget(window, traces, vectors, gate_feeds, output):
+    """Drive budget of one transient, every power at the tone."""
+    def feed_dbm(pairs):
+        return power.dbm(sum(tone_power(window, traces[volts], traces[amperes])
+                             for volts, amperes in pairs))
+
+    if not gate_feeds:
+        raise ValueError("the drive budget needs the power stage's input feeds")
+    wanted = vectors.vectors + [name for pair in gate_feeds for name in pair] + [output]
+    missing = [name for name in wanted if name not in traces]
+    if missing:
+        raise RecordError(f"no vector {', '.join(missing)} for the drive budget")
+    return Budget(
+        driver_dbm=feed_dbm(vectors.driver_feeds),
+        stage_input_dbm=feed_dbm(gate_feeds),
+        stage_output_dbm=feed_dbm(vectors.drain_feeds),
+        branch_mw={name: 1e3 * branch_power(window, traces, pairs)
+                   for name, pairs in vectors.branches.items()},
+        power_stage_idd_a=-window.mean(traces[vectors.stage_supply]),
+        driver_idd_a=-window.mean(traces[vectors.driver_supply]),
+        harmonic2_dbc=harmonic_dbc(window, traces[output], 2),
+        harmonic3_dbc=harmonic_dbc(window, traces[output], 3))
 
 
 @dataclass
@@ -28,6 +94,7 @@ class Point:
     lowest_driver_drain_v: float = math.nan
     gate_power_dbm: float = math.nan
     phase_deg: float = math.nan
+    budget: Budget = field(default=None, repr=False)
 
     @property
     def gain_db(self):
@@ -40,7 +107,7 @@ class Point:
 
 
 def measure_point(time, traces, input_dbm, output, supplies, vdd_current, drains, gates, stop=None,
-                  driver_drains=(), gate_feeds=()):
+                  driver_drains=(), gate_feeds=(), budget=None):
     """Measure one transient over the last WINDOW_CYCLES cycles of the tone.
 
     supplies maps each source's current vector to its voltage. ngspice gives
@@ -48,6 +115,7 @@ def measure_point(time, traces, input_dbm, output, supplies, vdd_current, drains
     reads negative. drains and gates are the power-stage device nodes, in
     matching order, with the sources at ground. gate_feeds pairs each
     power-stage input voltage with the current flowing into that input.
+    budget, a BudgetVectors, adds the drive budget to the point.
     """
     window = Window(time, TONE_HZ, WINDOW_CYCLES, stop=stop)
     output_phasor = window.phasor(traces[output])
@@ -71,8 +139,9 @@ def measure_point(time, traces, input_dbm, output, supplies, vdd_current, drains
                      if driver_drains else math.nan)
     gate_w = sum(window.mean(traces[volts] * traces[current]) for volts, current in gate_feeds)
     gate_dbm = power.dbm(gate_w) if gate_feeds else math.nan
+    spent = measure_budget(window, traces, budget, gate_feeds, output) if budget else None
     return Point(input_dbm, output_dbm, supply_w, idd_a, peak_vds, peak_vdg,
-                 output_dbm - earlier_dbm, lowest_drain, lowest_driver, gate_dbm, phase_deg)
+                 output_dbm - earlier_dbm, lowest_drain, lowest_driver, gate_dbm, phase_deg, spent)
 
 
 def figures(low, high):
@@ -107,4 +176,49 @@ def figures(low, high):
         "gate_power_dbm": of(high_point, "gate_power_dbm"),
         "vds_rating_v": VDS_RATING_V,
     }
+    return result
+
+
+BRANCH_FIGURES = {"series": "gate_series_mw", "gate_to_gate": "gate_to_gate_mw",
+                  "neutralization": "neutralization_mw"}
+
+
+def budget_figures(low, high):
+    """Drive budget at the high point, and the driver's own compression between the two.
+
+    Searches that did not reach their targets give nan, as in figures().
+    """
+    nan = float("nan")
+    low_point = low.reached.result if low.reached else None
+    high_point = high.reached.result if high.reached else None
+    for point in (low_point, high_point):
+        if point is not None and point.budget is None:
+            raise ValueError("a point of the search carries no drive budget")
+
+    spent = high_point.budget if high_point else None
+
+    def of(name, scale=1.0):
+        return scale * getattr(spent, name) if spent else nan
+
+    def driver_gain(point):
+        return point.budget.driver_dbm - point.input_dbm
+
+    result = {
+        "driver_pout_dbm": of("driver_dbm"),
+        "driver_compression_db": power.compression(driver_gain(low_point), driver_gain(high_point))
+        if low_point and high_point else nan,
+        "interstage_loss_db": spent.driver_dbm - spent.stage_input_dbm if spent else nan,
+        "stage_pin_dbm": of("stage_input_dbm"),
+    }
+    for branch, name in BRANCH_FIGURES.items():
+        result[name] = spent.branch_mw[branch] if spent else nan
+    result.update({
+        "stage_devices_mw": of("devices_mw"),
+        "stage_pout_dbm": of("stage_output_dbm"),
+        "stage_gain_db": spent.stage_output_dbm - spent.stage_input_dbm if spent else nan,
+        "idd_power_stage_ma": of("power_stage_idd_a", 1e3),
+        "idd_driver_ma": of("driver_idd_a", 1e3),
+        "harmonic2_dbc": of("harmonic2_dbc"),
+        "harmonic3_dbc": of("harmonic3_dbc"),
+    })
     return result

@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import power, single_tone
+from . import drive_budget, power, single_tone
 from .records import RecordError, figure_lines, read_transient
 
 STOP_S = 25e-9
@@ -27,6 +27,20 @@ GATE_FEEDS = [("v(xdut.xcore.pwr_in_p)", "l.xdut.xcore.lgate_p#branch"),
 VECTORS = ([OUTPUT, VDD_CURRENT, "i(vvdd_logic)", "i(viref_rail)"] + DRAINS + GATES + DRIVER_DRAINS
            + [name for pair in GATE_FEEDS for name in pair])
 
+# Drive budget: the power stage's ports in pa_core, the driver and drain leads
+# with their current leaving the stage, and the two supply leads. The driver's
+# output is taken at its drains, so the 0.2 Ohm of its leads falls in the
+# interstage's loss.
+STAGE = "xdut.xcore.xpower"
+STAGE_PORTS = {"in_p": "xdut.xcore.pwr_in_p", "in_n": "xdut.xcore.pwr_in_n",
+               "out_p": "xdut.xcore.pwr_out_p", "out_n": "xdut.xcore.pwr_out_n"}
+DRIVER_FEEDS = [("v(xdut.xcore.drv_out_p)", "l.xdut.xcore.ldrv_p#branch"),
+                ("v(xdut.xcore.drv_out_n)", "l.xdut.xcore.ldrv_n#branch")]
+DRAIN_FEEDS = [("v(xdut.xcore.pwr_out_p)", "l.xdut.xcore.lout_p#branch"),
+               ("v(xdut.xcore.pwr_out_n)", "l.xdut.xcore.lout_n#branch")]
+STAGE_SUPPLY = "l.xdut.lsupply#branch"
+DRIVER_SUPPLY = "l.xdut.xcore.lfeed#branch"
+
 # pa_top with its supplies, reference and enables, as every deck of a tone bench has it
 SETUP = """\
 .include {header}
@@ -34,7 +48,7 @@ SETUP = """\
 .include {pa_top}
 
 xdut rf_in rf_out vdd {vss} vdd_logic iref vthreshold en_bias en_driver en_power bias_ready pa_top
-{ground}
+{ground}{probes}
 * supplies, threshold and reference current
 .include {supplies}
 .include {reference}
@@ -82,6 +96,7 @@ class ToneBench:
     # that the supplies and the RF source and load return to (0: vss is that ground)
     load = "rload rf_out 0 50"
     ground_lead_h = 0.0
+    drive_budget = False
 
     def __init__(self, log_name):
         self.folder = Path(environment("SIGNOFF_DIR")).resolve()
@@ -96,28 +111,50 @@ class ToneBench:
         self.supplies = {VDD_CURRENT: self.vdd, "i(vvdd_logic)": self.vdd_logic,
                          "i(viref_rail)": self.vdd}
         self.cpu_seconds = []
+        self.vectors = list(VECTORS)
+        self.budget = None
+        self.probes = ""
+        if self.drive_budget:
+            try:
+                self.add_drive_budget()
+            except RecordError as error:
+                sys.exit(f"{Path(sys.argv[0]).stem}: {error}")
         self.log = open(self.folder / log_name, "w")
+
+    def vss(self):
+        return "vss_macro" if self.ground_lead_h > 0 else "0"
+
+    def add_drive_budget(self):
+        """Branch copies of the power stage beside it, and the vectors of the budget."""
+        cell = drive_budget.read_cell(self.netlist)
+        node_of = drive_budget.node_of_stage(cell, STAGE_PORTS, STAGE)
+        copies = drive_budget.probes(cell, node_of, self.vss())
+        self.probes = "\n* copies of the power stage's input branches, for the drive budget\n" + copies.text
+        self.budget = single_tone.BudgetVectors(DRIVER_FEEDS, DRAIN_FEEDS, STAGE_SUPPLY, DRIVER_SUPPLY,
+                                                copies.pairs)
+        for name in self.budget.vectors:
+            if name not in self.vectors:
+                self.vectors.append(name)
 
     def note(self, text):
         print(text, file=self.log, flush=True)
         print(text, file=sys.stderr, flush=True)
 
     def setup(self):
-        if self.ground_lead_h > 0:
-            vss, ground = "vss_macro", f"lground vss_macro 0 {self.ground_lead_h:g}\n"
-        else:
-            vss, ground = "0", ""
+        vss = self.vss()
+        ground = f"lground vss_macro 0 {self.ground_lead_h:g}\n" if self.ground_lead_h > 0 else ""
         return SETUP.format(header=self.header, netlist=self.netlist, pa_top=self.pa_top,
-                            supplies=self.supply_file, reference=self.reference, vss=vss, ground=ground)
+                            supplies=self.supply_file, reference=self.reference, vss=vss, ground=ground,
+                            probes=self.probes)
 
     def deck(self, label, input_dbm):
         period = 1 / single_tone.TONE_HZ
         return TRANSIENT.format(
             label=label, input_dbm=input_dbm, setup=self.setup(), load=self.load,
             amplitude=power.source_amplitude(input_dbm), ramp=RAMP_CYCLES * period,
-            omega=2 * math.pi * single_tone.TONE_HZ, saves=" ".join(VECTORS),
+            omega=2 * math.pi * single_tone.TONE_HZ, saves=" ".join(self.vectors),
             step=STEP_S, stop=STOP_S, largest=LARGEST_STEP_S, record=f"{label}.txt",
-            vectors=" ".join(VECTORS))
+            vectors=" ".join(self.vectors))
 
     def run_deck(self, label, text, record):
         """Run one deck in the bench's folder and fail on any ngspice error."""
@@ -140,10 +177,11 @@ class ToneBench:
 
     def simulate(self, label, input_dbm):
         record = self.run_deck(label, self.deck(label, input_dbm), f"{label}.txt")
-        time, traces = read_transient(record, VECTORS)
+        time, traces = read_transient(record, self.vectors)
         return single_tone.measure_point(time, traces, input_dbm, OUTPUT, self.supplies,
                                          VDD_CURRENT, DRAINS, GATES, stop=STOP_S,
-                                         driver_drains=DRIVER_DRAINS, gate_feeds=GATE_FEEDS)
+                                         driver_drains=DRIVER_DRAINS, gate_feeds=GATE_FEEDS,
+                                         budget=self.budget)
 
 
 def run_bench(bench_class):
