@@ -70,12 +70,29 @@ def largest(frequency, values, low, high):
     return -value, where
 
 
+def at(frequency, values, where):
+    """Value at one frequency of the grid, or between two points on log frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if not frequency[0] * (1 - 1e-6) <= where <= frequency[-1] * (1 + 1e-6):
+        raise RecordError(f"{where:.6g} Hz lies outside the grid")
+    return float(np.interp(np.log(where), np.log(frequency), values))
+
+
+def terms_at(frequency, s, where):
+    """|S11|, |S22| and |S12 S21| of a two-port at one frequency."""
+    return (at(frequency, abs(s[:, 0, 0]), where),
+            at(frequency, abs(s[:, 1, 1]), where),
+            at(frequency, abs(s[:, 0, 1] * s[:, 1, 0]), where))
+
+
 LOW_HZ = 10e6
 HIGH_HZ = 20e9
 
 
 def stability_figures(path, low=LOW_HZ, high=HIGH_HZ):
-    """Least differential and common-mode mu, and the largest |Scc11| and |Scc22|."""
+    """Least differential and common-mode mu, the largest |Scc11| and |Scc22|, and
+    the terms of mu of each mode's two-port where its mu is least."""
     frequency, s = read_sparameters(path, 4)
     if not np.all(np.isfinite(s)):
         raise RecordError(f"{path}: non-finite S-parameter")
@@ -84,7 +101,7 @@ def stability_figures(path, low=LOW_HZ, high=HIGH_HZ):
     mu_cm, at_cm = least(frequency, mu(scc), low, high)
     scc11, _ = largest(frequency, abs(scc[:, 0, 0]), low, high)
     scc22, _ = largest(frequency, abs(scc[:, 1, 1]), low, high)
-    return {
+    figures = {
         "mu_dm_min": mu_dm,
         "mu_dm_freq_ghz": at_dm / 1e9,
         "mu_cm_min": mu_cm,
@@ -92,3 +109,8 @@ def stability_figures(path, low=LOW_HZ, high=HIGH_HZ):
         "scc11_max": scc11,
         "scc22_max": scc22,
     }
+    figures.update(zip(("sdd11_at_mu_dm", "sdd22_at_mu_dm", "sdd12_sdd21_at_mu_dm"),
+                       terms_at(frequency, sdd, at_dm)))
+    figures.update(zip(("scc11_at_mu_cm", "scc22_at_mu_cm", "scc12_scc21_at_mu_cm"),
+                       terms_at(frequency, scc, at_cm)))
+    return figures

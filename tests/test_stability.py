@@ -9,7 +9,8 @@ import pytest
 import skrf
 
 from pirouette_pa.records import RecordError, sparameter_names
-from pirouette_pa.stability import least, largest, mixed_mode, mu, mu_prime, stability_figures
+from pirouette_pa.stability import (MIXED_MODE, least, largest, mixed_mode, mu, mu_prime,
+                                    stability_figures, terms_at)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -169,6 +170,8 @@ def test_post_script_prints_figures(tmp_path, wrdata):
     lines = run.stdout.splitlines()
     assert "mu_dm_min = 0.105263" in lines
     assert any(line.startswith("mu_cm_freq_ghz = ") for line in lines)
+    assert "sdd11_at_mu_dm = 0.9" in lines
+    assert "scc12_scc21_at_mu_cm = 0.9" in lines
 
 
 def test_post_script_fails_without_a_good_record(tmp_path, wrdata):
@@ -182,3 +185,55 @@ def test_post_script_fails_without_a_good_record(tmp_path, wrdata):
     assert run.returncode != 0
     assert "does not span" in run.stderr
     assert "mu_dm_min" not in run.stdout
+
+
+def mixed_fourport(sdd, scc):
+    """Four-port whose differential and common-mode two-ports are sdd and scc, with no conversion."""
+    block = np.zeros((4, 4), dtype=complex)
+    block[:2, :2], block[2:, 2:] = sdd, scc
+    return np.linalg.inv(MIXED_MODE) @ block @ MIXED_MODE
+
+
+def write_mixed(path, wrdata, frequency, sdd, scc):
+    s = np.array([mixed_fourport(dd, cc) for dd, cc in zip(sdd, scc)])
+    names, columns = ["frequency"], [frequency]
+    for k, name in enumerate(sparameter_names(4)):
+        names += [name, name]
+        columns += [s[:, k // 4, k % 4].real, s[:, k // 4, k % 4].imag]
+    return wrdata(path, names, columns)
+
+
+def test_terms_of_mu_at_each_mode_minimum(tmp_path, wrdata):
+    # the differential minimum lies at point 6 and the common-mode one at
+    # point 2, each with S11 != S22 and a loop unlike its neighbours'
+    frequency = np.geomspace(10e6, 20e9, 9)
+    sdd = [two_port(0.5, 0.1, 2.0, 0.2) for _ in frequency]
+    scc = [two_port(0.3, 0.05, 1.0, 0.4) for _ in frequency]
+    sdd[6] = two_port(0.9, 0.3, 3.0, 0.5)
+    scc[2] = two_port(0.2, 0.4j, 2.5, 0.85)
+    assert mu(scc[2]) < mu(scc[0]) and mu(sdd[6]) < mu(sdd[0])
+    path = write_mixed(tmp_path / "stability_s.txt", wrdata, frequency, sdd, scc)
+    figures = stability_figures(path)
+
+    assert figures["mu_dm_freq_ghz"] == pytest.approx(frequency[6] / 1e9)
+    assert figures["mu_cm_freq_ghz"] == pytest.approx(frequency[2] / 1e9)
+    assert figures["sdd11_at_mu_dm"] == pytest.approx(0.9)
+    assert figures["sdd22_at_mu_dm"] == pytest.approx(0.5)
+    assert figures["sdd12_sdd21_at_mu_dm"] == pytest.approx(0.9)
+    assert figures["scc11_at_mu_cm"] == pytest.approx(0.2)
+    assert figures["scc22_at_mu_cm"] == pytest.approx(0.85)
+    assert figures["scc12_scc21_at_mu_cm"] == pytest.approx(1.0)
+
+
+def test_terms_at_an_edge_between_grid_points():
+    # mu least at the 20 GHz edge, which lies between the last two points
+    frequency = np.array([1e6, 1e9, 30e9])
+    s = np.array([two_port(0.1, 0.1, 1.0, 0.1), two_port(0.3, 0.1, 1.0, 0.2),
+                  two_port(0.6, 0.2, 1.0, 0.4)])
+    share = math.log(20) / math.log(30)
+    s11, s22, loop = terms_at(frequency, s, 20e9)
+    assert s11 == pytest.approx(0.3 + share * 0.3)
+    assert s22 == pytest.approx(0.2 + share * 0.2)
+    assert loop == pytest.approx(0.1 + share * 0.1)
+    with pytest.raises(RecordError, match="outside the grid"):
+        terms_at(frequency, s, 40e9)
