@@ -17,7 +17,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 BENCHES := large_signal stability wake quiescent power_down input_match wake_iref_off wake_reenable bias_ready_threshold model interstage_kick
 
-.PHONY: all build venv test pytest signoff typ corners crossings flow $(BENCHES) sequencer model_forms backoff datasheet clean
+.PHONY: all build venv test pytest signoff typ corners crossings flow $(BENCHES) sequencer model_forms backoff datasheet stability_minima clean
 
 all: build
 
@@ -128,6 +128,11 @@ model_forms: build
 	done; status=0; for job in $$jobs; do wait $$job || status=1; done; \
 	cat build/model_forms.*.log; exit $$status
 	$(PYTHON) benches/model_forms.py --report build/model_forms doc/model_forms.rst
+
+# Both stability benches at the five corners, with the terms of mu at each
+# minimum, into doc/stability_minima.rst
+stability_minima: build
+	$(PYTHON) -m pirouette_pa.stability_minima
 
 clean:
 	rm -rf build
