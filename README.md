@@ -72,6 +72,7 @@ make test      # venv, netlists, layout, extraction and sequencer from source, p
 | pex | extracts the power stage and prints its wiring capacitance net pair by net pair |
 | layout_png | redraws doc/pa_power_stage_layout.png from the GDS |
 | crossings | each block's shortest bench at the crossings outside the locked corners, written to doc/crossings.rst |
+| stability_minima | both stability benches at the five corners, with \|S11\|, \|S22\| and \|S12 S21\| of each mode at its least mu, written to doc/stability_minima.rst (under a minute on 2 cores) |
 | flow | the sequencer through the stock OpenROAD flow on sky130hd into build/flow, with its worst slack at the slow and fast views and its routing violations |
 
 ## Tools
