@@ -17,7 +17,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 BENCHES := large_signal stability wake quiescent power_down input_match wake_iref_off wake_reenable bias_ready_threshold model ringing
 
-.PHONY: all build venv test pytest signoff typ corners crossings flow $(BENCHES) sequencer model_forms load_mismatch backoff datasheet clean
+.PHONY: all build venv test pytest signoff typ corners crossings flow $(BENCHES) sequencer model_forms load_mismatch backoff datasheet stability_minima clean
 
 all: build
 
@@ -145,6 +145,11 @@ load_mismatch: build
 	cat build/load_mismatch.*.log; exit $$status
 	$(PYTHON) benches/load_mismatch.py --report build/load_mismatch doc/load_mismatch.rst \
 		$$(git describe --always --dirty)
+
+# Both stability benches at the five corners, with the terms of mu at each
+# minimum, into doc/stability_minima.rst
+stability_minima: build
+	$(PYTHON) -m pirouette_pa.stability_minima
 
 clean:
 	rm -rf build
