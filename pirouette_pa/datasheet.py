@@ -1029,7 +1029,8 @@ def conditions_lines(run):
         "ring down once the drive is removed. The figures below are from make load_mismatch",
         "(doc/load_mismatch.rst, outside the sign-off run), with the extracted power stage, the",
         "drive held at the input that gives 14 dBm into 50 Ohm and the load turned through",
-        f"eight phases. {generator}")
+        f"eight phases. The table is read from {LOAD_MISMATCH},",
+        generator[0].lower() + generator[1:])
     rows = []
     corners = list(dict.fromkeys(corner for corner, _ in mismatch))
     for corner in corners:

@@ -183,3 +183,31 @@ def test_garbled_load_mismatch_figures_fail(tmp_path, text):
 def test_missing_load_mismatch_figures_fail(tmp_path):
     with pytest.raises(DatasheetError):
         datasheet.read_load_mismatch(tmp_path / "load_mismatch.csv")
+
+
+def conditions_run(tmp_path, configurations, harmonics):
+    run = Run(root=ROOT, folder=tmp_path, configurations=configurations, reports={}, values={}, pending=[])
+    for corner in corner_names(configurations["pa"]):
+        log = run.spec / "large_signal" / corner / "command.log"
+        log.parent.mkdir(parents=True)
+        second, third = harmonics.get(corner, (-70.0, -30.0))
+        log.write_text(f"pout_high_dbm = 14\nharmonic2_dbc = {second}\nharmonic3_dbc = {third}\n")
+    return run
+
+
+def test_conditions_give_the_filtering_at_the_worst_harmonic(configurations, tmp_path):
+    run = conditions_run(tmp_path, configurations, {"ss_hot": (-70.0, -24.0), "tt": (-50.0, -60.0)})
+    text = "\n".join(datasheet.conditions_lines(run))
+
+    # third harmonic 14 - 24 = -10 dBm against -41.2 dBm, second 14 - 50 = -36 dBm
+    assert "     - ss_hot\n     - -70\n     - -24\n     - -10\n     - 31.20" in text
+    assert "     - tt\n     - -50\n     - -60\n     - -46\n     - 5.200" in text
+    assert "VSWR" in text and "3:1" in text
+
+
+def test_conditions_fail_without_a_harmonic(configurations, tmp_path):
+    run = conditions_run(tmp_path, configurations, {})
+    log = run.spec / "large_signal" / "ff_cold" / "command.log"
+    log.write_text("pout_high_dbm = 14\nharmonic2_dbc = -70\n")
+    with pytest.raises(DatasheetError):
+        datasheet.conditions_lines(run)
