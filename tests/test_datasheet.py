@@ -200,8 +200,8 @@ def test_conditions_give_the_filtering_at_the_worst_harmonic(configurations, tmp
     text = "\n".join(datasheet.conditions_lines(run))
 
     # third harmonic 14 - 24 = -10 dBm against -41.2 dBm, second 14 - 50 = -36 dBm
-    assert "     - ss_hot\n     - -70\n     - -24\n     - -10\n     - 31.20" in text
-    assert "     - tt\n     - -50\n     - -60\n     - -46\n     - 5.200" in text
+    assert "   * - ss_hot\n     - -70\n     - -24\n     - -10\n     - 31.20" in text
+    assert "   * - tt\n     - -50\n     - -60\n     - -46\n     - 5.200" in text
     assert "VSWR" in text and "3:1" in text
 
 
