@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and read only the requirements and the plan. They worked concrete cases through it by hand from the kit's model files and reported faults that they could show. A second reading of the plan and the specification added two cases (S1 and S2). The first circuit's sign-off run and probes of its decks gave R12 to R15, a second review of the revised plan gave R16 to R22, and the changes that the corners then forced (a neutralized driver, a split class-B bias and the merged extraction) were reviewed once more by hand calculation and short ngspice runs against the specification and the plan, which gave C1 to C5. The model, the sequencer's testbench and its flow added D1 to D4 from their own runs. The table keeps each finding with the fix that the design carries and the bench or run that covers it. Results are from the sign-off run of make test named in the README (leaf cells from their schematics, the power stage extracted from its layout) unless the row says otherwise.
+The plan was reviewed before any design work by reviewers who had no part in it and read only the requirements and the plan. They worked concrete cases through it by hand from the kit's model files and reported faults that they could show. A second reading of the plan and the specification added two cases (S1 and S2). The first circuit's sign-off run and probes of its decks gave R12 to R15, a second review of the revised plan gave R16 to R22, and the changes that the corners then forced (a neutralized driver, a split class-B bias and the merged extraction) were reviewed once more by hand calculation and short ngspice runs against the specification and the plan, which gave C1 to C5. The model, the sequencer's testbench and its flow added D1 to D4 from their own runs. A review of the drawn, extracted amplifier then measured what its benches left out (the chip around the macro, mismatch beyond the eighth sample, harmonics and load mismatch), which gave R23 to R32, and its plan for the power stage's second cut gave R33 to R37. The rows of that round that concern the benches and the macro's surroundings (R26 to R32 and R34) are closed here; those of the power stage's metal and drive budget (R23 to R25, R33, R35 to R37) wait for the second cut and stand in signoff/pending. The table keeps each finding with the fix that the design carries and the bench or run that covers it. Results are from the sign-off run of make test named in the README (leaf cells from their schematics, the power stage extracted from its layout) unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -180,7 +180,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - moderate
      - A bench kicks the driver drains with 2 mA for 50 ps, first in opposite and then in the same sense, with the real 50 Ohm terminations and no drive, and compares the ringing 7 ns later with its first peak (benches/interstage_kick.sp).
      - Rows interstage_ringing_differential and interstage_ringing_common_mode at every corner, at most 0.01 (a mode near 2.4 GHz with a Q above about 11 would keep more).
-     - Differential ringing falls to 1e-6 or less of its first peak and common-mode ringing to 2.4e-4 or less at every corner (signoff sim interstage_kick, extracted stage with merged fingers). The bench shows decay with the real terminations, not unconditional stability of the node.
+     - Differential ringing falls to 1e-6 or less of its first peak and common-mode ringing to 2.4e-4 or less at every corner (signoff sim of the kick bench, now part of ringing, extracted stage with merged fingers). The bench shows decay with the real terminations, not unconditional stability of the node.
    * - C5
      - The PAE row at ss_hot and 2.75 V missed mostly because of the driver's rising current, 28% of the dc power there.
      - moderate
@@ -211,3 +211,51 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Kept, because a quick re-enable needs it and the comparator holds bias_ready low while en_bias is low. Documented in doc/sequencer.rst and modelled by the testbench.
      - Row sequencer_bench, and the row wake_after_reenable.
      - 0 failures in 176332 checks, second wake 330 ns at worst.
+   * - R26
+     - mu has no margin under mismatch: mu_dm at ss_cold with vdd at 2.75 V was 1.0057 nominally and 0.999 in 2 of 64 samples, following the driver's total current, which mismatch in the bias network moves by about 6%.
+     - serious
+     - The stability corners are judged with mismatch samples. The margin itself (1.05 nominally) is a target of the power stage's second cut.
+     - Rows of the project's own in signoff/pa_flat.toml, mu_dm and mu_cm with 16 samples at ff_cold and at ss_cold with vdd at 2.75 V, on the flat netlist.
+     - Least of 16 samples: mu_dm 1.0149 at ff_cold and 1.0095 at ss_cold with 2.75 V, mu_cm 1.132 (signoff sim of pa_flat.toml at 6c71dc1, extracted stage, fingers unmerged). Every sample met. The 1.05 target is not met.
+   * - R27
+     - The output balun's center tap was fed from an ideal supply. With a 0.5 nH lead and no decoupling, gain at 14 dBm at ss_hot was 14.4 dB and PAE at ss_hot with 2.75 V 17.0%.
+     - serious
+     - pa_top carries 23 pF of MIM at the output tap (at least 20 pF at the low capacitance corner) and a 6 Ohm, 70 pF damper beside it, and every bench feeds the tap through an estimated 0.5 nH, 0.1 Ohm supply lead (spice/pa_top.spice).
+     - Every row of signoff/pa.toml runs with the lead and decoupling in place. The crossing supply_leads_1n repeats stability, large signal and ringing with 1 nH at both taps.
+     - At ss_hot: gain at 14 dBm 15.60 dB, compression 1.50 dB (missed, as before), PAE at 2.75 V 18.26% (signoff sim large_signal at 656bec6, extracted stage). With 1 nH at tt every row holds (doc/crossings.rst).
+   * - R28
+     - Ground shared between the macro's vss and the RF source and load returns feeds the output back to the input.
+     - moderate
+     - The datasheet's conditions of use require the RF returns at the macro's vss, with ground shared between them well under 0.1 nH.
+     - The crossing ground_lead_0p1n, with 0.1 nH between vss and the ground of the supplies and the RF ports, large signal at tt.
+     - Gain at 14 dBm rose from 18.21 to 19.10 dB and compression from 0.60 to 0.70 dB (make crossings at 4671f9d). Stability with the ground lead is not simulated by any bench and stands in signoff/pending.
+   * - R29
+     - The third harmonic at rf_out is high and nothing printed it.
+     - moderate
+     - large_signal prints the second and third harmonics at rf_out at every corner, and the datasheet gives them against the spurious limits of EN 300 328 and 47 CFR 15.209 with the filtering an application must add.
+     - Figures harmonic2_dbc and harmonic3_dbc of large_signal at every corner of the sign-off run.
+     - At tt -69.5 and -28.4 dBc, at ss_hot -68.9 and -30.5 dBc (signoff sim large_signal at 67ef14b). About 25 to 31 dB of filtering at 7.32 GHz is needed for -41.2 dBm EIRP.
+   * - R30
+     - Load mismatch was not characterised.
+     - moderate
+     - make load_mismatch drives pa_top at the matched 14 dBm input into VSWR 2:1 and 3:1 at eight phases and removes the drive to see the ringing (doc/load_mismatch.rst), and the datasheet gives the figures.
+     - make load_mismatch at tt, ss_hot and ff_hot, outside CI.
+     - At 3:1 output moves -3.33 to +0.18 dB, PAE 9.6 to 28.5%, peak Vds at most 4.93 V (ff_hot) against 10.5 V, and the drains ring down steadily after the drive is removed (extracted stage, make load_mismatch at 6b689f8).
+   * - R31
+     - make test rewrote the committed datasheet and its four plots.
+     - low
+     - make test writes the datasheet of its run under build/datasheet. make datasheet alone updates doc/.
+     - git status after .ci/run on a clean clone.
+     - See the README for the CI run.
+   * - R32
+     - Eight samples understate the comparator's spread: over samples 9 to 64 the least hysteresis was 13.05 mV.
+     - low
+     - The comparator's own bench takes 30 samples at every corner.
+     - Row bias_ready_hysteresis, 30 samples at every corner.
+     - Least hysteresis 19.5 mV at ss_cold (sample 29, signoff sim bias_ready_threshold at 6c71dc1). Every corner in the sign-off run.
+   * - R34
+     - The output tap's decoupling with the supply lead forms a resonance near 1.5 GHz that pa_core's stability bench, which has no output balun, cannot see.
+     - serious
+     - The 6 Ohm, 70 pF damper beside the 23 pF. The bench ringing kicks the power-stage drains as well as the driver drains, with the output balun, lead and decoupling in place.
+     - Rows output_ringing_differential and output_ringing_common_mode at every corner, and the crossing supply_leads_1n.
+     - Common-mode ringing 7 ns after the kick 1.1e-5 of its first peak at tt, 2.3e-3 with the damper's resistor left open (signoff sim ringing at tt), 1.08e-5 with 1 nH.

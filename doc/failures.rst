@@ -136,6 +136,10 @@ PAE at ss_hot and 2.75 V
 ------------------------
 PAE at 14 dBm at ss_hot with vdd at 2.75 V, a row of the project's own, missed at 17.8% until the class-B pair went to 6.8 mA at tt, and now meets 18% by 0.01 point. At that point the driver draws about 15 mA, 28% of the dc power, because its bias rises to 11.4 mA at 125 C, and the output load set for 2.25 V leaves the drains 1.24 V above ground at the bottom of the swing. An output load of about 120 Ohm (balun primary 4.9 nH) gave 20.7% but 1.6 dB of compression at 2.25 V, where the drains then reach 0.64 V, and a driver bias rising as T^0.7 gave 17.9% and more compression at 2.25 V. The margin is the thinnest of the met rows.
 
+Output tap fed from an ideal supply
+-----------------------------------
+The output balun's center tap went straight to the bench's vdd, so no bench saw the supply lead that the chip puts in front of the macro. Copies of the sign-off decks with a 0.5 nH lead at that tap and no decoupling gave 14.4 dB of gain at 14 dBm at ss_hot (row 15 dB), 2.3 dB of compression there and 17.0% PAE at ss_hot with vdd at 2.75 V (row 18%). pa_top now carries 23 pF of MIM from the tap to vss, and every bench feeds the tap through 0.5 nH and 0.1 Ohm. The decoupling and the lead resonate near 1.5 GHz at about 4.6 Ohm, in common mode at both drains, so a 6 Ohm, 70 pF damper sits beside the 23 pF. Without the damper the common-mode ringing at the drains 7 ns after a kick is 2.3e-3 of its first peak at tt, and with it 1.1e-5 (signoff sim ringing at tt, extracted stage, once with the damper's resistor left open). With the tap network in place compression at ss_hot reads 1.50 dB, against 1.63 dB with the ideal tap (signoff sim large_signal at 656bec6).
+
 Model OP1dB low by the choice of its form
 -----------------------------------------
 The first model bench fitted Rapp, Saleh and a cubic in the input power in dBm, and kept the one with the least rms error at its six fit points. The errors there were small (0.05 to 0.11 dB), but the curves averaged away the slow gain droop of the class-B pair below compression, so the gain at 4 dBm output came out a little high and the 1 dB point early. OP1dB read 14.77 dBm at tt and 14.00 dBm at ff_hot, where single-tone transients 1 dB apart put it at 15.32 and 14.90 dBm (signoff sim model and scratch sweeps of the same netlists, extracted stage). A monotone-cubic table through the points follows the droop, and ``make model_forms`` chose it by its error against 12 to 13 further transistor points at each corner (doc/model_forms.rst, doc/model.rst). Choosing by the error at points kept out of the fit was tried as well and picked Saleh at tt and ss_hot, where it sets OP1dB 0.4 and 1.0 dB low, so the bench prints that error but does not choose by it.

@@ -2,7 +2,7 @@
 
 pirouette-pa is a 2.4 GHz power amplifier hard macro for an industrial wireless sensor chip on SKY130. It delivers 14 dBm into 50 Ohm from a 2.25 to 2.75 V supply over -40 to 125 C, and sleeps between bursts in a power-down state from which a sequencer wakes it in well under a microsecond.
 
-The power stage is a differential class-B pair of nfet_g5v0d10v5 devices biased near threshold. Cross-coupled cap_mim_m3_1 capacitors, each behind an 8 Ohm resistor, cancel most of the gate-drain feedback in differential mode, and 12 Ohm gate resistors with about 450 Ohm between the gates keep the stability factor mu above 1. The class-AB driver is a 2 x 500 um pair neutralized the same way, and it feeds the power stage through an interstage transformer. Baluns turn the 50 Ohm single-ended ports into the differential core. A mirror bias generator sets both stages from the bench reference: the driver's current and half of the power stage's rise with temperature, from a degenerated (Widlar) mirror, so that gain holds from -40 C to 125 C. Three level shifters and a bias-ready comparator bring the stages up in order under the control of a 1.8 V sequencer. The power stage is drawn in Magic, and every row of the amplifier simulates its extracted netlist.
+The power stage is a differential class-B pair of nfet_g5v0d10v5 devices biased near threshold. Cross-coupled cap_mim_m3_1 capacitors, each behind an 8 Ohm resistor, cancel most of the gate-drain feedback in differential mode, and 12 Ohm gate resistors with about 450 Ohm between the gates keep the stability factor mu above 1. The class-AB driver is a 2 x 500 um pair neutralized the same way, and it feeds the power stage through an interstage transformer. Baluns turn the 50 Ohm single-ended ports into the differential core, and the output balun's center tap carries the macro's own decoupling (23 pF of MIM with a 6 Ohm, 70 pF damper). A mirror bias generator sets both stages from the bench reference: the driver's current and half of the power stage's rise with temperature, from a degenerated (Widlar) mirror, so that gain holds from -40 C to 125 C. Three level shifters and a bias-ready comparator bring the stages up in order under the control of a 1.8 V sequencer. The power stage is drawn in Magic, and every row of the amplifier simulates its extracted netlist.
 
 ```
             vdd_logic domain (1.8 V)            |            vdd domain (2.25 to 2.75 V)
@@ -50,6 +50,15 @@ Gain at 4 dBm output spans 17.0 dB (ss_hot) to 20.0 dB (ss_cold), 3.0 dB over th
 
 One 25 ns single-tone transient of pa_top at 14 dBm output takes 8.4 s of wall time on one thread with the extracted, finger-merged stage, against the 30 s budget (ngspice 45, `set num_threads=1`, a deck of the large_signal search at tt run alone on an idle machine, SKY130 model loading included). The same deck takes 7.8 s with the stage's schematic and 33.3 s with the 240 fingers unmerged. The whole of `.ci/run` on a clean clone with shared/ beside it and an empty HOME, the venv, `make test` and the datasheet included, took 10 min 7 s of wall time on 8 cores (commit 601abec). Of that, the amplifier's rows took 341 s, with the model at five corners, the sequencer's flow and the kick bench added, and its planted faults 176 s. doc/datasheet.rst and its plots are the ones that run wrote.
 
+## Conditions of use
+
+The figures assume the surroundings that the benches model, and the datasheet repeats them.
+
+- Supply. vdd reaches the center taps of the interstage primary and of the output balun through a supply lead, 0.5 nH and 0.1 Ohm in every bench. The macro carries its own decoupling at both taps: 23 pF of MIM beside a 6 Ohm, 70 pF damper at the output tap, and a 10 Ohm, 5 pF snubber at the interstage tap. Leads of up to 1 nH are allowed. With 1 nH at both taps every row holds at tt, and the ringing at the drains 7 ns after a kick is 1.1e-5 of its first peak in common mode (make crossings at 4671f9d, doc/crossings.rst, extracted stage).
+- Ground. The RF source and load return to the macro's vss, and ground shared between vss and those returns must stay well under 0.1 nH. With 0.1 nH the gain at 14 dBm at tt rose from 18.21 to 19.10 dB and compression from 0.60 to 0.70 dB (the same crossings run), because the shared inductance feeds the output back to the input. No bench checks stability with such a lead, and signoff/pending lists it.
+- Harmonics. At 14 dBm the third harmonic at rf_out is -28.4 dBc at tt and -30.5 dBc at ss_hot, and the second -69 to -70 dBc (signoff sim large_signal at 67ef14b, extracted stage). Both fall in restricted bands of 47 CFR 15.205 (4.88 and 7.32 GHz), where 47 CFR 15.209 allows about -41.2 dBm EIRP, and in the spurious domain of EN 300 328 (-30 dBm from 1 to 12.75 GHz). A transmitter therefore needs about 25 to 31 dB of filtering at 7.32 GHz beyond the macro, before antenna gain. The datasheet gives both harmonics at every corner of the sign-off run.
+- Load. The figures are into 50 Ohm. At VSWR 3:1, over eight phases and at the matched 14 dBm drive, output moves -3.33 to +0.18 dB, PAE spans 9.6 to 28.5% and peak Vds stays at or below 4.93 V (ff_hot) against the 10.5 V rating. At 2:1 output moves -1.93 to +0.62 dB. Once the drive is removed the drains ring down steadily, to 4.1e-2 of their driven swing or less 3 to 5 ns later (make load_mismatch at 6b689f8, doc/load_mismatch.rst, extracted stage, tt, ss_hot and ff_hot).
+
 ## Use
 
 ```
@@ -62,7 +71,7 @@ make test      # venv, netlists, layout, extraction and sequencer from source, p
 | Target | What it does |
 |---|---|
 | build | venv, leaf netlists, sequencer, the power stage's GDS and its extracted and merged netlists |
-| stability, wake, large_signal, model, interstage_kick, quiescent, power_down, input_match, bias_ready_threshold | one bench at CORNER (tt by default), with its figures |
+| stability, wake, large_signal, model, ringing, quiescent, power_down, input_match, bias_ready_threshold | one bench at CORNER (tt by default), with its figures |
 | sequencer | the sequencer's self-checking testbench and reset test in Icarus, once (doc/sequencer.rst) |
 | backoff | the model bench at tt, then build/backoff/backoff_spectrum.png and the ACPR and output of the 16-QAM burst at 6 dB back-off |
 | datasheet | doc/datasheet.rst and its plots from the sign-off run that make test leaves in build/signoff |
