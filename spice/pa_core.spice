@@ -24,9 +24,10 @@ rdrv_p drv_lead_p ist_p1 0.2
 ldrv_n drv_out_n drv_lead_n 0.15n
 rdrv_n drv_lead_n ist_p2 0.2
 
-* Interstage, about 450 Ohm differential at the driver drains, low enough that
-* the driver's swing fits 2.25 V at 125 C
-xinterstage ist_p1 ist_p2 ist_pct ist_s1 ist_s2 ist_sct pa_transformer lp=9n ls=2.55n
+* Interstage, about 360 Ohm differential at the driver drains, low enough that
+* the driver's swing fits 2.25 V at 125 C with 0.7 V to spare at 14 dBm. A
+* 9 nH primary (about 450 Ohm) left 0.5 V and 1.9 dB of driver compression.
+xinterstage ist_p1 ist_p2 ist_pct ist_s1 ist_s2 ist_sct pa_transformer lp=8n ls=2.8n
 
 * Common-mode damping at both center taps. Differential current does not
 * flow in these resistors, so they cost no gain. The primary's 6 Ohm carries

@@ -13,9 +13,10 @@ xcbias_driver bias_driver vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 xcore drv_in_p drv_in_n out_p out_n bias_driver vdd vdd_logic vss iref vthreshold en_bias en_driver
 + en_power bias_ready pa_core
 
-* Output balun, about 110 Ohm differential at the drains. A higher load would
-* raise efficiency at 2.75 V but clip the drains at 2.25 V and 125 C.
-xout_balun out_p out_n out_tap rf_out vss out_sct pa_transformer lp=4.5n ls=1.7n
+* Output balun, about 125 Ohm differential at the drains: enough current
+* saved for PAE at 2.75 V and 125 C, with the drains still 0.7 V above vss at
+* 2.25 V and 125 C. At about 140 Ohm (1.2 nH) the stage clips there.
+xout_balun out_p out_n out_tap rf_out vss out_sct pa_transformer lp=4.5n ls=1.5n
 
 * Output tap decoupling, at least 20 pF at the low cap corner. With the
 * supply lead it resonates near 1.5 GHz at about 4.6 Ohm in common mode at

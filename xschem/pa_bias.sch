@@ -79,11 +79,11 @@ C {lab_pin.sym} 640 530 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 640 590 0 1 {name=l26 lab=vbias_power}
 C {lab_pin.sym} 600 560 0 0 {name=l27 lab=rising_gate}
 C {lab_pin.sym} 640 560 0 1 {name=l28 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 940 560 0 0 {name=M8 L=2 W=28 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 940 560 0 0 {name=M8 L=2 W=33 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {copy of the rising current into the class-AB replica, so the driver's gm holds at 125 C} 980 500 0 0 0.2 0.2 {}
+T {copy of the rising current into the class-AB replica, so the driver's gm holds at 125 C. Sized so the driver stays near class A at 10 dBm out at 125 C, 9.7 mA at tt within the quiescent limit} 980 500 0 0 0.2 0.2 {}
 C {lab_pin.sym} 960 530 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 960 590 0 1 {name=l30 lab=driver_replica}
 C {lab_pin.sym} 920 560 0 0 {name=l31 lab=rising_gate}
