@@ -1,0 +1,327 @@
+"""Path resistance and current density of a drawn stage's metal, from Magic's unreduced RC network.
+
+We solve the resistor network for equal current at every finger of one side, with the port held at
+0 V, and read both the drop to each finger and the current in each resistor. Magic writes no layer or
+width for its resistors, so each piece that carries current is matched against the GDS: a via is a
+resistor whose value is the cut's resistance over a whole number of cuts with that cut drawn there,
+and a metal piece is one whose width, from its resistance, length and the layer's sheet value, fits
+the shape under it. Where more than one reading fits, the one nearest its limit is kept.
+"""
+
+import math
+import re
+import struct
+from collections import defaultdict
+from dataclasses import dataclass, field
+
+import numpy as np
+import scipy.sparse
+import scipy.sparse.csgraph
+import scipy.sparse.linalg
+
+# Kit names of each conductor: Magic's resist class or contact, the tech LEF's layer, GDS layer/datatype
+METALS = {
+    "li1": ("allli", "li1", (67, 20)),
+    "met1": ("allm1", "met1", (68, 20)),
+    "met2": ("allm2", "met2", (69, 20)),
+    "met3": ("allm3", "met3", (70, 20)),
+    "met4": ("allm4", "met4", (71, 20)),
+    "met5": ("allm5", "met5", (72, 20)),
+}
+VIAS = {
+    "mcon": ("mcon", "mcon", (67, 44)),
+    "via1": ("m2c", "via", (68, 44)),
+    "via2": ("m3c", "via2", (69, 44)),
+    "via3": ("via3", "via3", (70, 44)),
+    "via4": ("via4", "via4", (71, 44)),
+}
+
+# Black's equation with n = 2 and Ea = 0.9 eV (aluminium): equal lifetime at 125 C needs the 90 C
+# current density times exp(Ea / (n k) (1 / T125 - 1 / T90)). The kit gives its limits at 90 C only.
+# The rms limits are derated by the same factor, which is conservative for self-heating.
+BLACK_EXPONENT = 2.0
+ACTIVATION_EV = 0.9
+BOLTZMANN_EV = 8.617333e-5
+LIMIT_TEMP_C = 90.0
+OPERATING_TEMP_C = 125.0
+
+# Magic writes resistances rounded to 1 mOhm
+ROUNDING_OHM = 6e-4
+WIDTH_TOLERANCE = 0.05
+VIA_SEARCH_UM = 1.0
+
+
+class MetalError(Exception):
+    pass
+
+
+def derating():
+    hot, limit = OPERATING_TEMP_C + 273.15, LIMIT_TEMP_C + 273.15
+    return math.exp(ACTIVATION_EV / (BLACK_EXPONENT * BOLTZMANN_EV) * (1 / hot - 1 / limit))
+
+
+@dataclass
+class Network:
+    names: list
+    first: np.ndarray
+    second: np.ndarray
+    ohms: np.ndarray
+    devices: list = field(default_factory=list)
+
+    def __post_init__(self):
+        self.index = {name: n for n, name in enumerate(self.names)}
+
+    def node(self, name):
+        if name not in self.index:
+            raise MetalError(f"node {name} is not in the resistor network")
+        return self.index[name]
+
+
+def _number(word):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[munpfkg])?", word.lower())
+    if not match:
+        raise MetalError(f"cannot read the value {word}")
+    scale = {"meg": 1e6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "k": 1e3, "g": 1e9}
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def read_spice(path):
+    """Resistors and X devices of a flat SPICE netlist, as written by Magic."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise MetalError(f"cannot read {path}: {error}") from None
+    pieces, devices = [], []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0][0] in "*.+":
+            continue
+        letter = words[0][0].upper()
+        if letter == "R":
+            if len(words) < 4:
+                raise MetalError(f"{path}:{number}: resistor without a value: {line}")
+            ohms = _number(words[3])
+            if not ohms > 0:
+                raise MetalError(f"{path}:{number}: resistor of {words[3]} Ohm")
+            pieces.append((words[1], words[2], ohms))
+        elif letter == "X":
+            nodes = [word for word in words[1:] if "=" not in word]
+            if len(nodes) < 2:
+                raise MetalError(f"{path}:{number}: device without a model: {line}")
+            devices.append((words[0], nodes[-1], nodes[:-1]))
+        elif letter != "C":
+            raise MetalError(f"{path}:{number}: unexpected line: {line}")
+    if not pieces:
+        raise MetalError(f"{path} holds no resistor")
+    names = sorted({name for first, second, _ in pieces for name in (first, second)})
+    index = {name: n for n, name in enumerate(names)}
+    return Network(names, np.array([index[one[0]] for one in pieces]), np.array([index[one[1]] for one in pieces]),
+                   np.array([one[2] for one in pieces]), devices)
+
+
+def read_locations(path):
+    """Node locations of Magic's .res.ext, in its own units."""
+    places = {}
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise MetalError(f"cannot read {path}: {error}") from None
+    for line in lines:
+        if line.startswith("rnode "):
+            words = line.split()
+            try:
+                places[words[1].strip('"')] = (int(words[4]), int(words[5]))
+            except (IndexError, ValueError):
+                raise MetalError(f"{path}: cannot read '{line}'") from None
+    if not places:
+        raise MetalError(f"{path} holds no rnode")
+    return places
+
+
+# Solving
+
+def _conductance(network):
+    size, siemens = len(network.names), 1 / network.ohms
+    rows = np.concatenate([network.first, network.second, network.first, network.second])
+    cols = np.concatenate([network.first, network.second, network.second, network.first])
+    return scipy.sparse.csr_matrix((np.concatenate([siemens, siemens, -siemens, -siemens]), (rows, cols)), shape=(size, size))
+
+
+def solve(network, fingers, ports, amps=1.0):
+    """Node voltages with amps shared equally by the finger nodes and every port node at 0 V."""
+    if not fingers:
+        raise MetalError("no finger to inject current into")
+    if not ports:
+        raise MetalError("no port node")
+    fed, held = [network.node(name) for name in fingers], sorted({network.node(name) for name in ports})
+    matrix = _conductance(network)
+    _, group = scipy.sparse.csgraph.connected_components(matrix, directed=False)
+    reached = np.isin(group, group[held])
+    lost = [name for name, node in zip(fingers, fed) if not reached[node]]
+    if lost:
+        raise MetalError(f"{len(lost)} finger nodes have no resistive path to the port, {lost[0]} among them")
+    free = np.flatnonzero(reached & ~np.isin(np.arange(len(network.names)), held))
+    current = np.zeros(len(network.names))
+    np.add.at(current, fed, amps / len(fed))
+    voltage = np.zeros(len(network.names))
+    if free.size:
+        part = matrix[free][:, free].tocsc()
+        voltage[free] = scipy.sparse.linalg.spsolve(part, current[free])
+    if not np.all(np.isfinite(voltage)):
+        raise MetalError("the network could not be solved")
+    return voltage
+
+
+def branch_currents(network, voltage):
+    return (voltage[network.first] - voltage[network.second]) / network.ohms
+
+
+def path_resistance(network, fingers, ports):
+    """Drop from each finger to the port over the whole current, with equal current at every finger."""
+    voltage = solve(network, fingers, ports)
+    return np.array([voltage[network.node(name)] for name in fingers])
+
+
+def worst(figures):
+    """(side, value) of the largest value over the sides."""
+    if not figures:
+        raise MetalError("no side to compare")
+    return max(figures.items(), key=lambda item: item[1])
+
+
+# Kit data
+
+def read_tech(path):
+    """Nominal sheet resistances (Ohm a square) and cut resistances (Ohm) of Magic's extract section."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise MetalError(f"cannot read {path}: {error}") from None
+    section = re.search(r"(?ms)^extract\n(.*?)^end\b", text)
+    if not section:
+        raise MetalError(f"{path} has no extract section")
+    blocks = re.findall(r"(?ms)^\s*variants\s+\(\)(?:,[^\n]*)?\n(.*?)(?=^\s*variants\b|\Z)", section.group(1))
+    nominal = next((block for block in blocks if re.search(r"(?m)^\s*resist\s", block)), None)
+    if nominal is None:
+        raise MetalError(f"{path} has no nominal resistances in its extract section")
+    sheets = {name: float(value) / 1000 for name, value in re.findall(r"(?m)^\s*resist\s+\(?(\w+)\)?/\w+\s+(\d+)", nominal)}
+    cuts = {}
+    for names, value in re.findall(r"(?m)^\s*contact\s+(\S+)\s+(\d+)", nominal):
+        for name in names.split(","):
+            cuts[name] = float(value) / 1000
+    out = {}
+    for layer, (magic, _, _) in METALS.items():
+        if magic not in sheets:
+            raise MetalError(f"{path} gives no sheet resistance for {magic}")
+        out[layer] = sheets[magic]
+    for via, (magic, _, _) in VIAS.items():
+        if magic not in cuts:
+            raise MetalError(f"{path} gives no contact resistance for {magic}")
+        out[via] = cuts[magic]
+    return out
+
+
+def read_lef_limits(path):
+    """{layer: (minimum width um, dc limit, rms limit)} of the tech LEF, in mA/um or mA a cut; None where none is given."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise MetalError(f"cannot read {path}: {error}") from None
+    blocks = {name: body for name, body in re.findall(r"(?ms)^LAYER\s+(\w+)\s*\n(.*?)^END\s+\1\b", text)}
+    limits = {}
+    for layer, (_, lef, _) in [*METALS.items(), *VIAS.items()]:
+        if lef not in blocks:
+            raise MetalError(f"{path} has no LAYER {lef}")
+        body = blocks[lef]
+        width = re.search(r"(?m)^\s*WIDTH\s+([\d.]+)\s*;", body)
+        dc = re.search(r"DCCURRENTDENSITY\s+AVERAGE\s+([\d.]+)\s*;", body)
+        rms = re.search(r"ACCURRENTDENSITY\s+RMS\s+([\d.]+)\s*;", body)
+        if not width:
+            raise MetalError(f"{path} gives LAYER {lef} no WIDTH")
+        limits[layer] = (float(width.group(1)), float(dc.group(1)) if dc else None, float(rms.group(1)) if rms else None)
+    if all(limits[layer][1] is None for layer in limits):
+        raise MetalError(f"{path} gives no current density limit")
+    return limits
+
+
+# Geometry
+
+def read_gds(path, wanted):
+    """{(layer, datatype): array of rectangles x0 y0 x1 y1 in um} of a flat GDS; polygons by their bounding box."""
+    try:
+        data = open(path, "rb").read()
+    except OSError as error:
+        raise MetalError(f"cannot read {path}: {error}") from None
+    shapes, unit, at, layer, kind, inside = defaultdict(list), None, 0, None, None, False
+    while at + 4 <= len(data):
+        size, record = struct.unpack(">HB", data[at:at + 3])
+        if size < 4 or at + size > len(data):
+            raise MetalError(f"{path} is not a GDS stream (record at byte {at})")
+        body = data[at + 4:at + size]
+        if record == 0x03:
+            unit = _real8(body[8:16]) * 1e6
+        elif record == 0x0A or record == 0x0B:
+            raise MetalError(f"{path} is not flat; it holds a cell reference")
+        elif record in (0x08, 0x09):
+            inside, layer, kind = True, None, None
+        elif record == 0x0D and inside:
+            layer = struct.unpack(">h", body)[0]
+        elif record == 0x0E and inside:
+            kind = struct.unpack(">h", body)[0]
+        elif record == 0x10 and inside and (layer, kind) in wanted:
+            points = np.frombuffer(body, ">i4").reshape(-1, 2)
+            shapes[layer, kind].append([*points.min(axis=0), *points.max(axis=0)])
+        elif record == 0x11:
+            inside = False
+        elif record == 0x04:
+            break
+        at += size
+    if unit is None:
+        raise MetalError(f"{path} has no UNITS record")
+    return {key: np.array(value, float) * unit for key, value in shapes.items()}
+
+
+def _real8(raw):
+    sign = -1 if raw[0] & 0x80 else 1
+    exponent = (raw[0] & 0x7F) - 64
+    mantissa = int.from_bytes(raw[1:], "big") / 2 ** 56
+    return sign * mantissa * 16.0 ** exponent
+
+
+def readings(ohms, start, end, shapes, kit, limits):
+    """Every (name, cuts or width um) that the piece can be: a via of whole cuts drawn there, or metal that fits its shape."""
+    found = []
+    low, high = np.minimum(start, end), np.maximum(start, end)
+    for via, (_, _, gds) in VIAS.items():
+        count = round(kit[via] / ohms)
+        if count < 1 or abs(ohms - kit[via] / count) > ROUNDING_OHM + 1e-4 * ohms:
+            continue
+        cuts = shapes.get(gds)
+        if cuts is not None and len(cuts) and np.any((cuts[:, 0] <= high[0] + VIA_SEARCH_UM) & (cuts[:, 2] >= low[0] - VIA_SEARCH_UM)
+                                                     & (cuts[:, 1] <= high[1] + VIA_SEARCH_UM) & (cuts[:, 3] >= low[1] - VIA_SEARCH_UM)):
+            found.append((via, count))
+    length = float(np.max(high - low))
+    if length > 0:
+        along = int(np.argmax(high - low))
+        middle = (start + end) / 2
+        for layer, (_, _, gds) in METALS.items():
+            rects = shapes.get(gds)
+            if rects is None or not len(rects):
+                continue
+            under = rects[(rects[:, 0] <= middle[0]) & (rects[:, 2] >= middle[0]) & (rects[:, 1] <= middle[1]) & (rects[:, 3] >= middle[1])]
+            if not len(under):
+                continue
+            width = kit[layer] * length / ohms
+            across = float(np.max(under[:, 3 - along] - under[:, 1 - along]))
+            if limits[layer][0] * (1 - WIDTH_TOLERANCE) <= width <= across * (1 + WIDTH_TOLERANCE):
+                found.append((layer, width))
+    return found
+
+
+def ratio(name, size, dc_ma, rms_ma, limits, factor):
+    """Largest ratio of density to the derated limit, and which limit; None where the kit gives none."""
+    _, dc_limit, rms_limit = limits[name]
+    pairs = [(abs(dc_ma) / size / (dc_limit * factor), "dc") if dc_limit else None,
+             (abs(rms_ma) / size / (rms_limit * factor), "rms") if rms_limit else None]
+    pairs = [pair for pair in pairs if pair]
+    return max(pairs) if pairs else None
