@@ -24,13 +24,13 @@ The drawing adds about 55 fF from each drain to its own gate and 111 fF from eac
 Metal resistance and current density
 ------------------------------------
 
-The sign-off extracts the stage with capacitance only, so the bench power_stage_metal of signoff/pa_power_stage.toml checks its metal. On every run it writes a copy of that configuration with ``parasitics = "rc"`` into its own folder and runs ``signoff extract`` on the GDS the configuration names (about 20 s). It then reads Magic's own resistor network from the extraction's log folder, before signoff reduces it, because the reduced netlist no longer has one resistor for each drawn piece. The network is solved with scipy.sparse in about 15 s.
+The sign-off extracts the stage with capacitance only, so the bench power_stage_metal checks its metal. It stands in benches/power_stage_metal.toml with its rows, outside CI (``make metal``), until a drawing meets them, and then moves into signoff/pa_power_stage.toml. On every run it writes a copy of signoff/pa_power_stage.toml with ``parasitics = "rc"`` into its own folder and runs ``signoff extract`` on the GDS the configuration names (about 20 s). It then reads Magic's own resistor network from the extraction's log folder, before signoff reduces it, because the reduced netlist no longer has one resistor for each drawn piece. The network is solved with scipy.sparse in about 15 s.
 
 Path resistances are found with every port held at 0 V and equal current fed into each finger of one side, the other side carrying none. The class-B pair conducts one side at a time, so the source figure is the drop from each finger to the vss label over the whole current of its side, shared metal included, and the worst finger of both sides is kept. The drain figure is the same to out_p or out_n. The gate figure runs from the heads of the res_high_po gate resistors, tied together, to each finger's gate.
 
 For current density we use about 15 mA dc and 22 mA rms a side at 14 dBm and 125 C (constants in benches/power_stage_metal.py). The dc of both sides adds in shared metal, and their rms adds in quadrature because they conduct in turn. Magic writes no layer or width for its resistors, so each piece that carries current is matched against the extracted GDS. A via is a resistor whose value is the kit's cut resistance (sky130A.tech, nominal) over a whole number of cuts, with that cut drawn within 1 um. A metal piece gets its width from its resistance, its length and the layer's sheet value, and that width must fit the shape drawn under it. Where more than one reading fits, the one nearest its limit is kept, so the figure errs high. The limits are read from the tech LEF of sky130_fd_sc_hd, dc against the average limit and rms against the rms limit, and per cut for vias. The kit gives them at 90 C only. We derate them to 125 C with Black's equation (n = 2, Ea = 0.9 eV for aluminium), which gives a factor of 0.2825, and apply the same factor to the rms limits, which is conservative.
 
-The figures below are those of the layout at commit 6c19ee3, the failing case that the redrawn layout must clear, from ``signoff sim signoff/pa_power_stage.toml power_stage_metal --out runs/scratch/metal`` (extracted layout, RC network of 35,144 resistors).
+The figures below are those of the landed layout, the failing case that a redrawn layout must clear, from ``signoff sim signoff/pa_power_stage.toml power_stage_metal`` at commit 6c19ee3, repeated by ``make metal`` on the same GDS with the same figures (extracted layout, RC network of 35,144 resistors).
 
 ==========================================  ===========  ===================
 Figure                                      Today        Row of our own
