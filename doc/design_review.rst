@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and read only the requirements and the plan. They worked concrete cases through it by hand from the kit's model files and reported faults that they could show. A second reading of the plan and the specification added two cases (S1 and S2). The first circuit's sign-off run and probes of its decks gave R12 to R15, a second review of the revised plan gave R16 to R22, and the changes that the corners then forced (a neutralized driver, a split class-B bias and the merged extraction) were reviewed once more by hand calculation and short ngspice runs against the specification and the plan, which gave C1 to C5. The model, the sequencer's testbench and its flow added D1 to D4 from their own runs. A review of the drawn, extracted amplifier then measured what its benches left out (the chip around the macro, mismatch beyond the eighth sample, harmonics and load mismatch), which gave R23 to R32, and its plan for the power stage's second cut gave R33 to R37. The rows of that round that concern the benches and the macro's surroundings (R26 to R32 and R34) are closed here; those of the power stage's metal and drive budget (R23 to R25, R33, R35 to R37) wait for the second cut and stand in signoff/pending. The table keeps each finding with the fix that the design carries and the bench or run that covers it. Results are from the sign-off run of make test named in the README (leaf cells from their schematics, the power stage extracted from its layout) unless the row says otherwise.
+The plan was reviewed before any design work by reviewers who had no part in it and read only the requirements and the plan. They worked concrete cases through it by hand from the kit's model files and reported faults that they could show. A second reading of the plan and the specification added two cases (S1 and S2). The first circuit's sign-off run and probes of its decks gave R12 to R15, a second review of the revised plan gave R16 to R22, and the changes that the corners then forced (a neutralized driver, a split class-B bias and the merged extraction) were reviewed once more by hand calculation and short ngspice runs against the specification and the plan, which gave C1 to C5. The model, the sequencer's testbench and its flow added D1 to D4 from their own runs. A review of the drawn, extracted amplifier then measured what its benches left out (the chip around the macro, mismatch beyond the eighth sample, harmonics and load mismatch), which gave R23 to R32, and its plan for the power stage's second cut gave R33 to R37. The rows of that round that concern the benches and the macro's surroundings (R26 to R32 and R34) are closed. Of those of the power stage's metal and drive budget (R23 to R25, R33, R35 to R37), the drive budget is printed and the driver, interstage and output balun are changed, while the stage's metal and its compression row stay open in signoff/pending. The table keeps each finding with the fix that the design carries and the bench or run that covers it. Results are from the sign-off run of make test named in the README (leaf cells from their schematics, the power stage extracted from its layout) unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -259,3 +259,45 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The 6 Ohm, 70 pF damper beside the 23 pF. The bench ringing kicks the power-stage drains as well as the driver drains, with the output balun, lead and decoupling in place.
      - Rows output_ringing_differential and output_ringing_common_mode at every corner, and the crossing supply_leads_1n.
      - Common-mode ringing 7 ns after the kick 1.1e-5 of its first peak at tt, 2.3e-3 with the damper's resistor left open (signoff sim ringing at tt), 1.08e-5 with 1 nH.
+   * - R23
+     - The drawn stage's metal resistance is unseen, because signoff extracts capacitance only. The landed layout has 3.30 Ohm of source path, 0.57 Ohm of drain path and 7.1 to 11.4 Ohm of gate wiring.
+     - serious
+     - Open. make metal extracts the stage with resistance and solves the network for each finger's path (benches/power_stage_metal.py, rows of 0.07 Ohm source and 0.15 Ohm drain in benches/power_stage_metal.toml), and make lumped_paths reruns ss_hot with the paths in. Two redrawings lowered the paths to 0.22 and 0.30 Ohm but added gate capacitance and lost gain at ss_hot, so neither landed (doc/failures.rst).
+     - make metal and make lumped_paths, outside CI, until a layout meets the rows.
+     - Landed layout: with its paths lumped in the amplifier no longer reaches 14 dBm at ss_hot. Pending.
+   * - R24
+     - The vss ring and several vias are over their current limits.
+     - serious
+     - Open. The metal bench reads the kit's limits from the tech LEF and derates them to 125 C with Black's equation (factor 0.2825).
+     - make metal.
+     - Largest ratio 16.3 in the landed layout's metal1 ring, 1.5 in the second redrawing. Pending.
+   * - R25
+     - The drive budget is spent in the gate resistors, and the driver compresses at ss_hot.
+     - serious
+     - large_signal prints the drive budget. The interstage is 8 nH : 2.8 nH, the output balun's secondary 1.5 nH and the driver's bias copy 33 um, so the driver runs nearer class A with 0.7 V of headroom at 125 C.
+     - Row compression at every corner, with the budget printed.
+     - See the README for the sign-off run. Scratch runs gave 1.06 dB at ss_hot on the landed stage against 1.50 dB before. Pending, four attempts in doc/failures.rst.
+   * - R33
+     - The resistor between the gates costs as much drive in band as a series resistor of the same damping, and damps nothing in common mode.
+     - serious
+     - Confirmed by measurement rather than fixed: at equal worst mu the series resistors and a lower bridge resistance gave the same stage gain (5.5 against 5.6 dB at ss_hot). The drawn stage's common-mode mu has a row of its own.
+     - Row power_stage_mu_common_mode, and the stage's S-parameters at each mu minimum (doc/stability_minima.rst).
+     - power_stage_mu_common_mode 1.11 at worst (signoff sim at 6c71dc1).
+   * - R35
+     - A stage of 7 dB still leaves the driver compressing.
+     - serious
+     - The budget is set at the driver. The stage gives 5.2 to 5.6 dB at ss_hot under the mu rows, so the driver's load line and current were changed instead (R25).
+     - large_signal's driver_compression_db at every corner.
+     - Driver compression at ss_hot 1.29 dB on the landed stage (signoff sim at a50e915), above the 0.5 dB aim.
+   * - R36
+     - A source path of 0.2 Ohm costs more than 0.2 dB, so the source budget is 0.07 Ohm.
+     - moderate
+     - Taken as the row of benches/power_stage_metal.toml, with make lumped_paths to check the 0.2 dB rule on a drawing.
+     - make metal and make lumped_paths.
+     - Not met by any drawing yet. Each finger's own contacts add about 0.14 Ohm a side as the bench counts them. Pending.
+   * - R37
+     - PAE of 20% at 2.75 V and 125 C leaves no room for the driver's current.
+     - moderate
+     - The output balun's higher load (about 125 Ohm) pays for the driver's larger bias. large_signal prints each stage's dc current.
+     - Row power_added_efficiency_ss_hot_high_supply, and idd_power_stage_ma and idd_driver_ma at every corner.
+     - 18.7% at ss_hot with 2.75 V in scratch runs (18.26% before the change). The 20% target is not met.

@@ -132,6 +132,23 @@ A fourth look, once the model and the sequencer were built, split the gain betwe
 
 The row is held by the power stage's stability resistors and the driver's class-AB gm compression together. Closing it needs a stage with more gain per milliwatt of drive at 125 C than these devices give under the mu rows, and it stays pending with its best figure, 1.63 dB.
 
+Compression at 125 C, second cut
+--------------------------------
+The second cut set out to move the power stage's stabilizing loss out of the drive path. The large-signal bench now prints the drive budget, and at ss_hot the drawn stage spent 7.6 of the 9.8 mW reaching its inputs in the series gate resistors, gave 5.2 dB from its inputs to its drains, and left the driver delivering 11.1 dBm with 1.9 dB of its own compression (compression 1.50 dB, signoff sim large_signal at 67ef14b, extracted stage). Attempts 1 to 3 were scratch runs of the sign-off netlists at ss_hot with the stage's values edited in the finger-merged extraction of the landed layout (its capacitances, no metal resistance). Each mu figure is the worst of pa_core's stability bench at the five corners and at ss_cold with vdd at 2.75 V. The four attempts of the first cut are not counted again.
+
+1. Loss moved between the series gate resistors and the resistor between the gates. At equal worst mu the two cost the same drive. Ten gate segments (10.7 Ohm) with a res_high_po_2p85 bridge gave mu 1.006 and 5.50 dB of stage gain (compression 1.41 dB, driver 10.8 dBm with 1.81 dB), nine segments with the drawn bridge mu 1.006 and 5.24 dB, and twelve segments (8.9 Ohm) with the drawn bridge mu 0.956. The S-parameters at the mu minima say why no placement wins (doc/stability_minima.rst). At ff_cold the minimum lies at 1.78 GHz with abs(Sdd22) 0.985 and abs(Sdd12 Sdd21) 4e-4, so mu there is the drain port's own small loss, which the gate damping supplies through Cgd and Cn. At ss_cold with 2.75 V it lies at 2.34 GHz with abs(Sdd12 Sdd21) 0.025, the feedback of the over-neutralized slow pair. Both minima sit within 0.7 GHz of the carrier, so no frequency-selective damping separates them from 2.44 GHz.
+2. Less resistance behind Cn. The slow corner's feedback falls with it, which leaves room for less gate resistance: 3.6 Ohm behind each Cn (thirty segments), 10.7 Ohm in the gates and 12.25 um capacitors gave mu 1.008 (ff_cold) and 1.016 at ss_cold with 2.75 V. At ss_hot the stage gave 5.58 dB, the driver 10.8 dBm with 1.75 dB, and compression was 1.32 dB.
+3. Load lines and a driver that stays near class A at 125 C, on top of attempt 2. An interstage of 8 nH : 2.8 nH (about 360 Ohm at the driver drains, 0.7 V of headroom left) gave 1.13 dB with the driver at 1.56 dB but 15.3 dB of gain, and a 10 nH primary 1.64 to 1.88 dB. The driver's bias copy 33 um wide instead of 28 um (9.5 mA at tt, quiescent 16.6 mA against 17 mA) then gave 0.92 dB but 17.5% PAE at ss_hot with 2.75 V, under that row's 18%. An output balun secondary of 1.5 nH (about 125 Ohm at the drains) takes less current for 14 dBm: 0.94 dB, 16.7 dB of gain and 18.7% at 2.75 V, and at the other corners 0.50 to 0.66 dB with PAE at least 20.1%.
+4. The stage redrawn for its currents with the values of attempt 2 (next note). The wider metal and the gates contacted at both finger ends added gate capacitance, and at ss_hot the drawn stage gave 1.30 dB, 14.87 dB of gain (row 15 dB), 17.9% PAE at 2.75 V and a stage-alone mu_dm of 0.998 at ff_cold (signoff sim on the redrawn, extracted stage). It was not landed.
+
+The interstage, the output balun and the driver's bias of attempt 3 are in the design, with the drawn stage's own values. On the landed extraction they give 1.06 dB at ss_hot, 15.95 dB of gain and 18.7% PAE at 2.75 V (signoff sim large_signal at a50e915). The row stays open at that figure. What limits it is the gain that the power stage can give under its mu rows with resistive damping, about 5.2 to 5.6 dB at ss_hot from its inputs to its drains, against the 9 dB of the plan.
+
+Power stage redrawn for its currents
+------------------------------------
+The landed layout's metal is not sized for its currents. Its RC extraction gives 3.30 Ohm of source path (worst finger to the vss label, one side carrying its whole current), 0.57 Ohm of drain path and 7.1 to 11.4 Ohm of gate wiring, and the metal1 ring at the vss label carries 16 times its derated current density (make metal, doc/extracted.rst). With those paths lumped into the merged netlist the amplifier no longer reaches 14 dBm at ss_hot: the gain at 4 dBm output falls from 17.0 to 11.3 dB and the output stops at 13.9 dBm (make lumped_paths on the landed layout). Capacitance-only extraction hid all of it.
+
+Two redrawings were made, with vss in metal4 and metal5 over both source bands, drains stacked to metal5, and the gates contacted at both finger ends from metal4 feeders. The first cut the paths to 0.09 to 0.21 Ohm of source, 0.19 to 0.29 Ohm of drain and 4.5 to 4.7 Ohm of gate wiring, but doubled the wiring capacitance (gate to vss 252 fF a side against 110 fF, gate to own drain 92 against 55 fF, drain to vss 429 against 178 fF), and at ss_hot the gain at 14 dBm fell to 11.25 dB with 3.36 dB of compression. The second kept each net's plates over its own straps and took the vss metal off the channel: gate to vss 207 fF, gate to own drain 84 fF, drain to vss 217 fF, source path 0.22 Ohm, drain path 0.30 Ohm, density 1.5 times its derated limit (a 12-cut via4 on vss), gate wiring 3.9 to 4.7 Ohm. With the values of attempt 2 above it gave the figures of attempt 4, so neither drawing landed. About 90 fF of gate to vss, 42 fF of gate to drain and 145 fF of drain to vss a side lie inside the kit's device cell (hierarchical extraction of an intermediate drawing), and the rest comes from the wiring around it: the second gate bar and its connectors that both-end contacts need, the gate feeders, and the vss metal beside them that the source path needs. Counted from Magic's finger terminals, as the bench counts, each finger's own contact chain adds about 0.14 Ohm a side to the source and drain paths (first redrawing), twice the source budget, so that budget cannot be met with the fingers contacted as the kit's generator draws them. The path and density rows stand in benches/power_stage_metal.toml and signoff/pending.
+
 PAE at ss_hot and 2.75 V
 ------------------------
 PAE at 14 dBm at ss_hot with vdd at 2.75 V, a row of the project's own, missed at 17.8% until the class-B pair went to 6.8 mA at tt, and now meets 18% by 0.01 point. At that point the driver draws about 15 mA, 28% of the dc power, because its bias rises to 11.4 mA at 125 C, and the output load set for 2.25 V leaves the drains 1.24 V above ground at the bottom of the swing. An output load of about 120 Ohm (balun primary 4.9 nH) gave 20.7% but 1.6 dB of compression at 2.25 V, where the drains then reach 0.64 V, and a driver bias rising as T^0.7 gave 17.9% and more compression at 2.25 V. The margin is the thinnest of the met rows.

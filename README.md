@@ -2,7 +2,7 @@
 
 pirouette-pa is a 2.4 GHz power amplifier hard macro for an industrial wireless sensor chip on SKY130. It delivers 14 dBm into 50 Ohm from a 2.25 to 2.75 V supply over -40 to 125 C, and sleeps between bursts in a power-down state from which a sequencer wakes it in well under a microsecond.
 
-The power stage is a differential class-B pair of nfet_g5v0d10v5 devices biased near threshold. Cross-coupled cap_mim_m3_1 capacitors, each behind an 8 Ohm resistor, cancel most of the gate-drain feedback in differential mode, and 12 Ohm gate resistors with about 450 Ohm between the gates keep the stability factor mu above 1. The class-AB driver is a 2 x 500 um pair neutralized the same way, and it feeds the power stage through an interstage transformer. Baluns turn the 50 Ohm single-ended ports into the differential core, and the output balun's center tap carries the macro's own decoupling (23 pF of MIM with a 6 Ohm, 70 pF damper). A mirror bias generator sets both stages from the bench reference: the driver's current and half of the power stage's rise with temperature, from a degenerated (Widlar) mirror, so that gain holds from -40 C to 125 C. Three level shifters and a bias-ready comparator bring the stages up in order under the control of a 1.8 V sequencer. The power stage is drawn in Magic, and every row of the amplifier simulates its extracted netlist.
+The power stage is a differential class-B pair of nfet_g5v0d10v5 devices biased near threshold. Cross-coupled cap_mim_m3_1 capacitors, each behind an 8 Ohm resistor, cancel most of the gate-drain feedback in differential mode, and 12 Ohm gate resistors with about 450 Ohm between the gates keep the stability factor mu above 1. The class-AB driver is a 2 x 500 um pair neutralized the same way, biased at about 9.5 mA at tt so that it stays near class A at 125 C, and it feeds the power stage through an interstage transformer of 8 nH : 2.8 nH (about 360 Ohm at its drains). The output balun puts about 125 Ohm across the power-stage drains. Baluns turn the 50 Ohm single-ended ports into the differential core, and the output balun's center tap carries the macro's own decoupling (23 pF of MIM with a 6 Ohm, 70 pF damper). A mirror bias generator sets both stages from the bench reference: the driver's current and half of the power stage's rise with temperature, from a degenerated (Widlar) mirror, so that gain holds from -40 C to 125 C. Three level shifters and a bias-ready comparator bring the stages up in order under the control of a 1.8 V sequencer. The power stage is drawn in Magic, and every row of the amplifier simulates its extracted netlist.
 
 ```
             vdd_logic domain (1.8 V)            |            vdd domain (2.25 to 2.75 V)
@@ -80,6 +80,8 @@ make test      # venv, netlists, layout, extraction and sequencer from source, p
 | load_mismatch | pa_top at the matched 14 dBm drive into VSWR 2:1 and 3:1 loads at eight phases, at tt, ss_hot and ff_hot, written to doc/load_mismatch.rst (3 cores) |
 | layout | build/layout/pa_power_stage.gds from layout/pa_power_stage.tcl |
 | pex | extracts the power stage and prints its wiring capacitance net pair by net pair |
+| metal | the power stage's path resistances and current densities from an RC extraction of its layout (benches/power_stage_metal.toml, outside CI, doc/extracted.rst) |
+| lumped_paths | large_signal at ss_hot with those path resistances lumped into the merged netlist, against the sign-off figures |
 | layout_png | redraws doc/pa_power_stage_layout.png from the GDS |
 | crossings | each block's shortest bench at the crossings outside the locked corners, written to doc/crossings.rst |
 | stability_minima | both stability benches at the five corners, with \|S11\|, \|S22\| and \|S12 S21\| of each mode at its least mu, written to doc/stability_minima.rst (under a minute on 2 cores) |
