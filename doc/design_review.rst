@@ -228,7 +228,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - moderate
      - The datasheet's conditions of use require the RF returns at the macro's vss, with ground shared between them well under 0.1 nH.
      - The crossing ground_lead_0p1n, with 0.1 nH between vss and the ground of the supplies and the RF ports, large signal at tt.
-     - Gain at 14 dBm rose from 18.21 to 19.10 dB and compression from 0.60 to 0.70 dB (make crossings at 4671f9d). Stability with the ground lead is not simulated by any bench and stands in signoff/pending.
+     - Gain at 14 dBm rose from 18.17 to 19.05 dB and compression from 0.66 to 0.74 dB (make crossings at cacdae8). Stability with the ground lead is not simulated by any bench and stands in signoff/pending.
    * - R29
      - The third harmonic at rf_out is high and nothing printed it.
      - moderate
@@ -240,7 +240,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - moderate
      - make load_mismatch drives pa_top at the matched 14 dBm input into VSWR 2:1 and 3:1 at eight phases and removes the drive to see the ringing (doc/load_mismatch.rst), and the datasheet gives the figures.
      - make load_mismatch at tt, ss_hot and ff_hot, outside CI.
-     - At 3:1 output moves -3.33 to +0.18 dB, PAE 9.6 to 28.5%, peak Vds at most 4.93 V (ff_hot) against 10.5 V, and the drains ring down steadily after the drive is removed (extracted stage, make load_mismatch at 6b689f8).
+     - At 3:1 output moves -3.01 to -0.30 dB, PAE 10.6 to 25.5%, peak Vds at most 4.99 V (ff_hot) against 10.5 V, and the drains ring down steadily after the drive is removed (extracted stage, make load_mismatch at cacdae8).
    * - R31
      - make test rewrote the committed datasheet and its four plots.
      - low
