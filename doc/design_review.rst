@@ -216,13 +216,13 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - serious
      - The stability corners are judged with mismatch samples. The margin itself (1.05 nominally) is a target of the power stage's second cut.
      - Rows of the project's own in signoff/pa_flat.toml, mu_dm and mu_cm with 16 samples at ff_cold and at ss_cold with vdd at 2.75 V, on the flat netlist.
-     - Least of 16 samples: mu_dm 1.0149 at ff_cold and 1.0095 at ss_cold with 2.75 V, mu_cm 1.132 (signoff sim of pa_flat.toml at 6c71dc1, extracted stage, fingers unmerged). Every sample met. The 1.05 target is not met.
+     - Least of 16 samples: mu_dm 1.013 at ff_cold and 1.024 at ss_cold with 2.75 V, mu_cm 1.132 (the sign-off run named in the README, extracted stage, fingers unmerged). Every sample met. The 1.05 target is not met.
    * - R27
      - The output balun's center tap was fed from an ideal supply. With a 0.5 nH lead and no decoupling, gain at 14 dBm at ss_hot was 14.4 dB and PAE at ss_hot with 2.75 V 17.0%.
      - serious
      - pa_top carries 23 pF of MIM at the output tap (at least 20 pF at the low capacitance corner) and a 6 Ohm, 70 pF damper beside it, and every bench feeds the tap through an estimated 0.5 nH, 0.1 Ohm supply lead (spice/pa_top.spice).
      - Every row of signoff/pa.toml runs with the lead and decoupling in place. The crossing supply_leads_1n repeats stability, large signal and ringing with 1 nH at both taps.
-     - At ss_hot: gain at 14 dBm 15.60 dB, compression 1.50 dB (missed, as before), PAE at 2.75 V 18.26% (signoff sim large_signal at 656bec6, extracted stage). With 1 nH at tt every row holds (doc/crossings.rst).
+     - With the tap network alone, at ss_hot: gain at 14 dBm 15.60 dB, compression 1.50 dB, PAE at 2.75 V 18.26% (signoff sim large_signal at 656bec6, extracted stage). In the sign-off run, with the changes of R25 too, every row but compression holds at every corner. With 1 nH at tt every row holds (doc/crossings.rst).
    * - R28
      - Ground shared between the macro's vss and the RF source and load returns feeds the output back to the input.
      - moderate
@@ -234,7 +234,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - moderate
      - large_signal prints the second and third harmonics at rf_out at every corner, and the datasheet gives them against the spurious limits of EN 300 328 and 47 CFR 15.209 with the filtering an application must add.
      - Figures harmonic2_dbc and harmonic3_dbc of large_signal at every corner of the sign-off run.
-     - At tt -69.5 and -28.4 dBc, at ss_hot -68.9 and -30.5 dBc (signoff sim large_signal at 67ef14b). About 25 to 31 dB of filtering at 7.32 GHz is needed for -41.2 dBm EIRP.
+     - Second harmonic -69.3 to -73.0 dBc, third -25.6 (ff_cold) to -30.3 dBc (sign-off run). About 25 to 30 dB of filtering at 7.32 GHz is needed for -41.2 dBm EIRP.
    * - R30
      - Load mismatch was not characterised.
      - moderate
@@ -246,13 +246,13 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - low
      - make test writes the datasheet of its run under build/datasheet. make datasheet alone updates doc/.
      - git status after .ci/run on a clean clone.
-     - See the README for the CI run.
+     - git status was clean after .ci/run on a clean clone at 46490d6.
    * - R32
      - Eight samples understate the comparator's spread: over samples 9 to 64 the least hysteresis was 13.05 mV.
      - low
      - The comparator's own bench takes 30 samples at every corner.
      - Row bias_ready_hysteresis, 30 samples at every corner.
-     - Least hysteresis 19.5 mV at ss_cold (sample 29, signoff sim bias_ready_threshold at 6c71dc1). Every corner in the sign-off run.
+     - Least hysteresis 15.8 mV (ff_cold, sample 29) over 30 samples at every corner of the sign-off run.
    * - R34
      - The output tap's decoupling with the supply lead forms a resonance near 1.5 GHz that pa_core's stability bench, which has no output balun, cannot see.
      - serious
@@ -276,7 +276,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - serious
      - large_signal prints the drive budget. The interstage is 8 nH : 2.8 nH, the output balun's secondary 1.5 nH and the driver's bias copy 33 um, so the driver runs nearer class A with 0.7 V of headroom at 125 C.
      - Row compression at every corner, with the budget printed.
-     - See the README for the sign-off run. Scratch runs gave 1.06 dB at ss_hot on the landed stage against 1.50 dB before. Pending, four attempts in doc/failures.rst.
+     - Compression 1.06 dB at ss_hot in the sign-off run, against 1.50 dB before, and at most 0.71 dB elsewhere. Pending, four attempts in doc/failures.rst.
    * - R33
      - The resistor between the gates costs as much drive in band as a series resistor of the same damping, and damps nothing in common mode.
      - serious
@@ -288,7 +288,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - serious
      - The budget is set at the driver. The stage gives 5.2 to 5.6 dB at ss_hot under the mu rows, so the driver's load line and current were changed instead (R25).
      - large_signal's driver_compression_db at every corner.
-     - Driver compression at ss_hot 1.29 dB on the landed stage (signoff sim at a50e915), above the 0.5 dB aim.
+     - Driver compression at ss_hot 1.29 dB in the sign-off run, above the 0.5 dB aim.
    * - R36
      - A source path of 0.2 Ohm costs more than 0.2 dB, so the source budget is 0.07 Ohm.
      - moderate
@@ -300,4 +300,4 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - moderate
      - The output balun's higher load (about 125 Ohm) pays for the driver's larger bias. large_signal prints each stage's dc current.
      - Row power_added_efficiency_ss_hot_high_supply, and idd_power_stage_ma and idd_driver_ma at every corner.
-     - 18.7% at ss_hot with 2.75 V in scratch runs (18.26% before the change). The 20% target is not met.
+     - 18.70% at ss_hot with 2.75 V and 19.9% at ff_hot in the sign-off run (18.26% and 19.7% before). The 20% target is not met.

@@ -20,35 +20,37 @@ The figures below come from `signoff run signoff/pa.toml` as `make test` runs it
 
 | Row | Limit | Typical | Worst (corner) | Status |
 |---|---|---|---|---|
-| Output power at 2.44 GHz | at least 13.95 dBm | 14.00 dBm | 14.00 dBm (ff_hot) | met |
-| Compression, gain at 4 dBm minus gain at 14 dBm output | at most 1 dB | 0.66 dB | 1.63 dB (ss_hot) | missed at ss_hot, pending |
-| Power-added efficiency at 14 dBm | at least 18% | 22.6% | 19.7% (ff_hot) | met |
-| PAE at ss, 125 C, 2.75 V (row of the project's own) | at least 18% | | 18.01% | met |
-| Power gain at 14 dBm | at least 15 dB | 18.1 dB | 15.4 dB (ss_hot) | met |
-| Differential mu, 10 MHz to 20 GHz | above 1 | 1.043 | 1.015 (ff_cold, 1.8 GHz) | met |
-| Differential mu at ss, -40 C, 2.75 V (row of the project's own) | above 1 | | 1.006 | met |
-| Common-mode mu, 10 MHz to 20 GHz | above 1 | 1.196 | 1.179 (ff_hot) | met |
-| Both mu rows with the stage's 240 fingers unmerged (signoff/pa_flat.toml) | above 1 | | mu_dm 1.023, mu_cm 1.119 | met |
-| Ringing at the driver drains 7 ns after a 50 ps kick, against its first peak (rows of the project's own) | at most 0.01 | 5e-10 differential, 2.4e-4 common | 1e-6 (ss_cold), 2.4e-4 (tt, ff_hot) | met |
-| Wake time, enable to gate bias within 5%, 8 mismatch samples | at most 1000 ns | 364 to 367 ns | 390 ns (ss_cold) | met |
+| Output power at 2.44 GHz | at least 13.95 dBm | 14.00 dBm | 13.99 dBm (ss_hot) | met |
+| Compression, gain at 4 dBm minus gain at 14 dBm output | at most 1 dB | 0.66 dB | 1.06 dB (ss_hot) | missed at ss_hot, pending |
+| Power-added efficiency at 14 dBm | at least 18% | 23.7% | 19.9% (ff_hot) | met |
+| PAE at ss, 125 C, 2.75 V (row of the project's own) | at least 18% | | 18.70% | met |
+| Power gain at 14 dBm | at least 15 dB | 18.2 dB | 16.0 dB (ss_hot) | met |
+| Differential mu, 10 MHz to 20 GHz | above 1 | 1.040 | 1.013 (ff_cold, 1.8 GHz) | met |
+| Differential mu at ss, -40 C, 2.75 V (row of the project's own) | above 1 | | 1.021 | met |
+| Common-mode mu, 10 MHz to 20 GHz | above 1 | 1.187 | 1.178 (ff_hot) | met |
+| Both mu rows with the stage's 240 fingers unmerged (signoff/pa_flat.toml) | above 1 | | mu_dm 1.014, mu_cm 1.108 | met |
+| The same with 16 mismatch samples at ff_cold and at ss_cold with 2.75 V (rows of the project's own) | above 1 | | mu_dm 1.013 (ff_cold, sample 14), mu_cm 1.132 | met |
+| Ringing at the driver drains 7 ns after a 50 ps kick, against its first peak (rows of the project's own) | at most 0.01 | 6e-9 differential, 2.9e-4 common | 7e-7 (ff_cold), 2.9e-4 (tt) | met |
+| Ringing at the power-stage drains, balun, supply lead and tap decoupling in place (rows of the project's own) | at most 0.01 | 1.8e-8 differential, 1.1e-5 common | 7.7e-7 and 1.3e-5 (ff_cold) | met |
+| Wake time, enable to gate bias within 5%, 8 mismatch samples | at most 1000 ns | 334 to 369 ns | 390 ns (ss_cold) | met |
 | Falls of bias_ready during a wake, 8 samples | 0 | 0 | 0 | met |
 | Second wake 100 ns after enable falls | at most 1000 ns | | 330 ns (ff_cold) | met |
-| Comparator hysteresis, 8 untrimmed samples | above 0 | | 17.6 mV (ff_cold) | met |
+| Comparator hysteresis, 30 untrimmed samples | above 0 | | 15.8 mV (ff_cold) | met |
 | Power-down current | at most 5 uA | | 0.92 uA (ff_hot) | met |
-| Quiescent current | at most 17 mA | 15.4 mA | | met |
+| Quiescent current | at most 17 mA | 16.6 mA | | met |
 | Reference missing: en_driver never rises, timeout after en_bias | 0, and 4000 ns within one cycle | 0, 3999.9 ns | | met |
-| S11, 2.40 to 2.48 GHz (stretch) | at most -10 dB | -15.5 dB | | met |
-| Model gain at 14 dBm against a transistor transient kept out of the fit | within 0.5 dB | 0.003 dB | 0.029 dB (ss_hot) | met |
-| Model OP1dB, gain referred to 4 dBm output | at least 14 dBm | 15.12 dBm | 13.07 dBm (ss_hot) | missed at ss_hot, pending |
-| ACPR of 16-QAM at 6 dB back-off, from the model (stretch) | at most -30 dBc | -46.7 dBc | -42.9 dBc (ss_cold) | met |
+| S11, 2.40 to 2.48 GHz (stretch) | at most -10 dB | -15.6 dB | | met |
+| Model gain at 14 dBm against a transistor transient kept out of the fit | within 0.5 dB | 0.005 dB | 0.037 dB (ff_cold) | met |
+| Model OP1dB, gain referred to 4 dBm output | at least 14 dBm | 15.00 dBm | 13.83 dBm (ss_hot) | missed at ss_hot, pending |
+| ACPR of 16-QAM at 6 dB back-off, from the model (stretch) | at most -30 dBc | -47.5 dBc | -43.9 dBc (ff_cold) | met |
 | Sequencer testbench failures against its reference model (176332 checks) | 0 | 0 | | met |
 | Sequencer outputs unknown after reset in Icarus (692 checks) | 0 | 0 | | met |
 | Sequencer setup and hold slack at the slow and fast views, 5% derate | at least 0 ns | | 21.22 ns and 0.101 ns | met |
 | Sequencer routing, DRC and antenna violations | 0 | 0 | | met |
 
-Gain at 4 dBm output spans 17.0 dB (ss_hot) to 20.0 dB (ss_cold), 3.0 dB over the five corners, where the first cut spanned 8.8 dB. At typical the pair sits at a peak drain-source voltage of 3.9 V and a peak drain-gate voltage of 3.3 V at 14 dBm (4.2 V and 3.8 V at worst, ss_hot at 2.75 V and ff_hot), against the 10.5 V rating. The drawn stage alone meets its own row in signoff/pa_power_stage.toml (DRC, LVS and extraction pass, and its differential mu fed through the interstage secondary is 1.005 at ff_cold and 1.05 at tt). doc/extracted.rst sets the schematic and extracted figures side by side, doc/crossings.rst holds the runs outside the locked corners, and doc/failures.rst the design failures met so far. The behavioural model (doc/model.rst) takes its parameters from pa_top's transistors at each corner and holds its gain within 0.03 dB of a check transient, and its OP1dB misses at ss_hot for the same reason as the compression row. The sequencer's testbench, reset test and flow are described in doc/sequencer.rst and doc/sequencer_flow.rst. doc/datasheet.rst is generated from the sign-off run with its plots. signoff/pending lists the open rows with their figures, the planted balun fault that waits for model_op1db, and the crossing misses.
+Gain at 4 dBm output spans 17.0 dB (ss_hot) to 20.0 dB (ss_cold), 3.0 dB over the five corners, where the first cut spanned 8.8 dB. At ss_hot the drive budget that large_signal prints shows where compression comes from: the driver delivers 10.6 dBm and compresses by 1.29 dB, the interstage loses 1.16 dB, and the power stage gives 5.6 dB from its inputs to its drains while its series gate resistors take 6.9 of the 8.9 mW reaching its inputs. At typical the pair sits at a peak drain-source voltage of 4.0 V and a peak drain-gate voltage of 3.5 V at 14 dBm (4.25 V and 3.9 V at worst, ss_hot at 2.75 V and ff_hot), against the 10.5 V rating. The drawn stage alone meets its own rows in signoff/pa_power_stage.toml (DRC, LVS and extraction pass, its differential mu fed through the interstage secondary is 1.005 at ff_cold and 1.05 at tt, and its common-mode mu at least 1.014). Its metal is not yet sized for its currents: an RC extraction gives 3.30 Ohm of source path against a budget of 0.07 Ohm (make metal), and with the paths lumped in the amplifier does not reach 14 dBm at ss_hot (make lumped_paths), so signoff/pending lists it and doc/failures.rst records the redrawings tried. doc/extracted.rst sets the schematic and extracted figures side by side, doc/stability_minima.rst gives the terms of mu at each minimum, doc/crossings.rst holds the runs outside the locked corners, doc/load_mismatch.rst the load-mismatch runs, and doc/failures.rst the design failures met so far. The behavioural model (doc/model.rst) takes its parameters from pa_top's transistors at each corner and holds its gain within 0.04 dB of a check transient, and its OP1dB misses at ss_hot for the same reason as the compression row. The sequencer's testbench, reset test and flow are described in doc/sequencer.rst and doc/sequencer_flow.rst. doc/datasheet.rst is generated from the sign-off run with its plots. signoff/pending lists the open rows with their figures, the planted balun fault that waits for model_op1db, the stage's metal and the crossing misses.
 
-One 25 ns single-tone transient of pa_top at 14 dBm output takes 8.4 s of wall time on one thread with the extracted, finger-merged stage, against the 30 s budget (ngspice 45, `set num_threads=1`, a deck of the large_signal search at tt run alone on an idle machine, SKY130 model loading included). The same deck takes 7.8 s with the stage's schematic and 33.3 s with the 240 fingers unmerged. The whole of `.ci/run` on a clean clone with shared/ beside it and an empty HOME, the venv, `make test` and the datasheet included, took 10 min 7 s of wall time on 8 cores (commit 601abec). Of that, the amplifier's rows took 341 s, with the model at five corners, the sequencer's flow and the kick bench added, and its planted faults 176 s. doc/datasheet.rst and its plots are the ones that run wrote.
+One 25 ns single-tone transient of pa_top at 14 dBm output takes 8.4 s of wall time on one thread with the extracted, finger-merged stage, against the 30 s budget (ngspice 45, `set num_threads=1`, a deck of the large_signal search at tt run alone on an idle machine, SKY130 model loading included). The same deck takes 7.8 s with the stage's schematic and 33.3 s with the 240 fingers unmerged. The whole of `.ci/run` on a clean clone with shared/ beside it and an empty HOME, the venv, `make test` and the datasheet included, took 6 min 35 s of wall time on 8 cores (commit 46490d6). Of that, the amplifier's rows and planted faults took 285 s. doc/datasheet.rst and its plots are the ones that run wrote.
 
 ## Conditions of use
 
@@ -56,7 +58,7 @@ The figures assume the surroundings that the benches model, and the datasheet re
 
 - Supply. vdd reaches the center taps of the interstage primary and of the output balun through a supply lead, 0.5 nH and 0.1 Ohm in every bench. The macro carries its own decoupling at both taps: 23 pF of MIM beside a 6 Ohm, 70 pF damper at the output tap, and a 10 Ohm, 5 pF snubber at the interstage tap. Leads of up to 1 nH are allowed. With 1 nH at both taps every row holds at tt, and the ringing at the drains 7 ns after a kick is 1.1e-5 of its first peak in common mode (make crossings at cacdae8, doc/crossings.rst, extracted stage).
 - Ground. The RF source and load return to the macro's vss, and ground shared between vss and those returns must stay well under 0.1 nH. With 0.1 nH the gain at 14 dBm at tt rose from 18.17 to 19.05 dB and compression from 0.66 to 0.74 dB (the same crossings run), because the shared inductance feeds the output back to the input. No bench checks stability with such a lead, and signoff/pending lists it.
-- Harmonics. At 14 dBm the third harmonic at rf_out is -28.4 dBc at tt and -30.5 dBc at ss_hot, and the second -69 to -70 dBc (signoff sim large_signal at 67ef14b, extracted stage). Both fall in restricted bands of 47 CFR 15.205 (4.88 and 7.32 GHz), where 47 CFR 15.209 allows about -41.2 dBm EIRP, and in the spurious domain of EN 300 328 (-30 dBm from 1 to 12.75 GHz). A transmitter therefore needs about 25 to 31 dB of filtering at 7.32 GHz beyond the macro, before antenna gain. The datasheet gives both harmonics at every corner of the sign-off run.
+- Harmonics. At 14 dBm the third harmonic at rf_out is -25.6 (ff_cold) to -30.3 dBc (ss_hot), -28.0 dBc at tt, and the second -69.3 to -73.0 dBc (the sign-off run above, extracted stage). Both fall in restricted bands of 47 CFR 15.205 (4.88 and 7.32 GHz), where 47 CFR 15.209 allows about -41.2 dBm EIRP, and in the spurious domain of EN 300 328 (-30 dBm from 1 to 12.75 GHz). A transmitter therefore needs about 25 to 30 dB of filtering at 7.32 GHz beyond the macro, before antenna gain. The datasheet gives both harmonics at every corner of the sign-off run.
 - Load. The figures are into 50 Ohm. At VSWR 3:1, over eight phases and at the matched 14 dBm drive, output moves -3.01 to -0.30 dB, PAE spans 10.6 to 25.5% and peak Vds stays at or below 4.99 V (ff_hot) against the 10.5 V rating. At 2:1 output moves -1.68 to +0.26 dB. Once the drive is removed the drains ring down steadily, to 4.4e-2 of their driven swing or less 3 to 5 ns later (make load_mismatch at cacdae8, doc/load_mismatch.rst, extracted stage, tt, ss_hot and ff_hot).
 
 ## Use
