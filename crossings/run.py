@@ -207,7 +207,10 @@ def ground_lead_edit(henry):
     def edit(tree):
         path = tree / "pirouette_pa" / "tone_bench.py"
         replace_counted(path, r"(?m)^    ground_lead_h = 0\.0$", f"    ground_lead_h = {henry:g}", 1)
-        return f"ToneBench.ground_lead_h {henry:g} H in pirouette_pa/tone_bench.py (0 as drawn)"
+        replace_counted(tree / "benches" / "ringing.sp", r"(?m)^(xdut rf_in rf_out vdd) 0 (.* pa_top)$",
+                        rf"\g<1> vss_macro \g<2>\nlground vss_macro 0 {henry:g}", 1)
+        return (f"ToneBench.ground_lead_h {henry:g} H in pirouette_pa/tone_bench.py (0 as drawn), "
+                f"and lground {henry:g} H under the macro's vss in benches/ringing.sp")
     return edit
 
 
@@ -226,7 +229,7 @@ def variants():
                           benches=["stability", "large_signal", "ringing"]))
     listed.append(Variant(f"ground_lead_{factor_name(GROUND_LEAD_H * 1e9)}n",
                           f"shared ground {GROUND_LEAD_H * 1e9:g} nH", ground_lead_edit(GROUND_LEAD_H),
-                          benches=["large_signal"]))
+                          benches=["large_signal", "ringing"]))
     return listed
 
 
@@ -453,8 +456,9 @@ def write_document(corner_runs, variant_list, drawn_runs, rows, seconds):
         "in it. The ringing bench kicks pa_top with both leads in place. The shared-ground variant "
         "puts an inductor "
         "between the macro's vss and the ground that the supplies and the RF source and load "
-        "return to, in the tone benches only, so its drain voltages are read against that outer "
-        "ground. tt_as_drawn is the unchanged tree at the typical corner, run with every bench that "
+        "return to, in the tone benches and in the ringing bench, so its drain voltages are read "
+        "against that outer ground. Its ringing figures stand in for a stability check with the "
+        "shared ground, which the four-port stability bench cannot make. tt_as_drawn is the unchanged tree at the typical corner, run with every bench that "
         "a variant runs.",
         "",
     ]

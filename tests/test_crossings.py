@@ -14,7 +14,8 @@ specification.loader.exec_module(crossings)
 
 CASE_FILES = {"spice/pa_core.spice": CASES / "pa_core.spice",
               "spice/pa_top.spice": CASES / "pa_top.spice",
-              "pirouette_pa/tone_bench.py": CASES / "tone_bench.py"}
+              "pirouette_pa/tone_bench.py": CASES / "tone_bench.py",
+              "benches/ringing.sp": CASES / "ringing.sp"}
 
 
 def case_tree(tree, files=CASE_FILES):
@@ -93,6 +94,18 @@ def test_ground_lead_set(tmp_path):
     namespace = {}
     exec((tree / "pirouette_pa" / "tone_bench.py").read_text(), namespace)
     assert namespace["ToneBench"].ground_lead_h == pytest.approx(0.1e-9)
+    deck = (tree / "benches" / "ringing.sp").read_text()
+    assert "\nxdut rf_in rf_out vdd vss_macro vdd_logic iref" in deck
+    assert "\nlground vss_macro 0 1e-10\n" in deck
+    assert "rload rf_out 0 50" in deck
+
+
+def test_ground_lead_fails_without_the_ringing_instance(tmp_path):
+    tree = case_tree(tmp_path)
+    deck = tree / "benches" / "ringing.sp"
+    deck.write_text(deck.read_text().replace("xdut rf_in rf_out vdd 0", "xdut rf_in rf_out vdd vss"))
+    with pytest.raises(RuntimeError, match="expected 1 matches"):
+        crossings.ground_lead_edit(0.1e-9)(tree)
 
 
 def test_ground_lead_fails_on_another_default(tmp_path):
@@ -114,4 +127,4 @@ def test_drawn_benches_cover_every_variant():
     assert benches == ["stability", "large_signal", "ringing"]
     names = {variant.name: variant.benches for variant in crossings.variants()}
     assert names["supply_leads_1n"] == ["stability", "large_signal", "ringing"]
-    assert names["ground_lead_0p1n"] == ["large_signal"]
+    assert names["ground_lead_0p1n"] == ["large_signal", "ringing"]
