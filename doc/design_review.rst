@@ -227,8 +227,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Ground shared between the macro's vss and the RF source and load returns feeds the output back to the input.
      - moderate
      - The datasheet's conditions of use require the RF returns at the macro's vss, with ground shared between them well under 0.1 nH.
-     - The crossing ground_lead_0p1n, with 0.1 nH between vss and the ground of the supplies and the RF ports, large signal at tt.
-     - Gain at 14 dBm rose from 18.17 to 19.05 dB and compression from 0.66 to 0.74 dB (make crossings at cacdae8). Stability with the ground lead is not simulated by any bench and stands in signoff/pending.
+     - The crossing ground_lead_0p1n, with 0.1 nH between vss and the ground of the supplies and the RF ports, large signal and ringing at tt.
+     - Gain at 14 dBm rose from 18.17 to 19.05 dB and compression from 0.66 to 0.74 dB, and the kicks at both drain pairs decay to 4.0e-4 of their first peak or less in 7 ns (make crossings at 9d65eef). The four-port stability bench has no ground lead, so the ringing stands in for it.
    * - R29
      - The third harmonic at rf_out is high and nothing printed it.
      - moderate

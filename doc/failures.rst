@@ -141,6 +141,8 @@ The second cut set out to move the power stage's stabilizing loss out of the dri
 3. Load lines and a driver that stays near class A at 125 C, on top of attempt 2. An interstage of 8 nH : 2.8 nH (about 360 Ohm at the driver drains, 0.7 V of headroom left) gave 1.13 dB with the driver at 1.56 dB but 15.3 dB of gain, and a 10 nH primary 1.64 to 1.88 dB. The driver's bias copy 33 um wide instead of 28 um (9.5 mA at tt, quiescent 16.6 mA against 17 mA) then gave 0.92 dB but 17.5% PAE at ss_hot with 2.75 V, under that row's 18%. An output balun secondary of 1.5 nH (about 125 Ohm at the drains) takes less current for 14 dBm: 0.94 dB, 16.7 dB of gain and 18.7% at 2.75 V, and at the other corners 0.50 to 0.66 dB with PAE at least 20.1%.
 4. The stage redrawn for its currents with the values of attempt 2 (next note). The wider metal and the gates contacted at both finger ends added gate capacitance, and at ss_hot the drawn stage gave 1.30 dB, 14.87 dB of gain (row 15 dB), 17.9% PAE at 2.75 V and a stage-alone mu_dm of 0.998 at ff_cold (signoff sim on the redrawn, extracted stage). It was not landed.
 
+A further lever was measured but not built, because it needs the stage's gate network redrawn. Since the mu minimum at ff_cold is the drain port's own small loss, a resistor across the drains adds margin where it is needed: 1.5 kOhm between pwr_out_p and pwr_out_n lifted the worst mu_dm from 1.013 to 1.067 with the drawn gate resistors, and kept it at 1.021 with 7.1 Ohm in the gates (fifteen segments). With both, the stage gave 6.6 dB at ss_hot and compression was 0.86 dB, but PAE at ss_hot with 2.75 V fell to 17.9% with the resistor's loss. With the driver's bias copy back at 28 um, 2 kOhm gave 1.02 dB and 18.8% (scratch runs of the sign-off netlists at 46490d6, an ideal resistor in pa_core, the stage's gate segments edited in the merged extraction).
+
 The interstage, the output balun and the driver's bias of attempt 3 are in the design, with the drawn stage's own values. On the landed extraction they give 1.06 dB at ss_hot, 15.95 dB of gain and 18.7% PAE at 2.75 V (signoff sim large_signal at a50e915, and the same in the sign-off run at 46490d6). The row stays open at that figure. What limits it is the gain that the power stage can give under its mu rows with resistive damping, about 5.2 to 5.6 dB at ss_hot from its inputs to its drains, against the 9 dB of the plan.
 
 Power stage redrawn for its currents
