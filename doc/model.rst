@@ -62,7 +62,7 @@ The bench still prints, for the record, the error of each form at each inner fit
 Figures at each corner
 ----------------------
 
-From the sign-off run of make test (``signoff run signoff/pa.toml``, model rows, transistor points on the extracted power stage, model figures from the table):
+From the sign-off run of make test at 46490d6 (``signoff run signoff/pa.toml``, model rows, transistor points on the extracted power stage, model figures from the table):
 
 .. list-table::
    :header-rows: 1
@@ -77,57 +77,57 @@ From the sign-off run of make test (``signoff run signoff/pa.toml``, model rows,
      - Noise figure, estimate (dB)
      - ACPR at 6 dB back-off (dBc)
    * - tt
-     - 15.12
-     - 18.071
-     - 18.074
-     - 0.003
-     - -7.9
+     - 15.00
+     - 18.162
+     - 18.167
+     - 0.005
+     - -7.2
      - -148.7
      - 6.2
-     - -46.7
+     - -47.5
    * - ss_hot
-     - 13.07
-     - 15.338
-     - 15.366
-     - 0.029
-     - -13.4
-     - -149.1
-     - 7.2
-     - -46.8
+     - 13.83
+     - 15.905
+     - 15.931
+     - 0.026
+     - -9.6
+     - -149.3
+     - 7.1
+     - -47.8
    * - ss_cold
-     - 15.44
-     - 19.499
-     - 19.518
-     - 0.019
-     - -12.7
-     - -148.8
-     - 5.2
-     - -42.9
-   * - ff_hot
-     - 14.69
-     - 16.343
-     - 16.364
+     - 15.05
+     - 19.406
+     - 19.427
      - 0.021
-     - -5.1
-     - -148.7
+     - -11.6
+     - -148.9
+     - 5.2
+     - -44.1
+   * - ff_hot
+     - 14.82
+     - 16.467
+     - 16.493
+     - 0.025
+     - -4.4
+     - -148.8
      - 7.5
-     - -48.9
+     - -49.8
    * - ff_cold
-     - 18.07
-     - 17.538
-     - 17.564
-     - 0.027
-     - -4.0
+     - 16.55
+     - 17.462
+     - 17.499
+     - 0.037
+     - -8.4
      - -150.0
      - 5.7
-     - -47.7
+     - -43.9
 
-The AM-PM is the phase at 14 dBm output less the phase at the lowest fit point. model_agreement holds at every corner. model_op1db misses at ss_hot, 13.07 dBm against 14 dBm, which is the compression row's miss at the same corner seen through the model (doc/failures.rst, "Compression at 125 C"), and stands in signoff/pending.
+The AM-PM is the phase at 14 dBm output less the phase at the lowest fit point. model_agreement holds at every corner. model_op1db misses at ss_hot, 13.83 dBm against 14 dBm in that run, which is the compression row's miss at the same corner seen through the model (doc/failures.rst, "Compression at 125 C"), and stands in signoff/pending.
 
 16-QAM at 6 dB back-off
 -----------------------
 
-pirouette_pa/burst.py makes a burst of 1000 16-QAM symbols at 10 Msymbol/s with a root-raised-cosine pulse of roll-off 0.35 (16 symbols span, 16 samples a symbol, seed 2440 for the symbols and the noise). The input is scaled so that the model's average output lies 6 dB below its OP1dB, the burst goes through the model with the noise floor added, and ACPR is the power in 13.5 MHz at 20 MHz offset over the power in 13.5 MHz at the carrier, the worse side counting. The source alone gives about -65 dBc. The model gives -42.9 to -48.9 dBc over the corners, against the stretch target of -30 dBc. ``make backoff`` runs the model bench at tt and plots the output spectrum against the source's in build/backoff/backoff_spectrum.png. The bench also prints the share of the burst's samples above the fitted input range (``backoff_above_range_pct``), where the table holds its top gain.
+pirouette_pa/burst.py makes a burst of 1000 16-QAM symbols at 10 Msymbol/s with a root-raised-cosine pulse of roll-off 0.35 (16 symbols span, 16 samples a symbol, seed 2440 for the symbols and the noise). The input is scaled so that the model's average output lies 6 dB below its OP1dB, the burst goes through the model with the noise floor added, and ACPR is the power in 13.5 MHz at 20 MHz offset over the power in 13.5 MHz at the carrier, the worse side counting. The source alone gives about -65 dBc. The model gives -43.9 to -49.8 dBc over the corners in the sign-off run at 46490d6, against the stretch target of -30 dBc. ``make backoff`` runs the model bench at tt and plots the output spectrum against the source's in build/backoff/backoff_spectrum.png. The bench also prints the share of the burst's samples above the fitted input range (``backoff_above_range_pct``), where the table holds its top gain.
 
 Planted fault
 -------------
