@@ -159,6 +159,10 @@ Output tap fed from an ideal supply
 -----------------------------------
 The output balun's center tap went straight to the bench's vdd, so no bench saw the supply lead that the chip puts in front of the macro. Copies of the sign-off decks with a 0.5 nH lead at that tap and no decoupling gave 14.4 dB of gain at 14 dBm at ss_hot (row 15 dB), 2.3 dB of compression there and 17.0% PAE at ss_hot with vdd at 2.75 V (row 18%). pa_top now carries 23 pF of MIM from the tap to vss, and every bench feeds the tap through 0.5 nH and 0.1 Ohm. The decoupling and the lead resonate near 1.5 GHz at about 4.6 Ohm, in common mode at both drains, so a 6 Ohm, 70 pF damper sits beside the 23 pF. Without the damper the common-mode ringing at the drains 7 ns after a kick is 2.3e-3 of its first peak at tt, and with it 1.1e-5 (signoff sim ringing at tt, extracted stage, once with the damper's resistor left open). With the tap network in place compression at ss_hot reads 1.50 dB, against 1.63 dB with the ideal tap (signoff sim large_signal at 656bec6).
 
+Planted balun fault no longer applied
+-------------------------------------
+The output tap's supply lead and decoupling renamed the balun's tap net from vdd to out_tap, so tests/faults/output_balun_swapped.patch no longer matched pa_top and its patch failed in the sign-off run of 46490d6. signoff reported the error, but the fault was already pending (its row misses without it), so the verdict stayed OPEN and the run passed. The patch is now made against the current pa_top, with the 1.5 nH secondary. A fault that is pending should still be checked to apply after every edit of the file it patches.
+
 Model OP1dB low by the choice of its form
 -----------------------------------------
 The first model bench fitted Rapp, Saleh and a cubic in the input power in dBm, and kept the one with the least rms error at its six fit points. The errors there were small (0.05 to 0.11 dB), but the curves averaged away the slow gain droop of the class-B pair below compression, so the gain at 4 dBm output came out a little high and the 1 dB point early. OP1dB read 14.77 dBm at tt and 14.00 dBm at ff_hot, where single-tone transients 1 dB apart put it at 15.32 and 14.90 dBm (signoff sim model and scratch sweeps of the same netlists, extracted stage). A monotone-cubic table through the points follows the droop, and ``make model_forms`` chose it by its error against 12 to 13 further transistor points at each corner (doc/model_forms.rst, doc/model.rst). Choosing by the error at points kept out of the fit was tried as well and picked Saleh at tt and ss_hot, where it sets OP1dB 0.4 and 1.0 dB low, so the bench prints that error but does not choose by it.

@@ -132,7 +132,7 @@ pirouette_pa/burst.py makes a burst of 1000 16-QAM symbols at 10 Msymbol/s with 
 Planted fault
 -------------
 
-tests/faults/output_balun_swapped.patch exchanges the output balun's windings in pa_top, listed as a [[fault]] that fails spec:model_op1db. The drains then see a low, detuned load, and the model's OP1dB falls to 10.74 dBm at tt, 9.83 dBm at ss_cold and 11.01 dBm at ff_hot (``signoff sim signoff/pa.toml model`` on a copy with the patch applied). The amplifier reaches 13.2 dBm at most at tt, so the check figures are nan. Because model_op1db already misses at ss_hot without the fault, signoff counts no catch, and the fault stands in signoff/pending until that row passes.
+tests/faults/output_balun_swapped.patch exchanges the output balun's windings in pa_top, listed as a [[fault]] that fails spec:model_op1db. The drains then see a low, detuned load, and the model's OP1dB falls to 11.35 dBm at tt, 10.21 dBm at ss_cold and 11.53 dBm at ff_hot (``signoff sim signoff/pa.toml model`` on a copy of 6b4eb23 with the patch applied). The amplifier then never reaches 14 dBm, so the check figures are nan. Because model_op1db already misses at ss_hot without the fault, signoff counts no catch, and the fault stands in signoff/pending until that row passes.
 
 Limits of the model
 -------------------
