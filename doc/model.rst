@@ -21,7 +21,7 @@ The model bench (benches/model.py, command bench ``model`` in signoff/pa.toml, `
 Choice of the AM-AM form
 ------------------------
 
-Four forms were fitted to the six points of each corner: Rapp, Saleh, a cubic in the input power in dBm, and the monotone-cubic table. ``make model_forms`` (benches/model_forms.py) compares each with transistor points every 1.5 dB between the fit points, 12 or 13 per corner, and writes doc/model_forms.rst. The three curves with three or four parameters miss the slow gain droop of the class-B pair below compression and place OP1dB 0.3 to 1.4 dB low. The table has the least error at every corner, so it is the model's form (``CHOSEN_FORM``). Figures from the run of ``make model_forms`` on the extracted stage:
+Four forms were fitted to the six points of each corner: Rapp, Saleh, a cubic in the input power in dBm, and the monotone-cubic table. ``make model_forms`` (benches/model_forms.py) compares each with transistor points every 1.5 dB between the fit points, 12 or 13 per corner, and writes doc/model_forms.rst. The three curves with three or four parameters miss the slow gain droop of the class-B pair below compression and place OP1dB up to 1.1 dB low. The table has the least rms error at four corners, and at ss_cold 0.006 dB more than Rapp with the same OP1dB, so it stays the model's form (``CHOSEN_FORM``). Figures from the run of ``make model_forms`` at 36e6f9f on the extracted stage:
 
 .. list-table::
    :header-rows: 1
@@ -32,30 +32,30 @@ Four forms were fitted to the six points of each corner: Rapp, Saleh, a cubic in
      - OP1dB, table (dBm)
      - OP1dB of the dense sweep (dBm)
    * - tt
-     - 0.022
-     - 0.051 (Saleh)
-     - 15.12
-     - 15.32
+     - 0.025
+     - 0.052 (Saleh)
+     - 15.00
+     - 15.22
    * - ss_hot
-     - 0.020
-     - 0.085 (Rapp)
-     - 13.07
-     - 13.03
-   * - ss_cold
-     - 0.050
-     - 0.053 (Rapp)
-     - 15.44
-     - 15.89
-   * - ff_hot
-     - 0.020
-     - 0.070 (Rapp)
-     - 14.69
-     - 14.90
-   * - ff_cold
      - 0.028
-     - 0.188 (Saleh)
-     - 18.07
-     - 17.95
+     - 0.070 (Rapp)
+     - 13.83
+     - 13.87
+   * - ss_cold
+     - 0.042
+     - 0.036 (Rapp)
+     - 15.05
+     - 15.43
+   * - ff_hot
+     - 0.027
+     - 0.061 (Saleh)
+     - 14.82
+     - 15.09
+   * - ff_cold
+     - 0.035
+     - 0.041 (cubic)
+     - 16.55
+     - 16.88
 
 The bench still prints, for the record, the error of each form at each inner fit point when that point is kept out of its fit (``held_out_rms_*_db``). That error is too coarse to choose by: six points over 25 dB let Saleh win at tt and ss_hot while it places OP1dB 0.4 and 1.0 dB low. The first version of the bench chose the form by its error at the fitted points, which is recorded in doc/failures.rst.
 
