@@ -11,7 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from pirouette_pa import mismatch, power, single_tone, tone_bench  # noqa: E402
+from pirouette_pa import mismatch, single_tone, tone_bench  # noqa: E402
 from pirouette_pa.records import RecordError, read_figures, read_transient  # noqa: E402
 from pirouette_pa.search import secant_search, seed_from_gain  # noqa: E402
 from pirouette_pa.tone_bench import ToneBench, run_bench  # noqa: E402
@@ -32,26 +32,6 @@ LOAD_NODE = "v(load)"
 VECTORS = ([tone_bench.OUTPUT, LOAD_NODE, tone_bench.VDD_CURRENT, "i(vvdd_logic)", "i(viref_rail)"]
            + tone_bench.DRAINS + tone_bench.GATES)
 
-TRANSIENT = """\
-* pa_top single tone at 2.44 GHz, {input_dbm:.4f} dBm available, removed at {removal:g} s ({label})
-{setup}
-* 50 Ohm source ramped up over two cycles and down over one, and the line and load
-bsource source 0 v = {amplitude:.9g}*min(time/{ramp:.9g},1)*max(min(({removal:.9g}-time)/{period:.9g}+1,1),0)*sin({omega:.9g}*time)
-rsource source rf_in 50
-{load}
-
-.save {saves}
-.tran {step:g} {stop:g} 0 {largest:g}
-
-.control
-set num_threads=1
-run
-set wr_singlescale
-set wr_vecnames
-wrdata {record} {vectors}
-.endc
-.end
-"""
 
 
 def line_and_load(termination):
@@ -86,14 +66,8 @@ class Bench(ToneBench):
         return secant_search(evaluate, target, seed_from_gain(target, SEED_GAIN_DB))
 
     def removal_deck(self, label, input_dbm, termination):
-        period = 1 / single_tone.TONE_HZ
         load = line_and_load(termination) if termination else "rload_line rf_out load 0\nrload load 0 50"
-        return TRANSIENT.format(
-            label=label, input_dbm=input_dbm, removal=REMOVAL_S, setup=self.setup(), load=load,
-            amplitude=power.source_amplitude(input_dbm), ramp=tone_bench.RAMP_CYCLES * period,
-            period=period, omega=2 * math.pi * single_tone.TONE_HZ, saves=" ".join(VECTORS),
-            step=tone_bench.STEP_S, stop=STOP_S, largest=tone_bench.LARGEST_STEP_S,
-            record=f"{label}.txt", vectors=" ".join(VECTORS))
+        return self.deck(label, input_dbm, load=load, vectors=VECTORS, stop=STOP_S, removal=REMOVAL_S)
 
     def mismatched(self, label, input_dbm, termination):
         record = self.run_deck(label, self.removal_deck(label, input_dbm, termination), f"{label}.txt")

@@ -61,10 +61,10 @@ cbias_ready bias_ready 0 5f
 """
 
 TRANSIENT = """\
-* pa_top single tone at 2.44 GHz, {input_dbm:.4f} dBm available ({label})
+* pa_top single tone at 2.44 GHz, {input_dbm:.4f} dBm available{title} ({label})
 {setup}
-* 50 Ohm source ramped over two cycles, and the load
-bsource source 0 v = {amplitude:.9g}*min(time/{ramp:.9g},1)*sin({omega:.9g}*time)
+* 50 Ohm source {shape}, and the load
+bsource source 0 v = {amplitude:.9g}*{envelope}*sin({omega:.9g}*time)
 rsource source rf_in 50
 {load}
 
@@ -147,14 +147,21 @@ class ToneBench:
                             supplies=self.supply_file, reference=self.reference, vss=vss, ground=ground,
                             probes=self.probes)
 
-    def deck(self, label, input_dbm):
+    def deck(self, label, input_dbm, load=None, vectors=None, stop=STOP_S, removal=None):
+        """A single-tone deck, ramped up over RAMP_CYCLES, and down over one cycle from removal if given."""
         period = 1 / single_tone.TONE_HZ
+        envelope = f"min(time/{RAMP_CYCLES * period:.9g},1)"
+        title, shape = "", "ramped over two cycles"
+        if removal is not None:
+            envelope += f"*max(min(({removal:.9g}-time)/{period:.9g}+1,1),0)"
+            title, shape = f", removed at {removal:g} s", "ramped up over two cycles and down over one"
+        vectors = self.vectors if vectors is None else vectors
         return TRANSIENT.format(
-            label=label, input_dbm=input_dbm, setup=self.setup(), load=self.load,
-            amplitude=power.source_amplitude(input_dbm), ramp=RAMP_CYCLES * period,
-            omega=2 * math.pi * single_tone.TONE_HZ, saves=" ".join(self.vectors),
-            step=STEP_S, stop=STOP_S, largest=LARGEST_STEP_S, record=f"{label}.txt",
-            vectors=" ".join(self.vectors))
+            label=label, input_dbm=input_dbm, title=title, shape=shape, setup=self.setup(),
+            load=self.load if load is None else load, amplitude=power.source_amplitude(input_dbm),
+            envelope=envelope, omega=2 * math.pi * single_tone.TONE_HZ, saves=" ".join(vectors),
+            step=STEP_S, stop=stop, largest=LARGEST_STEP_S, record=f"{label}.txt",
+            vectors=" ".join(vectors))
 
     def run_deck(self, label, text, record):
         """Run one deck in the bench's folder and fail on any ngspice error."""
