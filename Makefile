@@ -119,30 +119,30 @@ crossings: build
 flow:
 	python3 flow/run.py build/flow
 
+# benches/NAME.toml's bench NAME at each of the corners on one core each, into
+# build/NAME/CORNER, failing if any run fails
+define corners_in_parallel
+	rm -rf build/$(1)
+	@jobs=""; for corner in $(2); do \
+		signoff sim benches/$(1).toml $(1) --corner $$corner -j 1 \
+			--out build/$(1)/$$corner > build/$(1).$$corner.log 2>&1 & \
+		jobs="$$jobs $$!"; \
+	done; status=0; for job in $$jobs; do wait $$job || status=1; done; \
+	cat build/$(1).*.log; exit $$status
+endef
+
 # AM-AM forms of the model against dense transistor sweeps at the five corners,
 # into doc/model_forms.rst
 MODEL_FORMS_CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 model_forms: build
-	rm -rf build/model_forms
-	@jobs=""; for corner in $(MODEL_FORMS_CORNERS); do \
-		signoff sim benches/model_forms.toml model_forms --corner $$corner -j 1 \
-			--out build/model_forms/$$corner > build/model_forms.$$corner.log 2>&1 & \
-		jobs="$$jobs $$!"; \
-	done; status=0; for job in $$jobs; do wait $$job || status=1; done; \
-	cat build/model_forms.*.log; exit $$status
+	$(call corners_in_parallel,model_forms,$(MODEL_FORMS_CORNERS))
 	$(PYTHON) benches/model_forms.py --report build/model_forms doc/model_forms.rst
 
 # pa_top into VSWR 2:1 and 3:1 loads at eight phases, at the matched 14 dBm
 # drive, into doc/load_mismatch.rst (three corners on one core each)
 LOAD_MISMATCH_CORNERS := tt ss_hot ff_hot
 load_mismatch: build
-	rm -rf build/load_mismatch
-	@jobs=""; for corner in $(LOAD_MISMATCH_CORNERS); do \
-		signoff sim benches/load_mismatch.toml load_mismatch --corner $$corner -j 1 \
-			--out build/load_mismatch/$$corner > build/load_mismatch.$$corner.log 2>&1 & \
-		jobs="$$jobs $$!"; \
-	done; status=0; for job in $$jobs; do wait $$job || status=1; done; \
-	cat build/load_mismatch.*.log; exit $$status
+	$(call corners_in_parallel,load_mismatch,$(LOAD_MISMATCH_CORNERS))
 	$(PYTHON) benches/load_mismatch.py --report build/load_mismatch doc/load_mismatch.rst \
 		$$(git describe --always --dirty)
 

@@ -18,19 +18,6 @@ class Bench(ToneBench):
     def __init__(self):
         super().__init__("search.log")
 
-    def evaluator(self, name):
-        count = 0
-
-        def evaluate(input_dbm):
-            nonlocal count
-            count += 1
-            point = self.simulate(f"{name}_{count}", input_dbm)
-            self.note(f"{name} {count}: input {input_dbm:.4f} dBm, output {point.output_dbm:.4f} dBm,"
-                      f" gain {point.gain_db:.4f} dB, cpu {self.cpu_seconds[-1]:.1f} s")
-            return point.output_dbm, point
-
-        return evaluate
-
     def run(self):
         low = secant_search(self.evaluator("low"), single_tone.LOW_TARGET_DBM, LOW_START_DBM)
 

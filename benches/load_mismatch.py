@@ -52,18 +52,8 @@ class Bench(ToneBench):
         super().__init__("mismatch.log")
 
     def matched(self):
-        count = 0
-
-        def evaluate(input_dbm):
-            nonlocal count
-            count += 1
-            point = self.simulate(f"matched_{count}", input_dbm)
-            self.note(f"matched {count}: input {input_dbm:.4f} dBm, output {point.output_dbm:.4f} dBm,"
-                      f" cpu {self.cpu_seconds[-1]:.1f} s")
-            return point.output_dbm, point
-
         target = single_tone.HIGH_TARGET_DBM
-        return secant_search(evaluate, target, seed_from_gain(target, SEED_GAIN_DB))
+        return secant_search(self.evaluator("matched"), target, seed_from_gain(target, SEED_GAIN_DB))
 
     def removal_deck(self, label, input_dbm, termination):
         load = line_and_load(termination) if termination else "rload_line rf_out load 0\nrload load 0 50"

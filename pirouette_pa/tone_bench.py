@@ -163,6 +163,20 @@ class ToneBench:
             step=STEP_S, stop=stop, largest=LARGEST_STEP_S, record=f"{label}.txt",
             vectors=" ".join(vectors))
 
+    def evaluator(self, name):
+        """One tone point for a secant search on the input power, numbered name_1, name_2 and so on."""
+        count = 0
+
+        def evaluate(input_dbm):
+            nonlocal count
+            count += 1
+            point = self.simulate(f"{name}_{count}", input_dbm)
+            self.note(f"{name} {count}: input {input_dbm:.4f} dBm, output {point.output_dbm:.4f} dBm,"
+                      f" gain {point.gain_db:.4f} dB, cpu {self.cpu_seconds[-1]:.1f} s")
+            return point.output_dbm, point
+
+        return evaluate
+
     def run_deck(self, label, text, record):
         """Run one deck in the bench's folder and fail on any ngspice error."""
         deck = self.folder / f"{label}.sp"
