@@ -1005,8 +1005,8 @@ def conditions_lines(run):
         "The harmonics at rf_out at 14 dBm output, from the sign-off run's large-signal bench,",
         "are below. The second harmonic falls at 4.88 GHz and the third at 7.32 GHz, both in",
         "restricted bands of 47 CFR 15.205, and both lie in the spurious domain of EN 300 328.",
-        "The filtering column is what the application must add at the third harmonic, before",
-        "any antenna gain, to meet the tighter of the two limits.")
+        "The filtering column is what the application must add at the stronger of the two",
+        "harmonics, before any antenna gain, to meet the tighter of the two limits.")
     rows = []
     tightest = min(limit for _, limit in SPURIOUS_LIMITS_DBM)
     for corner in run.configurations[MAIN].corners:
