@@ -50,7 +50,7 @@ The figures below come from `signoff run signoff/pa.toml` as `make test` runs it
 
 Gain at 4 dBm output spans 17.0 dB (ss_hot) to 20.0 dB (ss_cold), 3.0 dB over the five corners, where the first cut spanned 8.8 dB. At ss_hot the drive budget that large_signal prints shows where compression comes from: the driver delivers 10.6 dBm and compresses by 1.29 dB, the interstage loses 1.16 dB, and the power stage gives 5.6 dB from its inputs to its drains while its series gate resistors take 6.9 of the 8.9 mW reaching its inputs. At typical the pair sits at a peak drain-source voltage of 4.0 V and a peak drain-gate voltage of 3.5 V at 14 dBm (4.25 V and 3.9 V at worst, ss_hot at 2.75 V and ff_hot), against the 10.5 V rating. The drawn stage alone meets its own rows in signoff/pa_power_stage.toml (DRC, LVS and extraction pass, its differential mu fed through the interstage secondary is 1.005 at ff_cold and 1.05 at tt, and its common-mode mu at least 1.014). Its metal is not yet sized for its currents: an RC extraction gives 3.30 Ohm of source path against a budget of 0.07 Ohm (make metal), and with the paths lumped in the amplifier does not reach 14 dBm at ss_hot (make lumped_paths), so signoff/pending lists it and doc/failures.rst records the redrawings tried. doc/extracted.rst sets the schematic and extracted figures side by side, doc/stability_minima.rst gives the terms of mu at each minimum, doc/crossings.rst holds the runs outside the locked corners, doc/load_mismatch.rst the load-mismatch runs, and doc/failures.rst the design failures met so far. The behavioural model (doc/model.rst) takes its parameters from pa_top's transistors at each corner and holds its gain within 0.04 dB of a check transient, and its OP1dB misses at ss_hot for the same reason as the compression row. The sequencer's testbench, reset test and flow are described in doc/sequencer.rst and doc/sequencer_flow.rst. doc/datasheet.rst is generated from the sign-off run with its plots. signoff/pending lists the open rows with their figures, the planted balun fault that waits for model_op1db, the stage's metal and the crossing misses.
 
-One 25 ns single-tone transient of pa_top at 14 dBm output takes 8.4 s of wall time on one thread with the extracted, finger-merged stage, against the 30 s budget (ngspice 45, `set num_threads=1`, a deck of the large_signal search at tt run alone on an idle machine, SKY130 model loading included). The same deck takes 7.8 s with the stage's schematic and 33.3 s with the 240 fingers unmerged. The whole of `.ci/run` on a clean clone with shared/ beside it and an empty HOME, the venv, `make test` and the datasheet included, took 8 min 54 s of wall time on 8 cores (commit 53053c1). Of that, the amplifier's rows took 246 s and its planted faults 182 s. Its figures are those of the run of 46490d6, from which the datasheet was written. doc/datasheet.rst and its plots are the ones that run wrote.
+One 25 ns single-tone transient of pa_top at 14 dBm output takes 8.4 s of wall time on one thread with the extracted, finger-merged stage, against the 30 s budget (ngspice 45, `set num_threads=1`, a deck of the large_signal search at tt run alone on an idle machine, SKY130 model loading included). The same deck takes 7.8 s with the stage's schematic and 33.3 s with the 240 fingers unmerged. The whole of `.ci/run` on a clean clone with shared/ beside it and an empty HOME, the venv, `make test` and the datasheet included, took 8 min 54 s of wall time on 8 cores (commit 53053c1). Of that, the amplifier's rows took 246 s and its planted faults 182 s. Its figures are the same as those of the run of 46490d6, and doc/datasheet.rst and its plots were written from it with make datasheet.
 
 ## Conditions of use
 
