@@ -32,8 +32,8 @@ VECTORS = ([OUTPUT, VDD_CURRENT, "i(vvdd_logic)", "i(viref_rail)"] + DRAINS + GA
 # output is taken at its drains, so the 0.2 Ohm of its leads falls in the
 # interstage's loss.
 STAGE = "xdut.xcore.xpower"
-STAGE_PORTS = {"in_p": "xdut.xcore.pwr_in_p", "in_n": "xdut.xcore.pwr_in_n",
-               "out_p": "xdut.xcore.pwr_out_p", "out_n": "xdut.xcore.pwr_out_n"}
+STAGE_PORTS = {"in_p": "xdut.xcore.stage_in_p", "in_n": "xdut.xcore.stage_in_n",
+               "out_p": "xdut.xcore.stage_out_p", "out_n": "xdut.xcore.stage_out_n"}
 DRIVER_FEEDS = [("v(xdut.xcore.drv_out_p)", "l.xdut.xcore.ldrv_p#branch"),
                 ("v(xdut.xcore.drv_out_n)", "l.xdut.xcore.ldrv_n#branch")]
 DRAIN_FEEDS = [("v(xdut.xcore.pwr_out_p)", "l.xdut.xcore.lout_p#branch"),

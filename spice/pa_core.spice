@@ -2,6 +2,7 @@
 
 .include pa_transformer.spice
 .include pa_control.spice
+.include pa_stage_paths.spice
 
 .subckt pa_core drv_in_p drv_in_n out_p out_n bias_driver vdd vdd_logic vss iref vthreshold
 + en_bias en_driver en_power bias_ready
@@ -51,8 +52,13 @@ rgate_p gate_lead_p pwr_in_p 0.1
 lgate_n ist_s2 gate_lead_n 0.1n
 rgate_n gate_lead_n pwr_in_n 0.1
 
-* power stage
-xpower pwr_in_p pwr_in_n pwr_out_p pwr_out_n vss pa_power_stage
+* power stage, with its drawn resistance at its pins
+xpower stage_in_p stage_in_n stage_out_p stage_out_n stage_vss pa_power_stage
+xgate_path_p pwr_in_p stage_in_p pa_stage_gate
+xgate_path_n pwr_in_n stage_in_n pa_stage_gate
+xdrain_path_p stage_out_p pwr_out_p pa_stage_drain
+xdrain_path_n stage_out_n pwr_out_n pa_stage_drain
+xsource_path stage_vss vss pa_stage_source
 
 * drains to the output balun
 lout_p pwr_out_p out_lead_p 0.1n
