@@ -15,6 +15,8 @@ NEUTRALIZATION_NETS = ("cap_top_p", "cap_top_n")
 SIDES = (("in_p", "gate_p"), ("in_n", "gate_n"))
 GATES = tuple(gate for _, gate in SIDES)
 DRAINS = ("out_p", "out_n")
+OPTIONAL_BRANCHES = ("series", "drain_shunt")
+INPUT_BRANCHES = ("series", "gate_to_gate", "neutralization")
 
 
 @dataclass
@@ -123,21 +125,26 @@ def ground_port(cell):
 
 
 def branches(cell):
-    """Series gate resistance, gate-to-gate resistance and neutralization branch.
+    """Series gate resistance, gate-to-gate resistance, neutralization and drain shunt branches.
 
     Every resistor of the stage must fall in one of them, so that no loss is
     left in the devices' share unnoticed. Only what touches a gate takes
     input power, so the neutralization branch's copy holds its capacitors,
     and the resistor between cap_top and the drain is fed from the drain.
+    The drain shunt takes output power, not drive. A stage whose gate wiring
+    and finger poly give all its series resistance has no drawn series
+    resistor, and one without a drain shunt has none of that branch.
     """
     ground = ground_port(cell)
-    series, across, neutralization = [], [], []
+    series, across, neutralization, shunt = [], [], [], []
     for instance in cell.instances:
         nets = set(instance.nets) - {ground}
         if instance.resistor and any(nets == {port, gate} for port, gate in SIDES):
             series.append(instance)
         elif instance.resistor and nets == set(GATES):
             across.append(instance)
+        elif instance.resistor and nets == set(DRAINS):
+            shunt.append(instance)
         elif nets & set(NEUTRALIZATION_NETS) and nets & set(GATES):
             neutralization.append(instance)
         elif instance.resistor and not (len(nets) == 2 and nets & set(NEUTRALIZATION_NETS)
@@ -147,9 +154,10 @@ def branches(cell):
 
     found = [Branch("series", series, tuple(net for side in SIDES for net in side)),
              Branch("gate_to_gate", across, GATES),
-             Branch("neutralization", neutralization, GATES)]
+             Branch("neutralization", neutralization, GATES),
+             Branch("drain_shunt", shunt, DRAINS)]
     for branch in found:
-        if not branch.instances:
+        if not branch.instances and branch.name not in OPTIONAL_BRANCHES:
             raise RecordError(f"{CELL} has no {branch.name} branch")
     for net in NEUTRALIZATION_NETS:
         if not any(net in instance.nets for instance in neutralization):
@@ -180,6 +188,9 @@ def probes(cell, node_of, ground):
     ground_net = ground_port(cell)
     lines, pairs = [], {}
     for branch in branches(cell):
+        if not branch.instances:
+            pairs[branch.name] = []
+            continue
         nets = [net for net in branch.nets if net != ground_net]
         subckt = f"budget_{branch.name}"
         lines.append(f".subckt {subckt} {' '.join(nets)} {ground_net}")

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import power
-from .drive_budget import branch_power, harmonic_dbc, tone_power
+from .drive_budget import INPUT_BRANCHES, branch_power, harmonic_dbc, tone_power
 from .power import Window
 from .records import RecordError
 
@@ -32,12 +32,15 @@ class BudgetVectors:
     stage_supply: str
     driver_supply: str
     branches: dict
+    gate_pins: list = field(default_factory=list)
+    drain_pins: list = field(default_factory=list)
 
     @property
     def vectors(self):
         names = [name for pair in self.driver_feeds + self.drain_feeds for name in pair]
         names += [self.stage_supply, self.driver_supply]
         names += [name for pairs in self.branches.values() for pair in pairs for name in pair]
+        names += [name for pair in self.gate_pins + self.drain_pins for name in pair]
         return names
 
 
@@ -51,10 +54,13 @@ class Budget:
     driver_idd_a: float
     harmonic2_dbc: float
     harmonic3_dbc: float
+    gate_path_mw: float = 0.0
+    drain_path_mw: float = 0.0
 
     @property
     def devices_mw(self):
-        return power.watts(self.stage_input_dbm) * 1e3 - sum(self.branch_mw.values())
+        taken = sum(self.branch_mw.get(name, 0.0) for name in INPUT_BRANCHES) + self.gate_path_mw
+        return power.watts(self.stage_input_dbm) * 1e3 - taken
 
 
 def measure_budget(window, traces, vectors, gate_feeds, output):
@@ -69,6 +75,13 @@ def measure_budget(window, traces, vectors, gate_feeds, output):
     missing = [name for name in wanted if name not in traces]
     if missing:
         raise RecordError(f"no vector {', '.join(missing)} for the drive budget")
+    def feed_mw(pairs):
+        return 1e3 * sum(tone_power(window, traces[volts], traces[amperes]) for volts, amperes in pairs)
+
+    # The drawn stage's resistance sits in pa_core between these pins and the
+    # feeds, so what it takes is the difference of the two powers
+    gate_path_mw = feed_mw(gate_feeds) - feed_mw(vectors.gate_pins) if vectors.gate_pins else 0.0
+    drain_path_mw = feed_mw(vectors.drain_pins) - feed_mw(vectors.drain_feeds) if vectors.drain_pins else 0.0
     return Budget(
         driver_dbm=feed_dbm(vectors.driver_feeds),
         stage_input_dbm=feed_dbm(gate_feeds),
@@ -78,7 +91,9 @@ def measure_budget(window, traces, vectors, gate_feeds, output):
         power_stage_idd_a=-window.mean(traces[vectors.stage_supply]),
         driver_idd_a=-window.mean(traces[vectors.driver_supply]),
         harmonic2_dbc=harmonic_dbc(window, traces[output], 2),
-        harmonic3_dbc=harmonic_dbc(window, traces[output], 3))
+        harmonic3_dbc=harmonic_dbc(window, traces[output], 3),
+        gate_path_mw=gate_path_mw,
+        drain_path_mw=drain_path_mw)
 
 
 @dataclass
@@ -180,7 +195,7 @@ def figures(low, high):
 
 
 BRANCH_FIGURES = {"series": "gate_series_mw", "gate_to_gate": "gate_to_gate_mw",
-                  "neutralization": "neutralization_mw"}
+                  "neutralization": "neutralization_mw", "drain_shunt": "drain_shunt_mw"}
 
 
 def budget_figures(low, high):
@@ -211,8 +226,10 @@ def budget_figures(low, high):
         "stage_pin_dbm": of("stage_input_dbm"),
     }
     for branch, name in BRANCH_FIGURES.items():
-        result[name] = spent.branch_mw[branch] if spent else nan
+        result[name] = spent.branch_mw.get(branch, 0.0) if spent else nan
     result.update({
+        "gate_path_mw": of("gate_path_mw"),
+        "drain_path_mw": of("drain_path_mw"),
         "stage_devices_mw": of("devices_mw"),
         "stage_pout_dbm": of("stage_output_dbm"),
         "stage_gain_db": spent.stage_output_dbm - spent.stage_input_dbm if spent else nan,

@@ -38,6 +38,12 @@ DRIVER_FEEDS = [("v(xdut.xcore.drv_out_p)", "l.xdut.xcore.ldrv_p#branch"),
                 ("v(xdut.xcore.drv_out_n)", "l.xdut.xcore.ldrv_n#branch")]
 DRAIN_FEEDS = [("v(xdut.xcore.pwr_out_p)", "l.xdut.xcore.lout_p#branch"),
                ("v(xdut.xcore.pwr_out_n)", "l.xdut.xcore.lout_n#branch")]
+
+# the stage's own pins, behind the resistance of its drawn paths in pa_core
+GATE_PINS = [("v(xdut.xcore.stage_in_p)", "l.xdut.xcore.lgate_p#branch"),
+             ("v(xdut.xcore.stage_in_n)", "l.xdut.xcore.lgate_n#branch")]
+DRAIN_PINS = [("v(xdut.xcore.stage_out_p)", "l.xdut.xcore.lout_p#branch"),
+              ("v(xdut.xcore.stage_out_n)", "l.xdut.xcore.lout_n#branch")]
 STAGE_SUPPLY = "l.xdut.lsupply#branch"
 DRIVER_SUPPLY = "l.xdut.xcore.lfeed#branch"
 
@@ -131,7 +137,7 @@ class ToneBench:
         copies = drive_budget.probes(cell, node_of, self.vss())
         self.probes = "\n* copies of the power stage's input branches, for the drive budget\n" + copies.text
         self.budget = single_tone.BudgetVectors(DRIVER_FEEDS, DRAIN_FEEDS, STAGE_SUPPLY, DRIVER_SUPPLY,
-                                                copies.pairs)
+                                                copies.pairs, GATE_PINS, DRAIN_PINS)
         for name in self.budget.vectors:
             if name not in self.vectors:
                 self.vectors.append(name)

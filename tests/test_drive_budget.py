@@ -30,12 +30,31 @@ def test_reader_books_each_branch():
     assert mosfet.nets == ["out_p", "gate_p", "vss", "vss"]
     assert "pd='2*int" in mosfet.line
 
-    series, across, neutralization = drive_budget.branches(cell)
+    series, across, neutralization, shunt = drive_budget.branches(cell)
+    assert not shunt.instances
     assert names(series.instances) == {"XR1", "XR2", "X24"}
     assert names(across.instances) == {"X154"}
     assert names(neutralization.instances) == {"X105", "X238", "Cw1"}
     assert series.counted == ("in_p", "gate_p", "in_n", "gate_n")
     assert neutralization.counted == ("gate_p", "gate_n")
+
+
+def test_drain_shunt_is_booked_and_drawn_series_may_be_absent(tmp_path):
+    text = (CASES / "kit_lines.spice").read_text()
+    kept = [line for line in text.splitlines()
+            if not (line.startswith("X") and "res_high_po_5p73" in line and "in_" in line)]
+    kept.insert(kept.index(".ends pa_power_stage"), "Xshunt out_n out_p vss sky130_fd_pr__res_high_po_1p41 l=7")
+    netlist = tmp_path / "shunt.spice"
+    netlist.write_text("\n".join(kept) + "\n")
+    series, across, neutralization, shunt = drive_budget.branches(drive_budget.read_cell(netlist))
+    assert not series.instances
+    assert names(shunt.instances) == {"Xshunt"}
+    assert shunt.counted == ("out_p", "out_n")
+
+    probes = drive_budget.probes(drive_budget.read_cell(netlist), lambda net: net, "0")
+    assert probes.pairs["series"] == []
+    assert "budget_series" not in probes.text
+    assert [volts for volts, _ in probes.pairs["drain_shunt"]] == ["v(out_p)", "v(out_n)"]
 
 
 def test_unbooked_resistor_fails():
@@ -262,3 +281,31 @@ def test_figures_of_unreached_and_unmeasured_points():
     assert all(math.isnan(value) for value in figures.values())
     with pytest.raises(ValueError, match="no drive budget"):
         budget_figures(search_at(-14.0, 6.0, budget=False), search_at(-4.0, 14.5))
+
+
+def test_path_losses_between_pins_and_feeds():
+    time = uneven_time()
+    window = Window(time, TONE_HZ, 12, stop=25e-9)
+    traces = budget_traces(time)
+
+    # 0.1 V of the gate feeds' 0.5 V drops in the gate paths (1.2 mW of the 6 mW),
+    # and the drain pins stand 0.15 V above the drain feeds (6 of 66 mW)
+    traces |= {"v(pin_p)": 0.9 + 0.4 * np.cos(OMEGA * time), "v(pin_n)": 0.9 - 0.4 * np.cos(OMEGA * time),
+               "v(top_p)": 2.25 + 1.65 * np.cos(OMEGA * time), "v(top_n)": 2.25 - 1.65 * np.cos(OMEGA * time)}
+    vectors = BudgetVectors(VECTORS.driver_feeds, VECTORS.drain_feeds, VECTORS.stage_supply,
+                            VECTORS.driver_supply, VECTORS.branches | {"drain_shunt": []},
+                            gate_pins=[("v(pin_p)", "i(in_p)"), ("v(pin_n)", "i(in_n)")],
+                            drain_pins=[("v(top_p)", "i(d_p)"), ("v(top_n)", "i(d_n)")])
+    spent = measure_budget(window, traces, vectors, GATE_FEEDS, "v(rf_out)")
+    assert spent.gate_path_mw == pytest.approx(1.2, rel=1e-3)
+    assert spent.drain_path_mw == pytest.approx(6.0, rel=1e-3)
+    assert spent.branch_mw["drain_shunt"] == 0.0
+    assert spent.devices_mw == pytest.approx(6.0 - 3.5 - 1.0 + 0.5 - 1.2, rel=1e-4)
+
+    # pins swapped with the feeds: the losses change sign
+    swapped = BudgetVectors(VECTORS.driver_feeds, vectors.drain_pins, VECTORS.stage_supply,
+                            VECTORS.driver_supply, VECTORS.branches,
+                            gate_pins=GATE_FEEDS, drain_pins=VECTORS.drain_feeds)
+    spent = measure_budget(window, traces, swapped, vectors.gate_pins, "v(rf_out)")
+    assert spent.gate_path_mw == pytest.approx(-1.2, rel=1e-3)
+    assert spent.drain_path_mw == pytest.approx(-6.0, rel=1e-3)
