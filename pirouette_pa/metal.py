@@ -8,6 +8,7 @@ and a metal piece is one whose width, from its resistance, length and the layer'
 the shape under it. Where more than one reading fits, the one nearest its limit is kept.
 """
 
+import itertools
 import math
 import re
 import struct
@@ -325,3 +326,214 @@ def ratio(name, size, dc_ma, rms_ma, limits, factor):
              (abs(rms_ma) / size / (rms_limit * factor), "rms") if rms_limit else None]
     pairs = [pair for pair in pairs if pair]
     return max(pairs) if pairs else None
+
+
+# Layer of each resistor
+#
+# Magic's resistor network carries no layer, so the cell is extracted again with each resistance line
+# of the technology file scaled by its own factor, in a few runs with different factors. A piece of one
+# layer scales by that layer's factor in every run, and a piece that Magic merged across two or three
+# layers (a contact and the sheet beside it, say) is the one combination of their parts that gives every
+# run's value. Pieces that no combination explains are kept as unclassified.
+
+LAYER_NAMES = {
+    "allli": "li1", "allm1": "metal1", "allm2": "metal2", "allm3": "metal3", "allm4": "metal4", "allm5": "metal5",
+    "allpolynonres": "poly", "rmp": "poly",
+    "*ndiff,nsd": "diffusion", "*mvndiff,mvnsd": "diffusion",
+    "*pdiff,*psd": "tap", "*mvpdiff,*mvpsd": "tap",
+    "pwell,isosub": "well", "nwell": "well", "dnwell": "well", "rpw": "well",
+    "ndc,nsc": "diffusion contact", "ndic,ndilvtc,nndic": "diffusion contact", "mvndc,mvnsc,mvndic": "diffusion contact",
+    "pdc,psc": "tap contact", "pdic,pdilvtc,pdihvtc": "tap contact", "mvpdc,mvpsc,mvpdic": "tap contact",
+    "pc,xpc": "licon to poly", "mcon": "mcon", "m2c": "via1", "m3c": "via2", "via3": "via3", "via4": "via4",
+    "mimcc": "mim contact", "mim2cc": "mim contact",
+}
+LABEL_RUNS = 6
+MIX_LINES = 4
+LABEL_FACTORS = (2, 60)
+DECODE_TOLERANCE = 1e-4
+NOMINAL_VARIANT = "variants (),(orig),(si)"
+
+
+def resistance_lines(text):
+    """Indices, type lists and values of the nominal resist and contact lines of a Magic technology file."""
+    lines = text.split("\n")
+    start = next((n for n, line in enumerate(lines) if line.strip().startswith(NOMINAL_VARIANT)), None)
+    if start is None:
+        raise MetalError(f"the technology file has no '{NOMINAL_VARIANT}' block")
+    end = next((n for n in range(start + 1, len(lines)) if lines[n].strip().startswith(("variants", "end"))), len(lines))
+    found = []
+    for number in range(start + 1, end):
+        match = re.match(r"\s*(resist|contact)\s+(\S+)\s+(\d+)", lines[number])
+        if match:
+            types = match.group(2).split("/")[0].strip("()")
+            found.append((number, types, int(match.group(3))))
+    if not found:
+        raise MetalError("the technology file's nominal block holds no resistance")
+    return found
+
+
+def layer_name(types):
+    return LAYER_NAMES.get(types, f"other ({types})")
+
+
+def label_factors(count, runs=LABEL_RUNS, seed=1):
+    """Integer factors, one row a run, distinct within a run."""
+    low, high = LABEL_FACTORS
+    if count > high - low + 1:
+        raise MetalError(f"{count} resistance lines need more factors than {low} to {high}")
+    generator = np.random.default_rng(seed)
+    return np.array([generator.permutation(np.arange(low, high + 1))[:count] for _ in range(runs)], float)
+
+
+def labelled_tech(text, factors):
+    """The technology file with each nominal resistance line scaled by its factor."""
+    lines = text.split("\n")
+    for (number, _, value), factor in zip(resistance_lines(text), factors):
+        lines[number] = re.sub(r"(\s*(?:resist|contact)\s+\S+\s+)(\d+)", lambda match: f"{match.group(1)}{value * int(factor)}", lines[number], count=1)
+    return "\n".join(lines)
+
+
+def read_res_ext(path):
+    """([(net, x, y)] of the rnodes in file order, [node names], [(first, second, Ohm)]) of Magic's .res.ext."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise MetalError(f"cannot read {path}: {error}") from None
+    places, names, pieces = [], [], []
+    for line in lines:
+        words = line.split()
+        try:
+            if line.startswith("rnode "):
+                name = words[1].strip('"')
+                names.append(name)
+                places.append((name.split(".")[0], int(words[4]), int(words[5])))
+            elif line.startswith("resist "):
+                pieces.append((words[1].strip('"'), words[2].strip('"'), _number(words[3])))
+        except (IndexError, ValueError, MetalError):
+            raise MetalError(f"{path}: cannot read '{line}'") from None
+    if not pieces:
+        raise MetalError(f"{path} holds no resistor")
+    return places, names, pieces
+
+
+def labelled_values(network, baseline, labelled):
+    """Each network resistor's value in a labelled run, matching nodes by their place in the rnode list."""
+    places, names, _ = baseline
+    other_places, other_names, other_pieces = labelled
+    if places != other_places:
+        raise MetalError("the labelled extraction placed its nodes differently")
+    rename = dict(zip(other_names, names))
+    between = defaultdict(list)
+    for first, second, ohms in other_pieces:
+        if first not in rename or second not in rename:
+            raise MetalError(f"the labelled extraction has a resistor on an unlisted node ({first}, {second})")
+        between[frozenset((rename[first], rename[second]))].append(ohms)
+    here = defaultdict(list)
+    for piece in range(len(network.ohms)):
+        here[frozenset((network.names[network.first[piece]], network.names[network.second[piece]]))].append(piece)
+    values = np.zeros(len(network.ohms))
+    for pair, pieces in here.items():
+        there = sorted(between.get(pair, []))
+        if len(there) != len(pieces):
+            raise MetalError(f"the labelled extraction has {len(there)} resistors between {sorted(pair)} and the network {len(pieces)}")
+        for piece, ohms in zip(sorted(pieces, key=lambda piece: network.ohms[piece]), there):
+            values[piece] = ohms
+    return values
+
+
+def decompose(ohms, labelled, factors, mixable=None, tolerance=DECODE_TOLERANCE, largest=MIX_LINES):
+    """Parts (resistors x lines) of each resistor from its value and its value in each labelled run.
+
+    A resistor is first read as one line, then as a sum over two or more of the mixable lines (all by
+    default). Rows that no single combination explains within the tolerance stay all zero: Magic
+    combines some pieces in parallel, which no sum of parts gives."""
+    ohms, labelled = np.asarray(ohms, float), np.asarray(labelled, float)
+    count, lines = len(ohms), factors.shape[1]
+    if labelled.shape != (count, factors.shape[0]):
+        raise MetalError(f"{labelled.shape} labelled values for {count} resistors and {factors.shape[0]} runs")
+    parts = np.zeros((count, lines))
+    ratio = labelled / ohms[:, None]
+    error = np.max(np.abs(ratio[:, None, :] - factors.T[None, :, :]) / factors.T[None, :, :], axis=2)
+    best = np.argmin(error, axis=1)
+    single = error[np.arange(count), best] < tolerance
+    parts[np.flatnonzero(single), best[single]] = ohms[single]
+    seen = list(range(lines)) if mixable is None else list(mixable)
+    equations = np.vstack([np.ones(lines), factors])
+    left = np.flatnonzero(~single)
+    for size in range(2, min(largest, factors.shape[0]) + 1):
+        if not left.size:
+            break
+        found = np.zeros((left.size, lines))
+        fits = np.zeros(left.size, int)
+        known = np.column_stack([ohms[left], labelled[left]]).T
+        for group in _combinations(seen, size):
+            system = equations[:, group]
+            solution, *_ = np.linalg.lstsq(system, known, rcond=None)
+            residual = np.max(np.abs(system @ solution - known) / known, axis=0)
+            good = (residual < tolerance) & np.all(solution > tolerance * ohms[left], axis=0)
+            fits += good
+            found[np.ix_(good, group)] = solution[:, good].T
+        unique = fits == 1
+        parts[left[unique]] = found[unique]
+        left = left[~unique]
+    return parts
+
+
+def _combinations(lines, size):
+    return [list(group) for group in itertools.combinations(lines, size)]
+
+
+# Effective path resistance and its shares
+
+@dataclass
+class Path:
+    drops: np.ndarray
+    power: np.ndarray
+
+    @property
+    def mean(self):
+        return float(self.drops.mean())
+
+    @property
+    def worst(self):
+        return float(self.drops.max())
+
+    @property
+    def spread_pct(self):
+        return float(100 * (self.drops.max() - self.drops.min()) / self.drops.mean())
+
+
+def path(network, fingers, ports):
+    """Finger drops and resistor powers with one ampere shared equally by the fingers and the ports at 0 V.
+
+    The powers add up to the mean drop, which is the path's effective resistance."""
+    voltage = solve(network, fingers, ports)
+    current = branch_currents(network, voltage)
+    return Path(np.array([voltage[network.node(name)] for name in fingers]), current ** 2 * network.ohms)
+
+
+def shares(power, parts, names):
+    """{layer: Ohm} from resistor powers, each resistor's power split over its layers in proportion to its parts."""
+    power = np.asarray(power, float)
+    total = parts.sum(axis=1)
+    classified = total > 0
+    weights = np.zeros_like(parts)
+    weights[classified] = parts[classified] / total[classified, None]
+    out = defaultdict(float)
+    for line, name in enumerate(names):
+        value = float(power @ weights[:, line])
+        if value:
+            out[name] += value
+    rest = float(power[~classified].sum())
+    if rest:
+        out["unclassified"] += rest
+    return dict(out)
+
+
+def finger_poly(sheet, width, length, fingers, ends):
+    """Hand-booked poly of a side's fingers in parallel: W / (3 L) squares contacted at one end, a quarter at both."""
+    if ends not in (1, 2):
+        raise MetalError(f"fingers contacted at {ends} ends")
+    if fingers < 1 or width <= 0 or length <= 0:
+        raise MetalError(f"{fingers} fingers of W {width} um and L {length} um")
+    return sheet * width / (3 * length) / (1 if ends == 1 else 4) / fingers
