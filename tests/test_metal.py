@@ -161,3 +161,117 @@ def test_other_finger_count_fails(tmp_path):
     simulated.write_text("X1 d g s b sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5\n")
     with pytest.raises(power_stage_metal.BenchError, match="4 fingers"):
         power_stage_metal.same_circuit(network("stage.spice"), simulated)
+
+
+# Effective path and its layer shares
+
+def test_mean_finger_resistance_and_its_shares():
+    fingers = network("two_fingers.spice")
+    found = metal.path(fingers, ["f1", "f2"], ["p"])
+    assert found.mean == pytest.approx(1.5)
+    assert found.worst == pytest.approx(2.0)
+    assert found.spread_pct == pytest.approx(100 * 1.0 / 1.5)
+    parts = np.array([[1.0, 0.0], [3.0, 0.0], [0.0, 0.5]])
+    shares = metal.shares(found.power, parts, ["metal1", "via1"])
+    assert shares == pytest.approx({"metal1": 1.0, "via1": 0.5})
+    assert sum(shares.values()) == pytest.approx(found.mean, rel=1e-12)
+
+
+def test_shares_follow_the_fed_side():
+    fingers = network("two_fingers.spice")
+    alone = metal.path(fingers, ["f2"], ["p"])
+    assert alone.mean == pytest.approx(3.5)
+    parts = np.array([[1.0, 0.0], [3.0, 0.0], [0.0, 0.5]])
+    assert metal.shares(alone.power, parts, ["metal1", "via1"]) == pytest.approx({"metal1": 3.0, "via1": 0.5})
+
+
+def test_unclassified_power_is_kept():
+    fingers = network("two_fingers.spice")
+    found = metal.path(fingers, ["f1", "f2"], ["p"])
+    parts = np.array([[1.0, 0.0], [3.0, 0.0], [0.0, 0.0]])
+    shares = metal.shares(found.power, parts, ["metal1", "via1"])
+    assert shares == pytest.approx({"metal1": 1.0, "unclassified": 0.5})
+
+
+def test_split_resistor_shares_its_power():
+    fingers = network("two_fingers.spice")
+    found = metal.path(fingers, ["f1", "f2"], ["p"])
+    parts = np.array([[1.0, 0.0], [3.0, 0.0], [0.1, 0.4]])
+    assert metal.shares(found.power, parts, ["li1", "mcon"]) == pytest.approx({"li1": 1.1, "mcon": 0.4})
+
+
+# Layers from labelled extractions
+
+def labelled(parts, factors):
+    return parts.sum(axis=1), parts @ factors.T
+
+
+def test_single_and_mixed_resistors_are_decoded():
+    factors = metal.label_factors(5)
+    parts = np.array([[0.25, 0, 0, 0, 0], [0, 508.5, 152.0, 0, 0], [0, 0.2, 0, 0.3, 0.04], [0, 0, 0, 0, 7.0]])
+    ohms, values = labelled(parts, factors)
+    assert metal.decompose(ohms, values, factors) == pytest.approx(parts, rel=1e-6, abs=1e-9)
+
+
+def test_parallel_pieces_stay_unclassified():
+    factors = metal.label_factors(5)
+    first, second = np.array([1.0, 0, 0, 0, 0]), np.array([0, 0, 2.0, 0, 0])
+    ohms = np.array([2 / 3])
+    values = np.array([[1 / (1 / (first @ row) + 1 / (second @ row)) for row in factors]])
+    assert not metal.decompose(ohms, values, factors).any()
+
+
+def test_labelled_tech_scales_the_nominal_lines_only():
+    text = "extract\n variants (),(orig),(si)\n resist (allm1)/metal1  125\n contact mcon  9300\n variants (hrhc)\n resist (allm1)/metal1  145\nend\n"
+    lines = metal.resistance_lines(text)
+    assert [(types, value) for _, types, value in lines] == [("allm1", 125), ("mcon", 9300)]
+    scaled = metal.labelled_tech(text, [3, 7])
+    assert "resist (allm1)/metal1  375" in scaled and "contact mcon  65100" in scaled
+    assert "resist (allm1)/metal1  145" in scaled
+    assert [metal.layer_name(types) for _, types, _ in lines] == ["metal1", "mcon"]
+
+
+def test_tech_without_its_nominal_block_fails():
+    with pytest.raises(metal.MetalError, match="no 'variants"):
+        metal.resistance_lines("extract\n resist (allm1)/metal1 125\nend\n")
+
+
+def test_garbled_res_ext_fails():
+    with pytest.raises(metal.MetalError, match="cannot read"):
+        metal.read_res_ext(CASES / "garbled_res.txt")
+
+
+def test_labelled_extraction_placed_otherwise_fails():
+    two = network("two_fingers.spice")
+    baseline = ([("f1", 0, 0), ("m", 1, 0)], ["f1", "m"], [])
+    moved = ([("f1", 0, 0), ("m", 2, 0)], ["f1", "m"], [])
+    with pytest.raises(metal.MetalError, match="placed its nodes differently"):
+        metal.labelled_values(two, baseline, moved)
+
+
+# Finger poly and the gate's port
+
+def test_finger_poly_at_one_and_both_ends():
+    assert metal.finger_poly(48.2, 10, 0.5, 120, 1) == pytest.approx(48.2 * 20 / 3 / 120)
+    assert metal.finger_poly(48.2, 10, 0.5, 120, 2) == pytest.approx(48.2 * 20 / 3 / 120 / 4)
+    with pytest.raises(metal.MetalError):
+        metal.finger_poly(48.2, 10, 0.5, 120, 3)
+
+
+def test_gate_without_its_resistor_starts_at_the_input_label():
+    stage = network("stage_no_gate_resistor.spice")
+    fingers, ports = power_stage_metal.terminals(stage, NETS)
+    assert ports["gate"] == {"p": ["label2x"], "n": ["label3x"]}
+    assert ports["drain"] == {"p": ["label7x"], "n": ["label8x"]}
+    gate = {side: metal.path(stage, fingers[side]["gate"], ports["gate"][side]).mean for side in "pn"}
+    assert gate == pytest.approx({"p": 2.0, "n": 3.0})
+    assert metal.worst(gate) == ("n", pytest.approx(3.0))
+
+
+def test_worse_side_in_both_orders_from_the_stage():
+    stage = network("stage.spice")
+    fingers, ports = power_stage_metal.terminals(stage, NETS)
+    source = {side: metal.path(stage, fingers[side]["source"], ports["source"][side]).mean for side in "pn"}
+    assert source == pytest.approx({"p": 1.0, "n": 1.5})
+    assert metal.worst(source) == ("n", pytest.approx(1.5))
+    assert metal.worst(dict(reversed(list(source.items())))) == ("n", pytest.approx(1.5))
