@@ -17,7 +17,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 BENCHES := large_signal stability wake quiescent power_down input_match wake_iref_off wake_reenable bias_ready_threshold model ringing
 
-.PHONY: all build venv test pytest signoff typ corners crossings flow $(BENCHES) sequencer model_forms load_mismatch backoff datasheet stability_minima metal lumped_paths clean
+.PHONY: all build venv test pytest signoff typ corners crossings flow $(BENCHES) sequencer model_forms load_mismatch backoff datasheet stability_minima metal stage_paths clean
 
 all: build
 
@@ -151,14 +151,14 @@ load_mismatch: build
 stability_minima: build
 	$(PYTHON) -m pirouette_pa.stability_minima
 
-# Path resistances and current density of the drawn stage from its RC extraction
+# Effective paths, layer shares and current density of the drawn stage from
+# its RC extraction, with pa_core's resistance beside them
 metal: build
-	signoff sim benches/power_stage_metal.toml power_stage_metal --out build/metal
+	signoff sim signoff/pa_power_stage.toml power_stage_metal --out build/metal
 
-# ss_hot large signal with the drawn stage's metal paths, from its RC
-# extraction, lumped into the merged netlist, against the sign-off figures
-lumped_paths: build
-	$(PYTHON) benches/lumped_paths.py
+# spice/pa_stage_paths.spice from the layer shares of the last make metal
+stage_paths: venv
+	$(PYTHON) -m pirouette_pa.stage_paths
 
 clean:
 	rm -rf build
