@@ -33,7 +33,6 @@ LOAD_MISMATCH_HEADER = ["corner", "figure", "value"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 WAKE_VECTORS = ["v(enable)", "v(en_bias)", "v(en_driver)", "v(en_power)", "v(bias_ready)",
                 "vbias", "gate"]
-SPECTRUM_HEADER = ["frequency_hz", "input_w_per_hz", "output_w_per_hz"]
 
 # Bench facts that no configuration holds
 SUPPLY_LEAD_NH = 0.5
@@ -303,9 +302,10 @@ def read_figures(path):
 
 
 def figure(figures, name, path):
-    if name not in figures:
-        raise DatasheetError(f"{path}: no figure {name}")
-    return figures[name]
+    try:
+        return records.figure(figures, name, path)
+    except RecordError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def read_load_mismatch(path):
@@ -332,25 +332,10 @@ def read_load_mismatch(path):
 
 def read_spectrum(path):
     """Frequency, source and output densities of backoff_spectrum.csv."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no such spectrum")
-    lines = path.read_text(errors="replace").splitlines()
-    if not lines or [word.strip() for word in lines[0].split(",")] != SPECTRUM_HEADER:
-        raise DatasheetError(f"{path}: header {lines[0] if lines else ''!r}, "
-                             f"expected {','.join(SPECTRUM_HEADER)}")
     try:
-        data = np.array([[float(word) for word in line.split(",")] for line in lines[1:]
-                         if line.strip()])
-    except ValueError:
-        raise DatasheetError(f"{path}: a line that is not three numbers") from None
-    if data.ndim != 2 or data.shape[1] != 3 or len(data) < 16:
-        raise DatasheetError(f"{path}: {len(data)} lines of three numbers expected")
-    if not np.all(np.isfinite(data)) or np.any(data[:, 1:] < 0):
-        raise DatasheetError(f"{path}: non-finite or negative density")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise DatasheetError(f"{path}: frequency does not increase")
-    return data[:, 0], data[:, 1], data[:, 2]
+        return records.read_spectrum(path)
+    except RecordError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def read_pending(path):

@@ -11,6 +11,7 @@ from matplotlib.figure import Figure
 from matplotlib.lines import Line2D
 
 from . import burst, power
+from .records import RecordError, figure, read_figures, read_spectrum
 
 DPI = 100
 SOURCE_FONT = 7
@@ -204,8 +205,6 @@ def backoff(path, frequency, source_density, output_density, acpr_dbc, output_db
 
 
 def main(argv=None):
-    from .datasheet import DatasheetError, figure, read_figures, read_spectrum
-
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 3 or argv[0] != "backoff":
         print("usage: python -m pirouette_pa.plots backoff MODEL_FOLDER OUTPUT.png",
@@ -218,7 +217,7 @@ def main(argv=None):
         acpr = figure(figures, "acpr_dbc", log)
         level = figure(figures, "backoff_output_dbm", log)
         frequency, source_density, output_density = read_spectrum(folder / "backoff_spectrum.csv")
-    except DatasheetError as error:
+    except RecordError as error:
         print(f"backoff: {error}", file=sys.stderr)
         return 1
     backoff(output, frequency, source_density, output_density, acpr, level,

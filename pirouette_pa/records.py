@@ -1,10 +1,12 @@
-"""Readers for ngspice wrdata files and the figure lines that benches print."""
+"""Readers for ngspice wrdata files, the figure lines that benches print and the back-off spectrum."""
 
 import math
 import re
 from pathlib import Path
 
 import numpy as np
+
+SPECTRUM_HEADER = ["frequency_hz", "input_w_per_hz", "output_w_per_hz"]
 
 
 class RecordError(ValueError):
@@ -118,6 +120,35 @@ def read_figures(path):
     if not figures:
         raise RecordError(f"{path}: no figure lines")
     return figures
+
+
+def figure(figures, name, path):
+    if name not in figures:
+        raise RecordError(f"{path}: no figure {name}")
+    return figures[name]
+
+
+def read_spectrum(path):
+    """Frequency, source and output densities of backoff_spectrum.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such spectrum")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines or [word.strip() for word in lines[0].split(",")] != SPECTRUM_HEADER:
+        raise RecordError(f"{path}: header {lines[0] if lines else ''!r}, "
+                          f"expected {','.join(SPECTRUM_HEADER)}")
+    try:
+        data = np.array([[float(word) for word in line.split(",")] for line in lines[1:]
+                         if line.strip()])
+    except ValueError:
+        raise RecordError(f"{path}: a line that is not three numbers") from None
+    if data.ndim != 2 or data.shape[1] != 3 or len(data) < 16:
+        raise RecordError(f"{path}: {len(data)} lines of three numbers expected")
+    if not np.all(np.isfinite(data)) or np.any(data[:, 1:] < 0):
+        raise RecordError(f"{path}: non-finite or negative density")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise RecordError(f"{path}: frequency does not increase")
+    return data[:, 0], data[:, 1], data[:, 2]
 
 
 def figure_lines(figures):

@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from pirouette_pa import records
 from pirouette_pa.records import (RecordError, figure_lines, read_sparameters,
                                   read_transient, read_wrdata)
 
@@ -119,3 +120,38 @@ def test_sparameter_layout_is_checked(tmp_path, wrdata):
 def test_figure_lines():
     lines = figure_lines({"gain_db": 16.25, "transients": 7, "pae_pct": math.nan, "peak_v": None})
     assert lines == ["gain_db = 16.25", "transients = 7", "pae_pct = nan", "peak_v = nan"]
+
+
+# Figures and the back-off spectrum
+
+def spectrum(path, lines):
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_figure_by_name(tmp_path):
+    assert records.figure({"acpr_dbc": -31.5}, "acpr_dbc", tmp_path / "command.log") == -31.5
+    with pytest.raises(records.RecordError, match="no figure backoff_output_dbm"):
+        records.figure({"acpr_dbc": -31.5}, "backoff_output_dbm", tmp_path / "command.log")
+
+
+def test_spectrum_is_read(tmp_path):
+    rows = [f"{2.44e9 + 1e6 * n:.6e},{1e-12:.3e},{2e-12:.3e}" for n in range(16)]
+    frequency, source, output = records.read_spectrum(spectrum(tmp_path / "s.csv", [",".join(records.SPECTRUM_HEADER), *rows]))
+    assert len(frequency) == 16 and source[0] == pytest.approx(1e-12) and output[-1] == pytest.approx(2e-12)
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["frequency_hz,input,output"], "header"),
+    (["frequency_hz,input_w_per_hz,output_w_per_hz", "1,2"], "three numbers"),
+    (["frequency_hz,input_w_per_hz,output_w_per_hz", *[f"{10 - n},1,1" for n in range(16)]], "does not increase"),
+    (["frequency_hz,input_w_per_hz,output_w_per_hz", *[f"{n},-1,1" for n in range(16)]], "negative"),
+])
+def test_garbled_spectrum_fails(tmp_path, lines, message):
+    with pytest.raises(records.RecordError, match=message):
+        records.read_spectrum(spectrum(tmp_path / "s.csv", lines))
+
+
+def test_missing_spectrum_fails(tmp_path):
+    with pytest.raises(records.RecordError, match="no such spectrum"):
+        records.read_spectrum(tmp_path / "absent.csv")
