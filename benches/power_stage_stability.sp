@@ -1,14 +1,16 @@
 pirouette-pa power stage stability: four-port S-parameters of the drawn stage behind the interstage, 10 MHz to 20 GHz
 
 .include spice/pa_transformer.spice
+.include spice/pa_stage_paths.spice
 .include supplies.spice
 
 * Class-B gate bias from an ideal source in place of pa_control
 vbias_power bias_power 0 0.875
 
-* interstage and its center-tap damping, as in pa_core
-xinterstage ist_p1 ist_p2 ist_pct ist_s1 ist_s2 ist_sct pa_transformer lp=14.25n ls=2.55n
-xrct_primary ist_pct vdd 0 sky130_fd_pr__res_high_po W=27 L=0.5
+* interstage and its center-tap damping, as in pa_core but with the primary
+* tap fed straight from vdd
+xinterstage ist_p1 ist_p2 ist_pct ist_s1 ist_s2 ist_sct pa_transformer lp=8n ls=2.8n
+xrct_primary ist_pct vdd 0 sky130_fd_pr__res_high_po W=90 L=0.5
 xrct_secondary ist_sct bias_power 0 sky130_fd_pr__res_high_po W=16 L=0.5
 
 * secondary to the power-stage gates
@@ -17,7 +19,13 @@ rgate_p gate_lead_p pwr_in_p 0.1
 lgate_n ist_s2 gate_lead_n 0.1n
 rgate_n gate_lead_n pwr_in_n 0.1
 
-xdut pwr_in_p pwr_in_n pwr_out_p pwr_out_n 0 pa_power_stage
+* the stage with its drawn resistance, as pa_core carries it
+xdut stage_in_p stage_in_n stage_out_p stage_out_n stage_vss pa_power_stage
+xgate_path_p pwr_in_p stage_in_p pa_stage_gate
+xgate_path_n pwr_in_n stage_in_n pa_stage_gate
+xdrain_path_p stage_out_p pwr_out_p pa_stage_drain
+xdrain_path_n stage_out_n pwr_out_n pa_stage_drain
+xsource_path stage_vss 0 pa_stage_source
 
 * Drain feeds are 1 mH chokes and every port has a 1 uF block, so that no
 * bias element loads a port even at 10 MHz.
