@@ -5,7 +5,7 @@ pirouette-pa power stage stability: four-port S-parameters of the drawn stage be
 .include supplies.spice
 
 * Class-B gate bias from an ideal source in place of pa_control
-vbias_power bias_power 0 0.875
+vbias_power bias_power 0 0.847
 
 * interstage and its center-tap damping, as in pa_core but with the primary
 * tap fed straight from vdd

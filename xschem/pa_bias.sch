@@ -88,11 +88,11 @@ C {lab_pin.sym} 960 530 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 960 590 0 1 {name=l30 lab=driver_replica}
 C {lab_pin.sym} 920 560 0 0 {name=l31 lab=rising_gate}
 C {lab_pin.sym} 960 560 0 1 {name=l32 lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 560 0 0 {name=M9 L=0.5 W=96 nf=16 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 560 0 0 {name=M9 L=0.5 W=120 nf=20 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {class-B replica, 1:25 of the pair, width set against its current at the drain voltage of the pair} 1300 500 0 0 0.2 0.2 {}
+T {class-B replica, 120 um against the pair's 1200 um, set for 5.5 mA in the pair at tt. Below 6.8 mA the pair expands at 14 dBm and offsets the driver's compression at 125 C} 1300 500 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1280 530 0 1 {name=l33 lab=vbias_power}
 C {lab_pin.sym} 1240 560 0 0 {name=l34 lab=vbias_power}
 C {lab_pin.sym} 1280 590 0 1 {name=l35 lab=vss}
