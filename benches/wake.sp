@@ -12,14 +12,14 @@
 venable enable_source 0 pwl(0 0 {t_enable} 0 {t_enable+1n} {vdd_logic})
 
 .save v(enable) v(vdd_logic) v(en_bias) v(en_driver) v(en_power) v(bias_ready) v(timeout_a)
-.save v(xdut.xcore.vbias_power) v(xdut.xcore.xpower.gate_p) v(xdut.xcore.xpower.gate_n)
+.save v(xdut.xcore.vbias_power) v(xdut.xcore.stage_in_p) v(xdut.xcore.stage_in_n)
 
 .control
 tran 0.1n 2000n 0 0.5n
 
 let half = 0.5 * v(vdd_logic)[0]
 let t_enable = vecmin(time + 1 - (v(enable) gt half))
-let gate = (v(xdut.xcore.xpower.gate_p) + v(xdut.xcore.xpower.gate_n)) / 2
+let gate = (v(xdut.xcore.stage_in_p) + v(xdut.xcore.stage_in_n)) / 2
 let vbias = v(xdut.xcore.vbias_power)
 let gate_final = gate[0]
 let vbias_final = vbias[0]

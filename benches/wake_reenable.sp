@@ -13,7 +13,7 @@ venable enable_source 0 pwl(0 0 {t_enable} 0 {t_enable+1n} {vdd_logic} {t_disabl
 + {t_disable+1n} 0 {t_again} 0 {t_again+1n} {vdd_logic})
 
 .save v(enable) v(vdd_logic) v(en_bias) v(en_driver) v(en_power) v(bias_ready) v(timeout_a)
-.save v(xdut.xcore.vbias_power) v(xdut.xcore.xpower.gate_p) v(xdut.xcore.xpower.gate_n)
+.save v(xdut.xcore.vbias_power) v(xdut.xcore.stage_in_p) v(xdut.xcore.stage_in_n)
 
 .control
 tran 0.1n 2700n 0 0.5n
@@ -23,7 +23,7 @@ let enabled = v(enable) gt half
 let t_first = vecmin(time + 1 - enabled)
 let t_fall = vecmin(time + 1 - (1 - enabled) * (time gt t_first))
 let t_enable = vecmin(time + 1 - enabled * (time gt t_fall))
-let gate = (v(xdut.xcore.xpower.gate_p) + v(xdut.xcore.xpower.gate_n)) / 2
+let gate = (v(xdut.xcore.stage_in_p) + v(xdut.xcore.stage_in_n)) / 2
 let gate_final = gate[0]
 let after = time ge t_enable
 let last = length(time) - 1

@@ -124,6 +124,16 @@ def ground_port(cell):
     return GROUND
 
 
+def gate_nets(cell):
+    """The devices' gate nets: gate_p and gate_n behind drawn series resistors, else the input ports."""
+    used = {net for instance in cell.instances for net in instance.nets}
+    if set(GATES) <= used:
+        return GATES
+    if used & set(GATES):
+        raise RecordError(f"{CELL} has only one of {' and '.join(GATES)}")
+    return tuple(port for port, _ in SIDES)
+
+
 def branches(cell):
     """Series gate resistance, gate-to-gate resistance, neutralization and drain shunt branches.
 
@@ -136,16 +146,17 @@ def branches(cell):
     resistor, and one without a drain shunt has none of that branch.
     """
     ground = ground_port(cell)
+    gates = gate_nets(cell)
     series, across, neutralization, shunt = [], [], [], []
     for instance in cell.instances:
         nets = set(instance.nets) - {ground}
         if instance.resistor and any(nets == {port, gate} for port, gate in SIDES):
             series.append(instance)
-        elif instance.resistor and nets == set(GATES):
+        elif instance.resistor and nets == set(gates):
             across.append(instance)
         elif instance.resistor and nets == set(DRAINS):
             shunt.append(instance)
-        elif nets & set(NEUTRALIZATION_NETS) and nets & set(GATES):
+        elif nets & set(NEUTRALIZATION_NETS) and nets & set(gates):
             neutralization.append(instance)
         elif instance.resistor and not (len(nets) == 2 and nets & set(NEUTRALIZATION_NETS)
                                         and nets & set(DRAINS)):
@@ -153,8 +164,8 @@ def branches(cell):
                               " belongs to no branch of the drive budget")
 
     found = [Branch("series", series, tuple(net for side in SIDES for net in side)),
-             Branch("gate_to_gate", across, GATES),
-             Branch("neutralization", neutralization, GATES),
+             Branch("gate_to_gate", across, gates),
+             Branch("neutralization", neutralization, gates),
              Branch("drain_shunt", shunt, DRAINS)]
     for branch in found:
         if not branch.instances and branch.name not in OPTIONAL_BRANCHES:

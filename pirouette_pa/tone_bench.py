@@ -17,8 +17,9 @@ RAMP_CYCLES = 2
 
 OUTPUT = "v(rf_out)"
 VDD_CURRENT = "i(vvdd)"
-DRAINS = ["v(xdut.xcore.pwr_out_p)", "v(xdut.xcore.pwr_out_n)"]
-GATES = ["v(xdut.xcore.xpower.gate_p)", "v(xdut.xcore.xpower.gate_n)"]
+# the power stage's own pins, inside the resistance of its drawn paths
+DRAINS = ["v(xdut.xcore.stage_out_p)", "v(xdut.xcore.stage_out_n)"]
+GATES = ["v(xdut.xcore.stage_in_p)", "v(xdut.xcore.stage_in_n)"]
 DRIVER_DRAINS = ["v(xdut.xcore.drv_out_p)", "v(xdut.xcore.drv_out_n)"]
 
 # power-stage inputs and the lead currents flowing into them
@@ -39,11 +40,9 @@ DRIVER_FEEDS = [("v(xdut.xcore.drv_out_p)", "l.xdut.xcore.ldrv_p#branch"),
 DRAIN_FEEDS = [("v(xdut.xcore.pwr_out_p)", "l.xdut.xcore.lout_p#branch"),
                ("v(xdut.xcore.pwr_out_n)", "l.xdut.xcore.lout_n#branch")]
 
-# the stage's own pins, behind the resistance of its drawn paths in pa_core
-GATE_PINS = [("v(xdut.xcore.stage_in_p)", "l.xdut.xcore.lgate_p#branch"),
-             ("v(xdut.xcore.stage_in_n)", "l.xdut.xcore.lgate_n#branch")]
-DRAIN_PINS = [("v(xdut.xcore.stage_out_p)", "l.xdut.xcore.lout_p#branch"),
-              ("v(xdut.xcore.stage_out_n)", "l.xdut.xcore.lout_n#branch")]
+# the same currents at the stage's own pins, behind its drawn paths in pa_core
+GATE_PINS = [(GATES[0], "l.xdut.xcore.lgate_p#branch"), (GATES[1], "l.xdut.xcore.lgate_n#branch")]
+DRAIN_PINS = [(DRAINS[0], "l.xdut.xcore.lout_p#branch"), (DRAINS[1], "l.xdut.xcore.lout_n#branch")]
 STAGE_SUPPLY = "l.xdut.lsupply#branch"
 DRIVER_SUPPLY = "l.xdut.xcore.lfeed#branch"
 

@@ -309,3 +309,21 @@ def test_path_losses_between_pins_and_feeds():
     spent = measure_budget(window, traces, swapped, vectors.gate_pins, "v(rf_out)")
     assert spent.gate_path_mw == pytest.approx(-1.2, rel=1e-3)
     assert spent.drain_path_mw == pytest.approx(-6.0, rel=1e-3)
+
+
+def test_stage_without_drawn_gate_resistors_books_at_its_inputs(tmp_path):
+    text = (CASES / "kit_lines.spice").read_text()
+    kept = [line for line in text.splitlines()
+            if not (line.startswith("X") and "res_high_po_5p73" in line and "in_" in line)]
+    netlist = tmp_path / "direct.spice"
+    netlist.write_text("\n".join(kept).replace("gate_p", "in_p").replace("gate_n", "in_n") + "\n")
+    series, across, neutralization, shunt = drive_budget.branches(drive_budget.read_cell(netlist))
+    assert not series.instances
+    assert names(across.instances) == {"X154"}
+    assert across.counted == ("in_p", "in_n")
+    assert neutralization.counted == ("in_p", "in_n")
+
+    lopsided = tmp_path / "lopsided.spice"
+    lopsided.write_text("\n".join(kept).replace("gate_n", "in_n") + "\n")
+    with pytest.raises(RecordError, match="only one of gate_p and gate_n"):
+        drive_budget.branches(drive_budget.read_cell(lopsided))
