@@ -173,6 +173,33 @@ def solve(network, fingers, ports, amps=1.0):
     return voltage
 
 
+def solve_between(network, sources, sinks, amps=1.0):
+    """Node voltages with amps shared equally by the source nodes and taken out equally at the sink nodes.
+
+    The first sink is held at 0 V."""
+    if not sources:
+        raise MetalError("no finger to inject current into")
+    if not sinks:
+        raise MetalError("no port node")
+    fed, taken = [network.node(name) for name in sources], [network.node(name) for name in sinks]
+    matrix = _conductance(network)
+    _, group = scipy.sparse.csgraph.connected_components(matrix, directed=False)
+    reached = group == group[taken[0]]
+    lost = [name for name, node in zip([*sources, *sinks], [*fed, *taken]) if not reached[node]]
+    if lost:
+        raise MetalError(f"{len(lost)} nodes have no resistive path to the port, {lost[0]} among them")
+    current = np.zeros(len(network.names))
+    np.add.at(current, fed, amps / len(fed))
+    np.add.at(current, taken, -amps / len(taken))
+    free = np.flatnonzero(reached & (np.arange(len(network.names)) != taken[0]))
+    voltage = np.zeros(len(network.names))
+    if free.size:
+        voltage[free] = scipy.sparse.linalg.spsolve(matrix[free][:, free].tocsc(), current[free])
+    if not np.all(np.isfinite(voltage)):
+        raise MetalError("the network could not be solved")
+    return voltage
+
+
 def branch_currents(network, voltage):
     return (voltage[network.first] - voltage[network.second]) / network.ohms
 
@@ -512,6 +539,17 @@ def path(network, fingers, ports):
     return Path(np.array([voltage[network.node(name)] for name in fingers]), current ** 2 * network.ohms)
 
 
+def shared_path(network, fingers, heads):
+    """Like path, with the current leaving in equal parts at the heads instead of at nodes held at 0 V.
+
+    Each finger's drop is taken to the heads' mean voltage, so that the drops still average to the
+    dissipated power."""
+    voltage = solve_between(network, fingers, heads)
+    current = branch_currents(network, voltage)
+    base = np.mean([voltage[network.node(name)] for name in heads])
+    return Path(np.array([voltage[network.node(name)] for name in fingers]) - base, current ** 2 * network.ohms)
+
+
 def shares(power, parts, names):
     """{layer: Ohm} from resistor powers, each resistor's power split over its layers in proportion to its parts."""
     power = np.asarray(power, float)
@@ -537,3 +575,51 @@ def finger_poly(sheet, width, length, fingers, ends):
     if fingers < 1 or width <= 0 or length <= 0:
         raise MetalError(f"{fingers} fingers of W {width} um and L {length} um")
     return sheet * width / (3 * length) / (1 if ends == 1 else 4) / fingers
+
+
+# Finger poly
+#
+# Magic puts each finger's gate terminal at the middle of its channel and joins it to the gate bar with
+# one resistor of poly as wide as the gate length, so every finger carries W / 2 of poly under the gate
+# in series. The distributed poly booked by hand stands for the same poly, so that lumped part is split
+# out of the network's poly and left out of the gate path.
+
+UNDER_GATE = "under-gate poly"
+
+
+def under_gate(sheet, width, length):
+    """Poly between a finger's gate terminal, in the middle of the channel, and the channel's edge."""
+    if width <= 0 or length <= 0:
+        raise MetalError(f"a finger of W {width} um and L {length} um")
+    return sheet * width / 2 / length
+
+
+def touching(network, nodes):
+    """Indices of the resistors that end at any of the nodes."""
+    wanted = np.isin(np.arange(len(network.names)), [network.node(name) for name in nodes])
+    found = np.flatnonzero(wanted[network.first] | wanted[network.second])
+    lone = set(nodes) - {network.names[node] for node in (*network.first[found], *network.second[found])}
+    if lone:
+        raise MetalError(f"{len(lone)} finger terminals end no resistor, {sorted(lone)[0]} among them")
+    return found
+
+
+def split_under_gate(parts, names, pieces, ohms, poly="poly"):
+    """Parts and names with the first ohms of each piece's poly moved to a layer of its own."""
+    columns = [line for line, name in enumerate(names) if name == poly]
+    if not columns:
+        raise MetalError(f"no resistance line is named {poly}")
+    out = np.column_stack([parts, np.zeros(len(parts))])
+    for piece in pieces:
+        held = float(parts[piece, columns].sum())
+        if held < ohms * (1 - WIDTH_TOLERANCE):
+            raise MetalError(f"finger gate resistor {piece} holds {held:.4g} Ohm of poly, "
+                             f"less than the {ohms:.4g} Ohm under half the gate")
+        left = min(ohms, held)
+        for column in columns:
+            taken = min(left, out[piece, column])
+            out[piece, column] -= taken
+            left -= taken
+        out[piece, -1] = min(ohms, held)
+    return out, [*names, UNDER_GATE]
+
