@@ -1,4 +1,4 @@
-* Two fingers a side, a gate resistor head each, in Magic's form
+* Two fingers a side, a gate resistor head each, in Magic's form, with the input labels behind the resistors
 X1 label7x.t0 label0x.t0 label4x.t0 label4x.t9 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5
 X2 label4x.t1 label0x.t1 label7x.t1 label4x.t9 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5
 X3 label8x.t0 label1x.t0 label4x.t2 label4x.t9 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5
@@ -19,3 +19,5 @@ R11 label0x.t1 label0x.t2 8
 R12 label1x.t0 label1x.t2 4
 R13 label1x.t1 label1x.t2 4
 R14 label4x.t9 label4x 100
+R15 label2x.t0 label2x 0.5
+R16 label3x.t0 label3x 0.25
