@@ -6,6 +6,7 @@ import subprocess
 import sys
 import tomllib
 import json
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -101,8 +102,9 @@ def magic_unit(log):
 def terminals(network, nets):
     """Finger nodes by side and path, and each path's port nodes.
 
-    The gate path starts at the heads of the drawn gate resistor (any poly resistor between the side's gate
-    and input nets), or at the input label where the fingers' gates lie on the input net itself."""
+    The gate path runs from the input label to the near heads of the drawn gate resistor (any poly
+    resistor between the side's gate and input nets), and on from its far heads to the fingers. Where
+    the fingers' gates lie on the input net itself, it runs from the input label alone."""
     def net_of(node):
         return nets.get(node.split(".")[0])
 
@@ -113,7 +115,7 @@ def terminals(network, nets):
         return labels[0]
 
     fingers = {side: {"source": [], "drain": [], "gate": []} for side in SIDES}
-    heads = {side: [] for side in SIDES}
+    heads, near = {side: [] for side in SIDES}, {side: [] for side in SIDES}
     for name, model, nodes in network.devices:
         if FINGER_MODEL in model:
             drain, gate, source = nodes[0], nodes[1], nodes[2]
@@ -129,7 +131,8 @@ def terminals(network, nets):
                 ends = nodes[:2]
                 if {net_of(end) for end in ends} == {gate, feed}:
                     heads[side] += [end for end in ends if net_of(end) == gate]
-    ports = {"source": {}, "drain": {}, "gate": {}}
+                    near[side] += [end for end in ends if net_of(end) == feed]
+    ports = {"source": {}, "drain": {}, "gate": {}, "near": near, "input": {}}
     for side, (out, gate, feed) in SIDES.items():
         if not fingers[side]["source"]:
             raise BenchError(f"side {side} has no finger")
@@ -143,6 +146,7 @@ def terminals(network, nets):
         ports["source"][side] = [port(GROUND)]
         ports["drain"][side] = [port(out)]
         ports["gate"][side] = heads[side]
+        ports["input"][side] = [port(feed)]
     return fingers, ports
 
 
@@ -248,6 +252,87 @@ def report(kind, side, found, shares):
         raise BenchError(f"the {kind} shares of side {side} add up to {total:.6g} Ohm, not {found.mean:.6g} Ohm")
 
 
+@dataclass
+class GatePath:
+    feed: metal.Path | None
+    wiring: metal.Path
+    lumped: float
+    distributed: float
+    shares: dict
+
+    @property
+    def feed_ohm(self):
+        return self.feed.mean if self.feed else 0.0
+
+    @property
+    def fingers(self):
+        return self.wiring.drops - self.lumped + self.distributed
+
+    @property
+    def total(self):
+        return self.feed_ohm + float(self.fingers.mean())
+
+    @property
+    def worst(self):
+        return self.feed_ohm + float(self.fingers.max())
+
+    @property
+    def spread_pct(self):
+        return float(100 * (self.fingers.max() - self.fingers.min()) / self.fingers.mean())
+
+
+def gate_path(network, fingers, ports, side, parts, names, sheet, size, ends):
+    """One side's gate from its input label to its fingers, less the drawn gate resistor's body.
+
+    The part from the label to the resistor's near heads and the part from its far heads to the fingers
+    are in series. Each finger's poly is counted once, as the distributed value: the poly that Magic
+    lumps under half of each gate is split out of the wiring's shares and taken off."""
+    width, length = size
+    under = metal.under_gate(sheet, width, length)
+    split, labels = metal.split_under_gate(parts, names, metal.touching(network, fingers), under)
+
+    # The segments of a drawn resistor are equal and far larger than the wiring between their heads,
+    # so each carries an equal share of the current.
+    wiring = metal.shared_path(network, fingers, ports["gate"][side])
+    shares = metal.shares(wiring.power, split, labels)
+    lumped = shares.pop(metal.UNDER_GATE, 0.0)
+
+    feed = None
+    if ports["near"][side]:
+        feed = metal.path(network, ports["near"][side], ports["input"][side])
+        for layer, ohms in metal.shares(feed.power, parts, names).items():
+            shares[layer] = shares.get(layer, 0.0) + ohms
+    return GatePath(feed, wiring, lumped, metal.finger_poly(sheet, width, length, len(fingers), ends), shares)
+
+
+def finger_piece_poly(network, fingers, parts, names):
+    """Poly of every resistor that ends at a finger's gate terminal, from the labelled extractions."""
+    columns = [line for line, name in enumerate(names) if name == "poly"]
+    nodes = [node for side in SIDES for node in fingers[side]["gate"]]
+    return parts[metal.touching(network, nodes)][:, columns].sum(axis=1)
+
+
+def report_gate(side, gate, heads):
+    print(f"gate path, side {side}: effective {gate.total:.4g} Ohm with the finger poly once, worst finger "
+          f"{gate.worst:.4g} Ohm, spread {gate.spread_pct:.3g}% past the gate resistor")
+    if gate.feed:
+        print(f"    input label to the gate resistor's {heads} near heads  {gate.feed_ohm:.4g} Ohm")
+    print(f"    {'far heads' if gate.feed else 'input label'} to the fingers in Magic's network  {gate.wiring.mean:.4g} Ohm, "
+          f"worst finger {gate.wiring.worst:.4g} Ohm")
+    print(f"    less the under-gate poly lumped in its finger pieces  {gate.lumped:.4g} Ohm")
+    print(f"    plus the finger poly, distributed  {gate.distributed:.4g} Ohm")
+    network_total = gate.total - gate.distributed
+    for layer, ohms in stage_paths.ordered(gate.shares):
+        print(f"    {layer:18s} {ohms:.4g} Ohm ({100 * ohms / network_total:.1f}% of the network's part)")
+    total = sum(gate.shares.values())
+    if abs(total - network_total) > 1e-9 + 1e-6 * network_total:
+        raise BenchError(f"the gate shares of side {side} add up to {total:.6g} Ohm, not {network_total:.6g} Ohm")
+
+
+def unclassified_pct(path):
+    return 100 * path["shares"].get("unclassified", 0.0) / path["effective_ohm"]
+
+
 def densities(network, unit, magic):
     """Largest ratio of current density to the derated limit over the pieces matched to the layout."""
     dc = SIDE_DC_MA * (unit["p"] + unit["n"])
@@ -335,7 +420,7 @@ def main():
     record = {"layout": layout_name(), "paths": {}, "finger_poly_ohm": None}
     means, unit = {}, {side: np.zeros(len(network.ohms)) for side in SIDES}
     figures = {}
-    for kind in ("source", "drain", "gate"):
+    for kind in ("source", "drain"):
         found = {}
         for side in SIDES:
             found[side] = metal.path(network, fingers[side][kind], ports[kind][side])
@@ -344,28 +429,54 @@ def main():
             record["paths"].setdefault(kind, {})[side] = {
                 "effective_ohm": found[side].mean, "worst_finger_ohm": found[side].worst,
                 "spread_pct": found[side].spread_pct, "shares": shares}
-            if kind != "gate":
-                voltage = metal.solve(network, fingers[side][kind], ports[kind][side])
-                unit[side] += metal.branch_currents(network, voltage)
+            voltage = metal.solve(network, fingers[side][kind], ports[kind][side])
+            unit[side] += metal.branch_currents(network, voltage)
         means[kind] = {side: found[side].mean for side in SIDES}
         side, value = metal.worst(means[kind])
         print(f"worse {kind} side: {side}")
-        prefix = "gate_wiring" if kind == "gate" else kind
-        figures[f"{prefix}_ohm"] = value
-        figures[f"{prefix}_worst_ohm"] = max(found[side].worst for side in SIDES)
-        figures[f"{'gate' if kind == 'gate' else kind}_spread_pct"] = max(found[side].spread_pct for side in SIDES)
+        figures[f"{kind}_ohm"] = value
+        figures[f"{kind}_worst_ohm"] = max(found[side].worst for side in SIDES)
+        figures[f"{kind}_spread_pct"] = max(found[side].spread_pct for side in SIDES)
+        figures[f"{kind}_unclassified_pct"] = max(unclassified_pct(record["paths"][kind][side]) for side in SIDES)
 
-    # Finger poly, booked by hand
-    width, length = finger_size(magic / "flat.spice", fingers)
+    # Gate, from the input label to the fingers with their poly counted once
+    size = finger_size(magic / "flat.spice", fingers)
     counts = {len(fingers[side]["gate"]) for side in SIDES}
     if len(counts) != 1:
         raise BenchError(f"the sides have {sorted(counts)} fingers")
     ends = contact_ends()
-    poly = metal.finger_poly(sheets["poly"], width, length, counts.pop(), ends)
-    print(f"finger poly: {sheets['poly']:g} Ohm a square, W {width:g} um, L {length:g} um, contacted at {ends} end(s): {poly:.4g} Ohm a side")
+    under = metal.under_gate(sheets["poly"], *size)
+    held = finger_piece_poly(network, fingers, parts, names)
+    print(f"under-gate poly in Magic's finger pieces: {sheets['poly']:g} Ohm a square (technology file) over W / 2 = "
+          f"{size[0] / 2:g} um by L = {size[1]:g} um, {under:.4g} Ohm a finger; the pieces hold {min(held):.4g} to "
+          f"{max(held):.4g} Ohm of poly each")
+    near = {node for side in SIDES for node in ports["near"][side]}
+    if any("res_high_po" in model and near & set(nodes) for _, model, nodes in network.devices):
+        print("note: the kit's res_high_po model carries its own head resistance, so the heads' contacts of a drawn "
+              "res_high_po gate resistor are counted again in the parts below")
+    gates = {side: gate_path(network, fingers[side]["gate"], ports, side, parts, names, sheets["poly"], size, ends)
+             for side in SIDES}
+    for side, gate in gates.items():
+        report_gate(side, gate, len(ports["near"][side]))
+        record["paths"].setdefault("gate", {})[side] = {
+            "effective_ohm": gate.total, "worst_finger_ohm": gate.worst, "spread_pct": gate.spread_pct,
+            "feed_ohm": gate.feed_ohm, "wiring_ohm": gate.wiring.mean, "lumped_poly_ohm": gate.lumped,
+            "shares": gate.shares}
+    means["gate"] = {side: gate.total for side, gate in gates.items()}
+    side, value = metal.worst(means["gate"])
+    print(f"worse gate side: {side}")
+    poly = gates[side].distributed
+    print(f"finger poly, {size[0]:g} um by {size[1]:g} um contacted at {ends} end(s): {gates[side].lumped:.4g} Ohm a side "
+          f"as Magic's network lumps it, {poly:.4g} Ohm a side distributed")
     record["finger_poly_ohm"] = poly
+    figures["gate_ohm"] = value
+    figures["gate_feed_ohm"] = max(gate.feed_ohm for gate in gates.values())
+    figures["gate_wiring_ohm"] = max(gate.wiring.mean for gate in gates.values())
+    figures["gate_lumped_poly_ohm"] = max(gate.lumped for gate in gates.values())
     figures["finger_poly_ohm"] = poly
-    figures["gate_ohm"] = figures["gate_wiring_ohm"] + poly
+    figures["gate_worst_ohm"] = max(gate.worst for gate in gates.values())
+    figures["gate_spread_pct"] = max(gate.spread_pct for gate in gates.values())
+    figures["gate_unclassified_pct"] = max(unclassified_pct(record["paths"]["gate"][side]) for side in SIDES)
 
     # Current density at the operating currents
     figures["density_ratio_max"], figures["derating_factor"] = densities(network, unit, magic)
@@ -373,9 +484,7 @@ def main():
     # pa_core's values beside the bench's
     header = stage_paths.at_reference_temp(Path(os.environ["SIGNOFF_HEADER"]).read_text())
     core = stage_paths.core_values(header)
-    bench = {"source": means["source"], "drain": means["drain"],
-             "gate": {side: value + poly for side, value in means["gate"].items()}}
-    deviation = deviations(bench, core)
+    deviation = deviations(means, core)
     figures["core_deviation_max_pct"] = max(deviation.values())
     figures["core_deviation_min_pct"] = min(deviation.values())
 

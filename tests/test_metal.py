@@ -275,3 +275,64 @@ def test_worse_side_in_both_orders_from_the_stage():
     assert source == pytest.approx({"p": 1.0, "n": 1.5})
     assert metal.worst(source) == ("n", pytest.approx(1.5))
     assert metal.worst(dict(reversed(list(source.items())))) == ("n", pytest.approx(1.5))
+
+
+# Whole gate path, finger poly counted once
+
+NAMES = ["poly", "licon to poly", "metal1"]
+
+
+def finger_parts(stage):
+    parts = np.zeros((len(stage.ohms), len(NAMES)))
+    for piece, ohms in enumerate(stage.ohms):
+        parts[piece, 0 if ohms > 100 else 2] = ohms
+    return parts
+
+
+def test_equal_segments_take_equal_current_at_their_heads():
+    heads = network("two_heads.spice")
+    found = metal.shared_path(heads, ["f1", "f2"], ["h1", "h2"])
+    assert found.mean == pytest.approx(1.0)
+    assert found.power.sum() == pytest.approx(found.mean)
+    assert metal.path(heads, ["f1", "f2"], ["h1", "h2"]).mean == pytest.approx(0.5)
+
+
+def test_gate_path_runs_from_the_input_label():
+    stage = network("stage.spice")
+    _, ports = power_stage_metal.terminals(stage, NETS)
+    assert ports["near"] == {"p": ["label2x.t0"], "n": ["label3x.t0"]}
+    assert ports["input"] == {"p": ["label2x"], "n": ["label3x"]}
+    _, ports = power_stage_metal.terminals(network("stage_no_gate_resistor.spice"), NETS)
+    assert ports["near"] == {"p": [], "n": []}
+
+
+def test_finger_poly_is_counted_once():
+    stage = network("finger_gates.spice")
+    fingers, ports = power_stage_metal.terminals(stage, NETS)
+    under = metal.under_gate(48.2, 10, 0.5)
+    assert under == pytest.approx(482.0)
+    distributed = 48.2 * 10 / (3 * 0.5) / 2
+    gates = {side: power_stage_metal.gate_path(stage, fingers[side]["gate"], ports, side, finger_parts(stage), NAMES,
+                                               48.2, (10, 0.5), 1) for side in "pn"}
+    gate = gates["p"]
+    assert gate.feed_ohm == pytest.approx(0.5)
+    assert gate.wiring.mean == pytest.approx(255.5)
+    assert gate.lumped == pytest.approx(under / 2)
+    assert gate.distributed == pytest.approx(distributed)
+    assert gate.total == pytest.approx(0.5 + 255.5 - 241 + distributed)
+    assert gate.total < 0.5 + 255.5 + distributed - 200
+    assert gates["n"].total == pytest.approx(0.25 + 255.5 - 241 + distributed)
+    assert gate.shares == pytest.approx({"poly": 13.25, "metal1": 1.75})
+    assert sum(gate.shares.values()) + gate.distributed == pytest.approx(gate.total)
+    assert gate.spread_pct == pytest.approx(100 * 0.5 / (255.5 - 241 + distributed))
+    both = power_stage_metal.gate_path(stage, fingers["p"]["gate"], ports, "p", finger_parts(stage), NAMES, 48.2, (10, 0.5), 2)
+    assert both.total == pytest.approx(gate.total - distributed * 3 / 4)
+
+
+def test_finger_piece_short_of_its_under_gate_poly_fails():
+    stage = network("finger_gates.spice")
+    fingers, ports = power_stage_metal.terminals(stage, NETS)
+    parts = finger_parts(stage)
+    parts[10] = [300.0, 208.5, 0.0]
+    with pytest.raises(metal.MetalError, match="less than the 482 Ohm"):
+        power_stage_metal.gate_path(stage, fingers["p"]["gate"], ports, "p", parts, NAMES, 48.2, (10, 0.5), 1)
