@@ -24,6 +24,28 @@ def test_record_sides_are_averaged_and_the_finger_poly_added():
     assert paths["gate"] == pytest.approx({"poly": 1.0, "finger poly": 2.5})
 
 
+def test_unclassified_share_is_spread_over_the_classified_ones():
+    record = {"finger_poly_ohm": 2.0, "paths": {
+        "source": {"p": {"shares": {"metal1": 0.3, "via1": 0.1, "unclassified": 0.1}}},
+        "drain": {"p": {"shares": {"metal3": 0.2}}},
+        "gate": {"p": {"shares": {"poly": 1.0, "metal1": 1.0, "unclassified": 0.5}}}}}
+    paths = stage_paths.core_paths(record)
+    assert paths["source"] == pytest.approx({"metal1": 0.375, "via1": 0.125})
+    assert paths["gate"] == pytest.approx({"poly": 1.25, "metal1": 1.25, "finger poly": 2.0})
+    assert "unclassified" not in paths["drain"]
+
+
+def test_path_mostly_unclassified_fails():
+    record = {"finger_poly_ohm": 2.0, "paths": {
+        "source": {"p": {"shares": {"metal1": 0.1}}},
+        "drain": {"p": {"shares": {"metal3": 0.2, "unclassified": 0.1}}, "n": {"shares": {"metal3": 0.2, "unclassified": 0.04}}},
+        "gate": {"p": {"shares": {"poly": 1.0}}}}}
+    with pytest.raises(stage_paths.PathsError, match="drain path: .* more than 25%"):
+        stage_paths.core_paths(record)
+    record["paths"]["drain"]["n"]["shares"]["unclassified"] = 0.0
+    assert stage_paths.core_paths(record)["drain"] == pytest.approx({"metal3": 0.25})
+
+
 def test_path_without_shares_fails():
     with pytest.raises(stage_paths.PathsError, match="no share"):
         stage_paths.render({"source": {}, "drain": {"metal1": 1.0}, "gate": {"poly": 1.0}}, {}, "nothing")
