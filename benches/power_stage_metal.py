@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 import tomllib
 import json
 from dataclasses import dataclass
@@ -33,6 +34,9 @@ LEF = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.t
 # rms adds in quadrature.
 SIDE_DC_MA = 16.0
 SIDE_RMS_MA = 23.5
+
+# The layer shares of every path must add up to it within this
+RESIDUAL_LIMIT_PCT = 1.0
 
 # Pieces below this share of the smallest derated limit are not matched to the layout
 NEGLIGIBLE = 0.01
@@ -162,37 +166,54 @@ def same_circuit(network, simulated):
         raise BenchError(f"the RC network holds {here} fingers and {simulated} {there}")
 
 
-def labelled_parts(magic, out, network):
-    """Each resistor's parts on each resistance line of the technology file, from labelled extractions."""
+def scaled_parts(magic, out, network, factor=metal.SCALE_FACTOR):
+    """Each resistor's parts by group of resistance lines, from one extraction a group with that group scaled.
+
+    The runs share one Magic session, which reads the GDS once and selects each group's variant of the
+    extract style in turn. Its nominal run must give back signoff's network."""
     tech = Path(os.path.expandvars(TECH))
     try:
-        text, script = tech.read_text(), (magic / "extract.tcl").read_text()
+        text = tech.read_text()
     except OSError as error:
-        raise BenchError(f"cannot read the extraction's inputs: {error}") from None
-    lines = metal.resistance_lines(text)
-    factors = metal.label_factors(len(lines))
+        raise BenchError(f"cannot read {tech}: {error}") from None
+    grouped, runs = metal.grouped_tech(text, factor)
+    folder = (out / "scaled").resolve()
+    folder.mkdir(exist_ok=True)
+    for stale in folder.glob("*.res.ext"):
+        stale.unlink()
+    (folder / "grouped.tech").write_text(grouped)
+    script = ["crashbackups stop", "if {[catch {", "drc off", f"tech load {folder / 'grouped.tech'} -noprompt",
+              f'gds read "{(magic / "flat.gds").resolve()}"', 'if {[cellname list exists "flat"] eq 0} { error {the cell was not read} }',
+              'load "flat"', "select top cell", "expand", "extract do local", "extresist simplify off", "port makeall",
+              "extract no all", "extresist threshold 0", "extresist tolerance 1e-6"]
+    for number, (style, _, _) in enumerate(runs):
+        script += [f"extract style {style}", "extract all", "extresist all", f"file rename -force flat.res.ext run{number}.res.ext"]
+    script += ['} problem]} { puts "Error: $problem" } else { puts "\nSCRIPT FINISHED" }', "quit -noprompt", ""]
+    (folder / "extract.tcl").write_text("\n".join(script))
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", os.path.expandvars(MAGICRC), str(folder / "extract.tcl")]
+    began = time.monotonic()
+    try:
+        done = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=1200)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise BenchError(f"magic did not run: {error}") from None
+    (folder / "magic.log").write_text(done.stdout + done.stderr)
+    if done.returncode or "SCRIPT FINISHED" not in done.stdout:
+        raise BenchError(f"the scaled extractions failed, see {folder / 'magic.log'}")
+    print(f"{len(runs) - 1} groups of resistance lines scaled in turn, one Magic session of {time.monotonic() - began:.0f} s")
+
     baseline = metal.read_res_ext(magic / "flat.res.ext")
-    if "\ngds read " not in script:
-        raise BenchError(f"{magic / 'extract.tcl'} reads no GDS")
-    values = []
-    for run, row in enumerate(factors):
-        folder = (out / f"labelled{run}").resolve()
-        folder.mkdir(exist_ok=True)
-        (folder / "labelled.tech").write_text(metal.labelled_tech(text, row))
-        (folder / "extract.tcl").write_text(script.replace("\ngds read ", f"\ntech load {folder / 'labelled.tech'} -noprompt\ngds read ", 1))
-        command = ["magic", "-dnull", "-noconsole", "-rcfile", os.path.expandvars(MAGICRC), str(folder / "extract.tcl")]
-        try:
-            done = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600)
-        except (OSError, subprocess.TimeoutExpired) as error:
-            raise BenchError(f"magic did not run: {error}") from None
-        (folder / "magic.log").write_text(done.stdout + done.stderr)
-        if done.returncode or "SCRIPT FINISHED" not in done.stdout:
-            raise BenchError(f"the labelled extraction {run} failed, see {folder / 'magic.log'}")
-        values.append(metal.labelled_values(network, baseline, metal.read_res_ext(folder / "flat.res.ext")))
-    names = [metal.layer_name(types) for _, types, _ in lines]
-    mixable = [line for line, name in enumerate(names) if not name.startswith("other")]
-    parts = metal.decompose(network.ohms, np.array(values).T, factors, mixable)
-    return parts, names, {metal.layer_name(types): value / 1000 for _, types, value in lines}
+    values = [metal.matched_values(network, baseline, metal.read_res_ext(folder / f"run{number}.res.ext"))
+              for number in range(len(runs))]
+    nominal = values.pop(0)
+    moved = np.abs(nominal - network.ohms) > metal.ROUNDING_OHM + 1e-5 * network.ohms
+    if moved.any():
+        raise BenchError(f"the nominal run of the grouped technology file gives {moved.sum()} resistors other values than signoff's")
+    names = [name for _, name, _ in runs[1:]]
+    factors = [factor for _, _, factor in runs[1:]]
+    print("groups and factors: " + ", ".join(f"{name} {factor:.4g}" for name, factor in zip(names, factors)))
+    parts = metal.sensitivity_parts(network.ohms, np.array(values).T, factors)
+    sheets = {metal.layer_name(types): value / 1000 for _, types, value in metal.resistance_lines(text)}
+    return parts, names, sheets
 
 
 def network_of(magic):
@@ -243,13 +264,12 @@ def layout_name():
 
 
 def report(kind, side, found, shares):
+    residual = metal.residual_pct(shares, found.mean)
     print(f"{kind} path, side {side}: effective {found.mean:.4g} Ohm, worst finger {found.worst:.4g} Ohm, "
-          f"spread {found.spread_pct:.3g}%")
+          f"spread {found.spread_pct:.3g}%, shares {residual:+.3f}% off")
     for layer, ohms in stage_paths.ordered(shares):
         print(f"    {layer:18s} {ohms:.4g} Ohm ({100 * ohms / found.mean:.1f}%)")
-    total = sum(shares.values())
-    if abs(total - found.mean) > 1e-9 + 1e-6 * found.mean:
-        raise BenchError(f"the {kind} shares of side {side} add up to {total:.6g} Ohm, not {found.mean:.6g} Ohm")
+    return residual
 
 
 @dataclass
@@ -259,6 +279,8 @@ class GatePath:
     lumped: float
     distributed: float
     shares: dict
+    feed_shares: dict
+    wiring_shares: dict
 
     @property
     def feed_ohm(self):
@@ -294,19 +316,20 @@ def gate_path(network, fingers, ports, side, parts, names, sheet, size, ends):
     # The segments of a drawn resistor are equal and far larger than the wiring between their heads,
     # so each carries an equal share of the current.
     wiring = metal.shared_path(network, fingers, ports["gate"][side])
-    shares = metal.shares(wiring.power, split, labels)
-    lumped = shares.pop(metal.UNDER_GATE, 0.0)
+    wiring_shares = metal.shares(wiring.power, network.ohms, split, labels)
+    lumped = wiring_shares.pop(metal.UNDER_GATE, 0.0)
 
-    feed = None
+    feed, feed_shares = None, {}
     if ports["near"][side]:
         feed = metal.path(network, ports["near"][side], ports["input"][side])
-        for layer, ohms in metal.shares(feed.power, parts, names).items():
-            shares[layer] = shares.get(layer, 0.0) + ohms
-    return GatePath(feed, wiring, lumped, metal.finger_poly(sheet, width, length, len(fingers), ends), shares)
+        feed_shares = metal.shares(feed.power, network.ohms, parts, names)
+    shares = {layer: feed_shares.get(layer, 0.0) + wiring_shares.get(layer, 0.0) for layer in {*feed_shares, *wiring_shares}}
+    distributed = metal.finger_poly(sheet, width, length, len(fingers), ends)
+    return GatePath(feed, wiring, lumped, distributed, shares, feed_shares, wiring_shares)
 
 
 def finger_piece_poly(network, fingers, parts, names):
-    """Poly of every resistor that ends at a finger's gate terminal, from the labelled extractions."""
+    """Poly of every resistor that ends at a finger's gate terminal, from the scaled extractions."""
     columns = [line for line, name in enumerate(names) if name == "poly"]
     nodes = [node for side in SIDES for node in fingers[side]["gate"]]
     return parts[metal.touching(network, nodes)][:, columns].sum(axis=1)
@@ -316,21 +339,21 @@ def report_gate(side, gate, heads):
     print(f"gate path, side {side}: effective {gate.total:.4g} Ohm with the finger poly once, worst finger "
           f"{gate.worst:.4g} Ohm, spread {gate.spread_pct:.3g}% past the gate resistor")
     if gate.feed:
-        print(f"    input label to the gate resistor's {heads} near heads  {gate.feed_ohm:.4g} Ohm")
+        print(f"    input label to the gate resistor's {heads} near heads  {gate.feed_ohm:.4g} Ohm, "
+              f"shares {metal.residual_pct(gate.feed_shares, gate.feed_ohm):+.3f}% off")
+    wiring = gate.wiring.mean - gate.lumped
     print(f"    {'far heads' if gate.feed else 'input label'} to the fingers in Magic's network  {gate.wiring.mean:.4g} Ohm, "
-          f"worst finger {gate.wiring.worst:.4g} Ohm")
+          f"worst finger {gate.wiring.worst:.4g} Ohm, shares {metal.residual_pct(gate.wiring_shares, wiring):+.3f}% off")
     print(f"    less the under-gate poly lumped in its finger pieces  {gate.lumped:.4g} Ohm")
     print(f"    plus the finger poly, distributed  {gate.distributed:.4g} Ohm")
     network_total = gate.total - gate.distributed
+    residual = metal.residual_pct(gate.shares, network_total)
+    print(f"    shares of the network's part {network_total:.4g} Ohm, {residual:+.3f}% off")
+    print(f"    {'':18s} {'feed':>10s} {'wiring':>10s} {'path':>10s}")
     for layer, ohms in stage_paths.ordered(gate.shares):
-        print(f"    {layer:18s} {ohms:.4g} Ohm ({100 * ohms / network_total:.1f}% of the network's part)")
-    total = sum(gate.shares.values())
-    if abs(total - network_total) > 1e-9 + 1e-6 * network_total:
-        raise BenchError(f"the gate shares of side {side} add up to {total:.6g} Ohm, not {network_total:.6g} Ohm")
-
-
-def unclassified_pct(path):
-    return 100 * path["shares"].get("unclassified", 0.0) / path["effective_ohm"]
+        print(f"    {layer:18s} {gate.feed_shares.get(layer, 0.0):10.4g} {gate.wiring_shares.get(layer, 0.0):10.4g} {ohms:10.4g} Ohm "
+              f"({100 * ohms / network_total:.1f}% of the network's part)")
+    return residual
 
 
 def densities(network, unit, magic):
@@ -410,25 +433,25 @@ def main():
     print("fingers: " + ", ".join(f"{len(fingers[side]['source'])} on side {side}" for side in SIDES))
     same_circuit(network, Path(os.environ["SIGNOFF_NETLIST"]))
 
-    # Layer of every resistor
-    parts, names, sheets = labelled_parts(magic, out, network)
-    unclassified = np.flatnonzero(parts.sum(axis=1) == 0)
-    print(f"{len(network.ohms) - len(unclassified)} resistors split over the technology file's layers, "
-          f"{len(unclassified)} unclassified ({network.ohms[unclassified].sum():.4g} Ohm in all)")
+    # Each resistor's sensitivity to each group of layers
+    parts, names, sheets = scaled_parts(magic, out, network)
+    own = np.abs(parts.sum(axis=1) - network.ohms) / network.ohms
+    print(f"resistors whose parts miss their value by more than 1%: {np.sum(own > 0.01)}, "
+          f"largest miss {100 * own.max():.3g}%")
 
     # Effective paths, each side alone with its whole current
     record = {"layout": layout_name(), "paths": {}, "finger_poly_ohm": None}
     means, unit = {}, {side: np.zeros(len(network.ohms)) for side in SIDES}
-    figures = {}
+    figures, residuals = {}, {}
     for kind in ("source", "drain"):
         found = {}
         for side in SIDES:
             found[side] = metal.path(network, fingers[side][kind], ports[kind][side])
-            shares = metal.shares(found[side].power, parts, names)
-            report(kind, side, found[side], shares)
+            shares = metal.shares(found[side].power, network.ohms, parts, names)
+            residuals[kind, side] = report(kind, side, found[side], shares)
             record["paths"].setdefault(kind, {})[side] = {
                 "effective_ohm": found[side].mean, "worst_finger_ohm": found[side].worst,
-                "spread_pct": found[side].spread_pct, "shares": shares}
+                "spread_pct": found[side].spread_pct, "layers_ohm": found[side].mean, "shares": shares}
             voltage = metal.solve(network, fingers[side][kind], ports[kind][side])
             unit[side] += metal.branch_currents(network, voltage)
         means[kind] = {side: found[side].mean for side in SIDES}
@@ -437,7 +460,6 @@ def main():
         figures[f"{kind}_ohm"] = value
         figures[f"{kind}_worst_ohm"] = max(found[side].worst for side in SIDES)
         figures[f"{kind}_spread_pct"] = max(found[side].spread_pct for side in SIDES)
-        figures[f"{kind}_unclassified_pct"] = max(unclassified_pct(record["paths"][kind][side]) for side in SIDES)
 
     # Gate, from the input label to the fingers with their poly counted once
     size = finger_size(magic / "flat.spice", fingers)
@@ -457,11 +479,12 @@ def main():
     gates = {side: gate_path(network, fingers[side]["gate"], ports, side, parts, names, sheets["poly"], size, ends)
              for side in SIDES}
     for side, gate in gates.items():
-        report_gate(side, gate, len(ports["near"][side]))
+        residuals["gate", side] = report_gate(side, gate, len(ports["near"][side]))
         record["paths"].setdefault("gate", {})[side] = {
             "effective_ohm": gate.total, "worst_finger_ohm": gate.worst, "spread_pct": gate.spread_pct,
             "feed_ohm": gate.feed_ohm, "wiring_ohm": gate.wiring.mean, "lumped_poly_ohm": gate.lumped,
-            "shares": gate.shares}
+            "layers_ohm": gate.total - gate.distributed, "shares": gate.shares,
+            "feed_shares": gate.feed_shares, "wiring_shares": gate.wiring_shares}
     means["gate"] = {side: gate.total for side, gate in gates.items()}
     side, value = metal.worst(means["gate"])
     print(f"worse gate side: {side}")
@@ -476,7 +499,9 @@ def main():
     figures["finger_poly_ohm"] = poly
     figures["gate_worst_ohm"] = max(gate.worst for gate in gates.values())
     figures["gate_spread_pct"] = max(gate.spread_pct for gate in gates.values())
-    figures["gate_unclassified_pct"] = max(unclassified_pct(record["paths"]["gate"][side]) for side in SIDES)
+    furthest = max(residuals, key=lambda key: abs(residuals[key]))
+    figures["shares_residual_pct"] = residuals[furthest]
+    print(f"largest share residual: {furthest[0]} path, side {furthest[1]}")
 
     # Current density at the operating currents
     figures["density_ratio_max"], figures["derating_factor"] = densities(network, unit, magic)
@@ -488,10 +513,14 @@ def main():
     figures["core_deviation_max_pct"] = max(deviation.values())
     figures["core_deviation_min_pct"] = min(deviation.values())
 
-    (out / SHARES_JSON).write_text(json.dumps(record, indent=1) + "\n")
-    print(f"layer shares in {out / SHARES_JSON}")
     for name, number in figures.items():
         print(f"{name} = {number:.6g}")
+    (out / SHARES_JSON).unlink(missing_ok=True)
+    if abs(figures["shares_residual_pct"]) > RESIDUAL_LIMIT_PCT:
+        raise BenchError(f"the layer shares of the {furthest[0]} path, side {furthest[1]}, miss it by "
+                         f"{residuals[furthest]:+.3f}%, beyond {RESIDUAL_LIMIT_PCT:g}%")
+    (out / SHARES_JSON).write_text(json.dumps(record, indent=1) + "\n")
+    print(f"layer shares in {out / SHARES_JSON}")
 
 
 if __name__ == "__main__":

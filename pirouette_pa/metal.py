@@ -8,7 +8,6 @@ and a metal piece is one whose width, from its resistance, length and the layer'
 the shape under it. Where more than one reading fits, the one nearest its limit is kept.
 """
 
-import itertools
 import math
 import re
 import struct
@@ -355,30 +354,38 @@ def ratio(name, size, dc_ma, rms_ma, limits, factor):
     return max(pairs) if pairs else None
 
 
-# Layer of each resistor
+# Layer shares by sensitivity
 #
-# Magic's resistor network carries no layer, so the cell is extracted again with each resistance line
-# of the technology file scaled by its own factor, in a few runs with different factors. A piece of one
-# layer scales by that layer's factor in every run, and a piece that Magic merged across two or three
-# layers (a contact and the sheet beside it, say) is the one combination of their parts that gives every
-# run's value. Pieces that no combination explains are kept as unclassified.
+# Magic's resistor network carries no layer, and some of its resistors join pieces of two layers in
+# parallel, which no sum of layers gives. So the cell is extracted again once for each group of resistance
+# lines of the technology file, with only that group scaled by a small factor. The effective resistance
+# of a network is homogeneous of degree one in its sheet and contact values, so the groups' sensitivities
+# s dR/ds add up to the whole (Euler), and each is the sum of i^2 r over the group's pieces.
 
 LAYER_NAMES = {
     "allli": "li1", "allm1": "metal1", "allm2": "metal2", "allm3": "metal3", "allm4": "metal4", "allm5": "metal5",
-    "allpolynonres": "poly", "rmp": "poly",
+    "mrdl": "rdl", "allpolynonres": "poly", "rmp": "poly",
     "*ndiff,nsd": "diffusion", "*mvndiff,mvnsd": "diffusion",
     "*pdiff,*psd": "tap", "*mvpdiff,*mvpsd": "tap",
     "pwell,isosub": "well", "nwell": "well", "dnwell": "well", "rpw": "well",
     "ndc,nsc": "diffusion contact", "ndic,ndilvtc,nndic": "diffusion contact", "mvndc,mvnsc,mvndic": "diffusion contact",
     "pdc,psc": "tap contact", "pdic,pdilvtc,pdihvtc": "tap contact", "mvpdc,mvpsc,mvpdic": "tap contact",
     "pc,xpc": "licon to poly", "mcon": "mcon", "m2c": "via1", "m3c": "via2", "via3": "via3", "via4": "via4",
-    "mimcc": "mim contact", "mim2cc": "mim contact",
+    "mimcc": "mim contact", "mim2cc": "mim contact", "mrdlc": "rdl contact",
 }
-LABEL_RUNS = 6
-MIX_LINES = 4
-LABEL_FACTORS = (2, 60)
-DECODE_TOLERANCE = 1e-4
+OTHER = "other"
 NOMINAL_VARIANT = "variants (),(orig),(si)"
+GROUP_VARIANT = "g"
+
+# Scale of each group's lines. Any resistance of a network is concave in its pieces' values, so a
+# difference quotient can only fall short of the derivative. It is exact for pieces that Magic joins in
+# series and short by 2 x (1 - x) (factor - 1) of a resistor that it joins from two layers in parallel
+# with shares x and 1 - x. Because no share comes out high, the shares' shortfall on the whole path
+# bounds the error of each one.
+SCALE_FACTOR = 1.02
+
+# The lines of a group must scale alike to within this fraction of ln(factor)
+GROUP_AGREEMENT = 0.01
 
 
 def resistance_lines(text):
@@ -400,24 +407,68 @@ def resistance_lines(text):
 
 
 def layer_name(types):
-    return LAYER_NAMES.get(types, f"other ({types})")
+    return LAYER_NAMES.get(types, OTHER)
 
 
-def label_factors(count, runs=LABEL_RUNS, seed=1):
-    """Integer factors, one row a run, distinct within a run."""
-    low, high = LABEL_FACTORS
-    if count > high - low + 1:
-        raise MetalError(f"{count} resistance lines need more factors than {low} to {high}")
-    generator = np.random.default_rng(seed)
-    return np.array([generator.permutation(np.arange(low, high + 1))[:count] for _ in range(runs)], float)
+def scaled_value(value, factor):
+    """Whole milliohms nearest value times factor, and at least one more than value.
+
+    Magic misreads a resistance with a fraction: the network it then extracts is of another shape."""
+    return max(round(value * factor), value + 1)
 
 
-def labelled_tech(text, factors):
-    """The technology file with each nominal resistance line scaled by its factor."""
+def layer_groups(lines, factor=SCALE_FACTOR):
+    """{group: (line numbers, factor that its lines are scaled by)} in the order of the technology file."""
+    members = defaultdict(list)
+    for number, types, value in lines:
+        members[layer_name(types)].append((number, value))
+    groups = {}
+    for name, held in members.items():
+        logs = np.array([math.log(scaled_value(value, factor) / value) for _, value in held])
+        if logs.max() - logs.min() > GROUP_AGREEMENT * logs.min():
+            raise MetalError(f"the {name} lines scale by {math.exp(logs.min()):.5g} to {math.exp(logs.max()):.5g} "
+                             f"in whole milliohms, too far apart for one group")
+        groups[name] = ([number for number, _ in held], float(math.exp(logs.mean())))
+    return groups
+
+
+def grouped_tech(text, factor=SCALE_FACTOR):
+    """The technology file with one more extract variant a group, in which only that group's lines are scaled.
+
+    Returns the text and [(style to select, group, factor)], the nominal style first with factor 1.
+    Every other variant block that holds the nominal style holds the new ones as well."""
     lines = text.split("\n")
-    for (number, _, value), factor in zip(resistance_lines(text), factors):
-        lines[number] = re.sub(r"(\s*(?:resist|contact)\s+\S+\s+)(\d+)", lambda match: f"{match.group(1)}{value * int(factor)}", lines[number], count=1)
-    return "\n".join(lines)
+    found = resistance_lines(text)
+    groups = layer_groups(found, factor)
+    start = next(n for n, line in enumerate(lines) if line.strip().startswith(NOMINAL_VARIANT))
+    end = next((n for n in range(start + 1, len(lines)) if lines[n].strip().startswith(("variants", "end"))), len(lines))
+    section = next((n for n in range(start, -1, -1) if lines[n].strip() == "extract"), None)
+    styles = [re.match(r"\s*style\s+(\S+)\s+variants\s", line) for line in lines[section:start]] if section is not None else []
+    style = next((match for match in styles if match), None)
+    if style is None:
+        raise MetalError("the technology file's nominal block is not in an extract style with variants")
+    finish = next((n for n in range(end, len(lines)) if lines[n].strip() == "end"), len(lines))
+    tags = ",".join(f"({GROUP_VARIANT}{number})" for number in range(len(groups)))
+    scaled = {number: value for number, _, value in found}
+
+    out = []
+    for number, line in enumerate(lines):
+        if number == end:
+            for index, (name, (members, _)) in enumerate(groups.items()):
+                out.append(f"variants ({GROUP_VARIANT}{index})")
+                for inner in range(start + 1, end):
+                    body = lines[inner]
+                    if inner in members:
+                        value = scaled_value(scaled[inner], factor)
+                        body = re.sub(r"(\s*(?:resist|contact)\s+\S+\s+)(\d+)", lambda match: f"{match.group(1)}{value}", body, count=1)
+                    out.append(body)
+        if section < number < finish and number != start and re.match(r"\s*(style\s+\S+\s+)?variants\s", line) \
+                and "()" in line.split("variants", 1)[1].replace(" ", "").split(","):
+            line = f"{line.rstrip()},{tags}"
+        out.append(line)
+    runs = [(f"{style.group(1)}()", None, 1.0)]
+    runs += [(f"{style.group(1)}({GROUP_VARIANT}{index})", name, scale) for index, (name, (_, scale)) in enumerate(groups.items())]
+    return "\n".join(out), runs
 
 
 def read_res_ext(path):
@@ -443,71 +494,43 @@ def read_res_ext(path):
     return places, names, pieces
 
 
-def labelled_values(network, baseline, labelled):
-    """Each network resistor's value in a labelled run, matching nodes by their place in the rnode list."""
+def matched_values(network, baseline, other):
+    """Each network resistor's value in another extraction, matching nodes by their place in the rnode list."""
     places, names, _ = baseline
-    other_places, other_names, other_pieces = labelled
+    other_places, other_names, other_pieces = other
     if places != other_places:
-        raise MetalError("the labelled extraction placed its nodes differently")
+        raise MetalError("the extraction placed its nodes differently")
     rename = dict(zip(other_names, names))
     between = defaultdict(list)
     for first, second, ohms in other_pieces:
         if first not in rename or second not in rename:
-            raise MetalError(f"the labelled extraction has a resistor on an unlisted node ({first}, {second})")
+            raise MetalError(f"the extraction has a resistor on an unlisted node ({first}, {second})")
         between[frozenset((rename[first], rename[second]))].append(ohms)
     here = defaultdict(list)
     for piece in range(len(network.ohms)):
         here[frozenset((network.names[network.first[piece]], network.names[network.second[piece]]))].append(piece)
+    if sum(map(len, between.values())) != len(network.ohms):
+        raise MetalError(f"the extraction has {sum(map(len, between.values()))} resistors and the network {len(network.ohms)}")
     values = np.zeros(len(network.ohms))
     for pair, pieces in here.items():
         there = sorted(between.get(pair, []))
         if len(there) != len(pieces):
-            raise MetalError(f"the labelled extraction has {len(there)} resistors between {sorted(pair)} and the network {len(pieces)}")
+            raise MetalError(f"the extraction has {len(there)} resistors between {sorted(pair)} and the network {len(pieces)}")
         for piece, ohms in zip(sorted(pieces, key=lambda piece: network.ohms[piece]), there):
             values[piece] = ohms
     return values
 
 
-def decompose(ohms, labelled, factors, mixable=None, tolerance=DECODE_TOLERANCE, largest=MIX_LINES):
-    """Parts (resistors x lines) of each resistor from its value and its value in each labelled run.
-
-    A resistor is first read as one line, then as a sum over two or more of the mixable lines (all by
-    default). Rows that no single combination explains within the tolerance stay all zero: Magic
-    combines some pieces in parallel, which no sum of parts gives."""
-    ohms, labelled = np.asarray(ohms, float), np.asarray(labelled, float)
-    count, lines = len(ohms), factors.shape[1]
-    if labelled.shape != (count, factors.shape[0]):
-        raise MetalError(f"{labelled.shape} labelled values for {count} resistors and {factors.shape[0]} runs")
-    parts = np.zeros((count, lines))
-    ratio = labelled / ohms[:, None]
-    error = np.max(np.abs(ratio[:, None, :] - factors.T[None, :, :]) / factors.T[None, :, :], axis=2)
-    best = np.argmin(error, axis=1)
-    single = error[np.arange(count), best] < tolerance
-    parts[np.flatnonzero(single), best[single]] = ohms[single]
-    seen = list(range(lines)) if mixable is None else list(mixable)
-    equations = np.vstack([np.ones(lines), factors])
-    left = np.flatnonzero(~single)
-    for size in range(2, min(largest, factors.shape[0]) + 1):
-        if not left.size:
-            break
-        found = np.zeros((left.size, lines))
-        fits = np.zeros(left.size, int)
-        known = np.column_stack([ohms[left], labelled[left]]).T
-        for group in _combinations(seen, size):
-            system = equations[:, group]
-            solution, *_ = np.linalg.lstsq(system, known, rcond=None)
-            residual = np.max(np.abs(system @ solution - known) / known, axis=0)
-            good = (residual < tolerance) & np.all(solution > tolerance * ohms[left], axis=0)
-            fits += good
-            found[np.ix_(good, group)] = solution[:, good].T
-        unique = fits == 1
-        parts[left[unique]] = found[unique]
-        left = left[~unique]
-    return parts
-
-
-def _combinations(lines, size):
-    return [list(group) for group in itertools.combinations(lines, size)]
+def sensitivity_parts(ohms, scaled, factors):
+    """Parts (resistors x groups) of each resistor, (r_k - r) / (f_k - 1), from its value r_k with group k scaled by f_k."""
+    ohms, scaled, factors = np.asarray(ohms, float), np.asarray(scaled, float), np.asarray(factors, float)
+    if scaled.shape != (len(ohms), len(factors)):
+        raise MetalError(f"{scaled.shape} scaled values for {len(ohms)} resistors and {len(factors)} groups")
+    if not np.all(factors > 1):
+        raise MetalError(f"scale factors {factors} must exceed 1")
+    if not np.all(scaled > 0):
+        raise MetalError("a scaled extraction holds a resistor that is not positive")
+    return (scaled - ohms[:, None]) / (factors[None, :] - 1)
 
 
 # Effective path resistance and its shares
@@ -550,22 +573,24 @@ def shared_path(network, fingers, heads):
     return Path(np.array([voltage[network.node(name)] for name in fingers]) - base, current ** 2 * network.ohms)
 
 
-def shares(power, parts, names):
-    """{layer: Ohm} from resistor powers, each resistor's power split over its layers in proportion to its parts."""
-    power = np.asarray(power, float)
-    total = parts.sum(axis=1)
-    classified = total > 0
-    weights = np.zeros_like(parts)
-    weights[classified] = parts[classified] / total[classified, None]
+def shares(power, ohms, parts, names):
+    """{layer: Ohm} of a path: every resistor's parts weighted by the square of its current.
+
+    They add up to the path's resistance only as far as each resistor's parts add up to its value."""
+    weight = np.asarray(power, float) / np.asarray(ohms, float)
     out = defaultdict(float)
-    for line, name in enumerate(names):
-        value = float(power @ weights[:, line])
+    for column, name in enumerate(names):
+        value = float(weight @ parts[:, column])
         if value:
             out[name] += value
-    rest = float(power[~classified].sum())
-    if rest:
-        out["unclassified"] += rest
     return dict(out)
+
+
+def residual_pct(shares, total):
+    """Excess of the shares' sum over the resistance they split, in percent of it."""
+    if not total > 0:
+        raise MetalError(f"shares of a path of {total} Ohm")
+    return 100 * (sum(shares.values()) - total) / total
 
 
 def finger_poly(sheet, width, length, fingers, ends):

@@ -1,4 +1,6 @@
 import math
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -172,9 +174,9 @@ def test_mean_finger_resistance_and_its_shares():
     assert found.worst == pytest.approx(2.0)
     assert found.spread_pct == pytest.approx(100 * 1.0 / 1.5)
     parts = np.array([[1.0, 0.0], [3.0, 0.0], [0.0, 0.5]])
-    shares = metal.shares(found.power, parts, ["metal1", "via1"])
+    shares = metal.shares(found.power, fingers.ohms, parts, ["metal1", "via1"])
     assert shares == pytest.approx({"metal1": 1.0, "via1": 0.5})
-    assert sum(shares.values()) == pytest.approx(found.mean, rel=1e-12)
+    assert metal.residual_pct(shares, found.mean) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_shares_follow_the_fed_side():
@@ -182,58 +184,124 @@ def test_shares_follow_the_fed_side():
     alone = metal.path(fingers, ["f2"], ["p"])
     assert alone.mean == pytest.approx(3.5)
     parts = np.array([[1.0, 0.0], [3.0, 0.0], [0.0, 0.5]])
-    assert metal.shares(alone.power, parts, ["metal1", "via1"]) == pytest.approx({"metal1": 3.0, "via1": 0.5})
+    assert metal.shares(alone.power, fingers.ohms, parts, ["metal1", "via1"]) == pytest.approx({"metal1": 3.0, "via1": 0.5})
 
 
-def test_unclassified_power_is_kept():
+def test_parts_short_of_their_resistor_show_as_residual():
     fingers = network("two_fingers.spice")
     found = metal.path(fingers, ["f1", "f2"], ["p"])
-    parts = np.array([[1.0, 0.0], [3.0, 0.0], [0.0, 0.0]])
-    shares = metal.shares(found.power, parts, ["metal1", "via1"])
-    assert shares == pytest.approx({"metal1": 1.0, "unclassified": 0.5})
+    parts = np.array([[1.0, 0.0], [3.0, 0.0], [0.0, 0.4]])
+    shares = metal.shares(found.power, fingers.ohms, parts, ["metal1", "via1"])
+    assert shares == pytest.approx({"metal1": 1.0, "via1": 0.4})
+    assert metal.residual_pct(shares, found.mean) == pytest.approx(-100 * 0.1 / 1.5)
 
 
 def test_split_resistor_shares_its_power():
     fingers = network("two_fingers.spice")
     found = metal.path(fingers, ["f1", "f2"], ["p"])
     parts = np.array([[1.0, 0.0], [3.0, 0.0], [0.1, 0.4]])
-    assert metal.shares(found.power, parts, ["li1", "mcon"]) == pytest.approx({"li1": 1.1, "mcon": 0.4})
+    assert metal.shares(found.power, fingers.ohms, parts, ["li1", "mcon"]) == pytest.approx({"li1": 1.1, "mcon": 0.4})
 
 
-# Layers from labelled extractions
+# Layer shares by sensitivity
 
-def labelled(parts, factors):
-    return parts.sum(axis=1), parts @ factors.T
-
-
-def test_single_and_mixed_resistors_are_decoded():
-    factors = metal.label_factors(5)
-    parts = np.array([[0.25, 0, 0, 0, 0], [0, 508.5, 152.0, 0, 0], [0, 0.2, 0, 0.3, 0.04], [0, 0, 0, 0, 7.0]])
-    ohms, values = labelled(parts, factors)
-    assert metal.decompose(ohms, values, factors) == pytest.approx(parts, rel=1e-6, abs=1e-9)
+GROUPS = ["metal1", "metal2", "via1"]
 
 
-def test_parallel_pieces_stay_unclassified():
-    factors = metal.label_factors(5)
-    first, second = np.array([1.0, 0, 0, 0, 0]), np.array([0, 0, 2.0, 0, 0])
-    ohms = np.array([2 / 3])
-    values = np.array([[1 / (1 / (first @ row) + 1 / (second @ row)) for row in factors]])
-    assert not metal.decompose(ohms, values, factors).any()
+def parallel_values(scale):
+    """The pieces of parallel_layers.spice with each layer's values scaled."""
+    metal1, metal2, via1 = (scale.get(name, 1.0) for name in GROUPS)
+    joined = 1 / (1 / metal1 + 1 / (2 / 3 * metal2))
+    return np.array([metal1, metal1, joined, 0.5 * via1, metal2])
 
 
-def test_labelled_tech_scales_the_nominal_lines_only():
-    text = "extract\n variants (),(orig),(si)\n resist (allm1)/metal1  125\n contact mcon  9300\n variants (hrhc)\n resist (allm1)/metal1  145\nend\n"
-    lines = metal.resistance_lines(text)
-    assert [(types, value) for _, types, value in lines] == [("allm1", 125), ("mcon", 9300)]
-    scaled = metal.labelled_tech(text, [3, 7])
-    assert "resist (allm1)/metal1  375" in scaled and "contact mcon  65100" in scaled
-    assert "resist (allm1)/metal1  145" in scaled
-    assert [metal.layer_name(types) for _, types, _ in lines] == ["metal1", "mcon"]
+def parallel_shares(factor):
+    joined = network("parallel_layers.spice")
+    scaled = np.column_stack([parallel_values({name: factor}) for name in GROUPS])
+    parts = metal.sensitivity_parts(joined.ohms, scaled, [factor] * len(GROUPS))
+    found = metal.path(joined, ["f1", "f2"], ["p"])
+    return metal.shares(found.power, joined.ohms, parts, GROUPS), found.mean
+
+
+def test_layers_joined_in_parallel_get_their_shares():
+    # The joined piece is 0.4 Ohm, 0.4 x 0.4 of it from metal1 and 0.4 x 0.6 from metal2. The port's
+    # 1/3 Ohm splits as the other branch's conductance share: 2/3 to via1 and 1/3 to metal2.
+    known = {"metal1": 0.5 + 0.16, "metal2": 0.24 + 1 / 9, "via1": 2 / 9}
+    shares, total = parallel_shares(1.05)
+    assert total == pytest.approx(sum(known.values()))
+    shortfall = total - sum(shares.values())
+    assert 0 < shortfall < 0.01 * total
+    for name, ohms in known.items():
+        assert ohms - shortfall - 1e-12 <= shares[name] <= ohms + 1e-12
+
+
+def test_sensitivity_shares_add_up_to_the_path():
+    shares, total = parallel_shares(1.05)
+    assert -1.0 < metal.residual_pct(shares, total) < 0
+    series = network("two_fingers.spice")
+    found = metal.path(series, ["f1", "f2"], ["p"])
+    scaled = np.array([[1.05, 1.0], [3.15, 3.0], [0.5, 0.525]])
+    parts = metal.sensitivity_parts(series.ohms, scaled, [1.05, 1.05])
+    shares = metal.shares(found.power, series.ohms, parts, ["metal1", "via1"])
+    assert metal.residual_pct(shares, found.mean) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("factor", [1.02, 1.1])
+def test_shares_do_not_depend_on_the_factor(factor):
+    nominal, total = parallel_shares(metal.SCALE_FACTOR)
+    other, _ = parallel_shares(factor)
+    assert other == pytest.approx(nominal, abs=0.01 * total)
+
+
+def test_shares_are_the_derivatives_of_the_solved_path():
+    joined = network("parallel_layers.spice")
+    base = metal.path(joined, ["f1", "f2"], ["p"]).mean
+    shares, _ = parallel_shares(metal.SCALE_FACTOR)
+    shortfall = base - sum(shares.values())
+    step = 1e-6
+    for name in GROUPS:
+        joined.ohms = parallel_values({name: 1 + step})
+        solved = (metal.path(joined, ["f1", "f2"], ["p"]).mean - base) / step
+        assert solved - shortfall - 1e-6 <= shares[name] <= solved + 1e-6
+
+
+def test_grouped_tech_scales_one_group_a_variant():
+    text = (CASES / "grouped.tech").read_text()
+    grouped, runs = metal.grouped_tech(text, 1.05)
+    assert [(style, name) for style, name, _ in runs] == [
+        ("ngspice()", None), ("ngspice(g0)", "diffusion"), ("ngspice(g1)", "other"), ("ngspice(g2)", "metal1"),
+        ("ngspice(g3)", "metal5"), ("ngspice(g4)", "diffusion contact"), ("ngspice(g5)", "mcon"), ("ngspice(g6)", "mim contact")]
+    factors = {name: factor for _, name, factor in runs}
+    assert factors["metal1"] == pytest.approx(131 / 125)
+    assert factors["metal5"] == pytest.approx(30 / 29)
+    assert factors["diffusion"] == pytest.approx(1.05)
+    lines = grouped.split("\n")
+    assert lines[2].endswith("(hrhc),(g0),(g1),(g2),(g3),(g4),(g5),(g6)")
+    assert lines[4].endswith("(hrhc),(g0),(g1),(g2),(g3),(g4),(g5),(g6)")
+    assert lines[6] == " variants (si)"
+    assert grouped.count("variants (),(orig),(si)\n") == 1
+    assert " variants (),(orig),(si),(g0)" not in grouped and "variants (),(orig),(si),(g0)" in grouped
+    block = grouped.split("variants (g2)\n")[1].split("variants (g3)")[0]
+    assert "resist (allm1)/metal1 131" in block and "resist (allm5)/metal5 29" in block and "contact mcon 9300" in block
+    block = grouped.split("variants (g0)\n")[1].split("variants (g1)")[0]
+    assert "active 126000" in block and "active 119700" in block and "resist mrp1/poly 48200" in block
+    nominal = grouped.split("variants (),(orig),(si)\n")[1].split("variants (g0)")[0]
+    assert "resist (allm1)/metal1 125" in nominal and "contact mcon 9300" in nominal
+    assert "resist (allm1)/metal1 145" in grouped.split("variants (hrhc)\n")[1]
+    assert not re.search(r"(resist|contact)\s+\S+\s+\d+\.\d", grouped)
+
+
+def test_group_whose_lines_scale_apart_fails():
+    lines = [(1, "allm1", 125), (2, "allm1", 5)]
+    with pytest.raises(metal.MetalError, match="too far apart"):
+        metal.layer_groups(lines, 1.05)
 
 
 def test_tech_without_its_nominal_block_fails():
     with pytest.raises(metal.MetalError, match="no 'variants"):
         metal.resistance_lines("extract\n resist (allm1)/metal1 125\nend\n")
+    with pytest.raises(metal.MetalError, match="not in an extract style with variants"):
+        metal.grouped_tech("extract\nvariants (),(orig),(si)\n resist (allm1)/metal1 125\nend\n")
 
 
 def test_garbled_res_ext_fails():
@@ -241,12 +309,80 @@ def test_garbled_res_ext_fails():
         metal.read_res_ext(CASES / "garbled_res.txt")
 
 
-def test_labelled_extraction_placed_otherwise_fails():
+def test_scaled_extraction_placed_otherwise_fails():
     two = network("two_fingers.spice")
     baseline = ([("f1", 0, 0), ("m", 1, 0)], ["f1", "m"], [])
     moved = ([("f1", 0, 0), ("m", 2, 0)], ["f1", "m"], [])
     with pytest.raises(metal.MetalError, match="placed its nodes differently"):
-        metal.labelled_values(two, baseline, moved)
+        metal.matched_values(two, baseline, moved)
+
+
+def res_ext(path, pieces, renamed=None):
+    nodes = sorted({node for first, second, _ in pieces for node in (first, second)})
+    lines = ["scale 1000 1 500000"] + [f'rnode "{(renamed or {}).get(node, node)}" 0 0 {number} 0 0' for number, node in enumerate(nodes)]
+    lines += [f'resist "{(renamed or {}).get(first, first)}" "{(renamed or {}).get(second, second)}" {ohms:g}' for first, second, ohms in pieces]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_scaled_values_follow_the_nodes_by_place(tmp_path):
+    two = network("two_fingers.spice")
+    pieces = [("f1", "m", 1.0), ("f2", "m", 3.0), ("m", "p", 0.5)]
+    baseline = metal.read_res_ext(res_ext(tmp_path / "base.res.ext", pieces))
+    scaled = [("m", "p", 0.55), ("f2", "m", 3.0), ("f1", "m", 1.0)]
+    other = metal.read_res_ext(res_ext(tmp_path / "run.res.ext", scaled, {"m": "m.t7"}))
+    assert metal.matched_values(two, baseline, other) == pytest.approx([1.0, 3.0, 0.55])
+
+
+def test_scaled_extraction_missing_or_short_fails(tmp_path):
+    two = network("two_fingers.spice")
+    pieces = [("f1", "m", 1.0), ("f2", "m", 3.0), ("m", "p", 0.5)]
+    baseline = metal.read_res_ext(res_ext(tmp_path / "base.res.ext", pieces))
+    with pytest.raises(metal.MetalError, match="cannot read"):
+        metal.read_res_ext(tmp_path / "absent.res.ext")
+    short = metal.read_res_ext(res_ext(tmp_path / "short.res.ext", pieces[:2] + [("f1", "p", 0.5)]))
+    with pytest.raises(metal.MetalError, match="resistors between"):
+        metal.matched_values(two, baseline, short)
+    more = metal.read_res_ext(res_ext(tmp_path / "more.res.ext", pieces + [("f1", "p", 7.0)]))
+    with pytest.raises(metal.MetalError, match="4 resistors and the network 3"):
+        metal.matched_values(two, baseline, more)
+
+
+def test_sensitivity_of_a_garbled_run_fails():
+    with pytest.raises(metal.MetalError, match="not positive"):
+        metal.sensitivity_parts([1.0, 2.0], [[1.05], [0.0]], [1.05])
+    with pytest.raises(metal.MetalError, match="scaled values for 2 resistors and 2 groups"):
+        metal.sensitivity_parts([1.0, 2.0], [[1.05], [2.0]], [1.05, 1.05])
+    with pytest.raises(metal.MetalError, match="must exceed 1"):
+        metal.sensitivity_parts([1.0], [[1.0]], [1.0])
+
+
+def test_failed_or_garbled_magic_session_fails_the_bench(tmp_path, monkeypatch):
+    magic = tmp_path / "rc"
+    magic.mkdir()
+    pieces = [("f1", "m", 1.0), ("f2", "m", 3.0), ("m", "p", 0.5)]
+    res_ext(magic / "flat.res.ext", pieces)
+    two = network("two_fingers.spice")
+    monkeypatch.setattr(power_stage_metal, "TECH", str(CASES / "grouped.tech"))
+
+    def session(finished, garbled):
+        def run(command, cwd, **_):
+            for number in range(8):
+                res_ext(Path(cwd) / f"run{number}.res.ext", pieces)
+            if garbled:
+                (Path(cwd) / "run3.res.ext").write_text('rnode "f1" 0 0 zero 0 0\n')
+            return subprocess.CompletedProcess(command, 0, "SCRIPT FINISHED" if finished else "Error: no cell", "")
+        return run
+
+    monkeypatch.setattr(power_stage_metal.subprocess, "run", session(True, False))
+    parts, names, _ = power_stage_metal.scaled_parts(magic, tmp_path, two)
+    assert parts.shape == (3, 7) and not parts.any() and names[0] == "diffusion"
+    monkeypatch.setattr(power_stage_metal.subprocess, "run", session(False, False))
+    with pytest.raises(power_stage_metal.BenchError, match="scaled extractions failed"):
+        power_stage_metal.scaled_parts(magic, tmp_path, two)
+    monkeypatch.setattr(power_stage_metal.subprocess, "run", session(True, True))
+    with pytest.raises(metal.MetalError, match="cannot read"):
+        power_stage_metal.scaled_parts(magic, tmp_path, two)
 
 
 # Finger poly and the gate's port
@@ -323,6 +459,8 @@ def test_finger_poly_is_counted_once():
     assert gate.total < 0.5 + 255.5 + distributed - 200
     assert gates["n"].total == pytest.approx(0.25 + 255.5 - 241 + distributed)
     assert gate.shares == pytest.approx({"poly": 13.25, "metal1": 1.75})
+    assert sum(gate.feed_shares.values()) == pytest.approx(gate.feed_ohm)
+    assert sum(gate.wiring_shares.values()) == pytest.approx(gate.wiring.mean - gate.lumped)
     assert sum(gate.shares.values()) + gate.distributed == pytest.approx(gate.total)
     assert gate.spread_pct == pytest.approx(100 * 0.5 / (255.5 - 241 + distributed))
     both = power_stage_metal.gate_path(stage, fingers["p"]["gate"], ports, "p", finger_parts(stage), NAMES, 48.2, (10, 0.5), 2)
