@@ -6,44 +6,56 @@ from pirouette_pa import stage_paths
 
 SHARES = {
     "source": {"diffusion contact": 0.13, "li1": 0.004, "mcon": 0.005, "metal1": 0.03, "via1": 0.01, "metal2": 0.02},
-    "drain": {"diffusion contact": 0.13, "metal3": 0.05, "via4": 0.005, "metal5": 0.04, "unclassified": 0.02},
+    "drain": {"diffusion contact": 0.13, "metal3": 0.05, "via4": 0.005, "metal5": 0.04},
     "gate": {"poly": 0.6, "licon to poly": 0.2, "metal1": 0.5, "finger poly": 2.678},
 }
 
 needs_kit = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
+def side(shares, total=None):
+    return {"shares": shares, "layers_ohm": sum(shares.values()) if total is None else total}
+
+
 def test_record_sides_are_averaged_and_the_finger_poly_added():
     record = {"finger_poly_ohm": 2.5, "paths": {
-        "source": {"p": {"shares": {"metal1": 1.0}}, "n": {"shares": {"metal1": 3.0, "via1": 1.0}}},
-        "drain": {"p": {"shares": {"metal3": 0.2}}, "n": {"shares": {"metal3": 0.4}}},
-        "gate": {"p": {"shares": {"poly": 1.0}}, "n": {"shares": {"poly": 1.0}}}}}
+        "source": {"p": side({"metal1": 1.0}), "n": side({"metal1": 3.0, "via1": 1.0})},
+        "drain": {"p": side({"metal3": 0.2}), "n": side({"metal3": 0.4})},
+        "gate": {"p": side({"poly": 1.0}), "n": side({"poly": 1.0})}}}
     paths = stage_paths.core_paths(record)
     assert paths["source"] == pytest.approx({"metal1": 2.0, "via1": 0.5})
     assert paths["drain"] == pytest.approx({"metal3": 0.3})
     assert paths["gate"] == pytest.approx({"poly": 1.0, "finger poly": 2.5})
 
 
-def test_unclassified_share_is_spread_over_the_classified_ones():
+def test_shares_are_scaled_to_the_path_they_split():
     record = {"finger_poly_ohm": 2.0, "paths": {
-        "source": {"p": {"shares": {"metal1": 0.3, "via1": 0.1, "unclassified": 0.1}}},
-        "drain": {"p": {"shares": {"metal3": 0.2}}},
-        "gate": {"p": {"shares": {"poly": 1.0, "metal1": 1.0, "unclassified": 0.5}}}}}
+        "source": {"p": side({"metal1": 0.297, "via1": 0.1}, 0.4)},
+        "drain": {"p": side({"metal3": 0.2})},
+        "gate": {"p": side({"poly": 1.0, "metal1": 0.995}, 2.0)}}}
     paths = stage_paths.core_paths(record)
-    assert paths["source"] == pytest.approx({"metal1": 0.375, "via1": 0.125})
-    assert paths["gate"] == pytest.approx({"poly": 1.25, "metal1": 1.25, "finger poly": 2.0})
-    assert "unclassified" not in paths["drain"]
+    assert sum(paths["source"].values()) == pytest.approx(0.4)
+    assert paths["source"]["metal1"] / paths["source"]["via1"] == pytest.approx(2.97)
+    assert paths["gate"] == pytest.approx({"poly": 2 / 1.995, "metal1": 2 * 0.995 / 1.995, "finger poly": 2.0})
 
 
-def test_path_mostly_unclassified_fails():
+def test_shares_that_miss_their_path_fail():
     record = {"finger_poly_ohm": 2.0, "paths": {
-        "source": {"p": {"shares": {"metal1": 0.1}}},
-        "drain": {"p": {"shares": {"metal3": 0.2, "unclassified": 0.1}}, "n": {"shares": {"metal3": 0.2, "unclassified": 0.04}}},
-        "gate": {"p": {"shares": {"poly": 1.0}}}}}
-    with pytest.raises(stage_paths.PathsError, match="drain path: .* more than 25%"):
+        "source": {"p": side({"metal1": 0.1})},
+        "drain": {"p": side({"metal3": 0.2}), "n": side({"metal3": 0.2}, 0.203)},
+        "gate": {"p": side({"poly": 1.0})}}}
+    with pytest.raises(stage_paths.PathsError, match="drain path: .* more than 1% apart"):
         stage_paths.core_paths(record)
-    record["paths"]["drain"]["n"]["shares"]["unclassified"] = 0.0
-    assert stage_paths.core_paths(record)["drain"] == pytest.approx({"metal3": 0.25})
+    record["paths"]["drain"]["n"]["layers_ohm"] = 0.2019
+    assert stage_paths.core_paths(record)["drain"] == pytest.approx({"metal3": 0.20095})
+
+
+@pytest.mark.parametrize("older", [{"shares": {"metal1": 0.1}}, side({"metal1": 0.1, "unclassified": 0.01})])
+def test_record_of_the_classified_shares_fails(older):
+    record = {"finger_poly_ohm": 2.0, "paths": {
+        "source": {"p": older}, "drain": {"p": side({"metal3": 0.2})}, "gate": {"p": side({"poly": 1.0})}}}
+    with pytest.raises(stage_paths.PathsError, match="source path: .* older than the sensitivity shares"):
+        stage_paths.core_paths(record)
 
 
 def test_path_without_shares_fails():
