@@ -380,8 +380,9 @@ GROUP_VARIANT = "g"
 # Scale of each group's lines. Any resistance of a network is concave in its pieces' values, so a
 # difference quotient can only fall short of the derivative. It is exact for pieces that Magic joins in
 # series and short by 2 x (1 - x) (factor - 1) of a resistor that it joins from two layers in parallel
-# with shares x and 1 - x. Because no share comes out high, the shares' shortfall on the whole path
-# bounds the error of each one.
+# with shares x and 1 - x. Magic's reduction is not quite a fixed network, though, and a few of its
+# resistors move against a group (a negative part) or miss their value by a first-order amount, so
+# the path's residual is checked rather than assumed small.
 SCALE_FACTOR = 1.02
 
 # The lines of a group must scale alike to within this fraction of ln(factor)
