@@ -29,85 +29,21 @@ C {lab_pin.sym} 580 0 0 0 {name=l6 lab=gate_n}
 C {lab_pin.sym} 620 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 620 0 0 1 {name=l8 lab=vss}
 T {Gate resistors} 200 160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 220 250 0 0 {name=R1 L='gate_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 220 220 0 1 {name=l100 lab=in_p}
-C {lab_pin.sym} 220 280 0 1 {name=l101 lab=gate_p}
-C {lab_pin.sym} 200 250 0 0 {name=l102 lab=vss}
-C {sky130_fd_pr/res_high_po_5p73.sym} 270 250 0 0 {name=R2 L='gate_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 270 220 0 1 {name=l103 lab=in_p}
-C {lab_pin.sym} 270 280 0 1 {name=l104 lab=gate_p}
-C {lab_pin.sym} 250 250 0 0 {name=l105 lab=vss}
-C {sky130_fd_pr/res_high_po_5p73.sym} 320 250 0 0 {name=R3 L='gate_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 320 220 0 1 {name=l106 lab=in_p}
-C {lab_pin.sym} 320 280 0 1 {name=l107 lab=gate_p}
-C {lab_pin.sym} 300 250 0 0 {name=l108 lab=vss}
-C {sky130_fd_pr/res_high_po_5p73.sym} 370 250 0 0 {name=R4 L='gate_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 370 220 0 1 {name=l109 lab=in_p}
-C {lab_pin.sym} 370 280 0 1 {name=l110 lab=gate_p}
-C {lab_pin.sym} 350 250 0 0 {name=l111 lab=vss}
-C {sky130_fd_pr/res_high_po_5p73.sym} 420 250 0 0 {name=R5 L='gate_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 420 220 0 1 {name=l112 lab=in_p}
-C {lab_pin.sym} 420 280 0 1 {name=l113 lab=gate_p}
-C {lab_pin.sym} 400 250 0 0 {name=l114 lab=vss}
-C {sky130_fd_pr/res_high_po_5p73.sym} 470 250 0 0 {name=R6 L='gate_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 470 220 0 1 {name=l115 lab=in_p}
-C {lab_pin.sym} 470 280 0 1 {name=l116 lab=gate_p}
-C {lab_pin.sym} 450 250 0 0 {name=l117 lab=vss}
-C {sky130_fd_pr/res_high_po_5p73.sym} 520 250 0 0 {name=R7 L='gate_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 520 220 0 1 {name=l118 lab=in_p}
-C {lab_pin.sym} 520 280 0 1 {name=l119 lab=gate_p}
-C {lab_pin.sym} 500 250 0 0 {name=l120 lab=vss}
-C {sky130_fd_pr/res_high_po_5p73.sym} 570 250 0 0 {name=R8 L='gate_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 570 220 0 1 {name=l121 lab=in_p}
-C {lab_pin.sym} 570 280 0 1 {name=l122 lab=gate_p}
-C {lab_pin.sym} 550 250 0 0 {name=l123 lab=vss}
-C {sky130_fd_pr/res_high_po_5p73.sym} 620 250 0 0 {name=R9 L='gate_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 620 220 0 1 {name=l124 lab=in_p}
-C {lab_pin.sym} 620 280 0 1 {name=l125 lab=gate_p}
-C {lab_pin.sym} 600 250 0 0 {name=l126 lab=vss}
-T {Nine 5.73 um segments in parallel a side, 11.9 Ohm at tt, damp the under-neutralized corner} 200 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 720 250 0 0 {name=R10 L='gate_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 720 220 0 1 {name=l127 lab=in_n}
-C {lab_pin.sym} 720 280 0 1 {name=l128 lab=gate_n}
-C {lab_pin.sym} 700 250 0 0 {name=l129 lab=vss}
-C {sky130_fd_pr/res_high_po_5p73.sym} 770 250 0 0 {name=R11 L='gate_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 770 220 0 1 {name=l130 lab=in_n}
-C {lab_pin.sym} 770 280 0 1 {name=l131 lab=gate_n}
-C {lab_pin.sym} 750 250 0 0 {name=l132 lab=vss}
-C {sky130_fd_pr/res_high_po_5p73.sym} 820 250 0 0 {name=R12 L='gate_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 820 220 0 1 {name=l133 lab=in_n}
-C {lab_pin.sym} 820 280 0 1 {name=l134 lab=gate_n}
-C {lab_pin.sym} 800 250 0 0 {name=l135 lab=vss}
-C {sky130_fd_pr/res_high_po_5p73.sym} 870 250 0 0 {name=R13 L='gate_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 870 220 0 1 {name=l136 lab=in_n}
-C {lab_pin.sym} 870 280 0 1 {name=l137 lab=gate_n}
-C {lab_pin.sym} 850 250 0 0 {name=l138 lab=vss}
-C {sky130_fd_pr/res_high_po_5p73.sym} 920 250 0 0 {name=R14 L='gate_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 920 220 0 1 {name=l139 lab=in_n}
-C {lab_pin.sym} 920 280 0 1 {name=l140 lab=gate_n}
-C {lab_pin.sym} 900 250 0 0 {name=l141 lab=vss}
-C {sky130_fd_pr/res_high_po_5p73.sym} 970 250 0 0 {name=R15 L='gate_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 970 220 0 1 {name=l142 lab=in_n}
-C {lab_pin.sym} 970 280 0 1 {name=l143 lab=gate_n}
-C {lab_pin.sym} 950 250 0 0 {name=l144 lab=vss}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1020 250 0 0 {name=R16 L='gate_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 1020 220 0 1 {name=l145 lab=in_n}
-C {lab_pin.sym} 1020 280 0 1 {name=l146 lab=gate_n}
-C {lab_pin.sym} 1000 250 0 0 {name=l147 lab=vss}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1070 250 0 0 {name=R17 L='gate_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 1070 220 0 1 {name=l148 lab=in_n}
-C {lab_pin.sym} 1070 280 0 1 {name=l149 lab=gate_n}
-C {lab_pin.sym} 1050 250 0 0 {name=l150 lab=vss}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1120 250 0 0 {name=R18 L='gate_res_length' model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 1120 220 0 1 {name=l151 lab=in_n}
-C {lab_pin.sym} 1120 280 0 1 {name=l152 lab=gate_n}
-C {lab_pin.sym} 1100 250 0 0 {name=l153 lab=vss}
+C {sky130_fd_pr/res_generic_po.sym} 250 250 0 0 {name=R1 W='gate_res_width' L='gate_res_length' model=res_generic_po spiceprefix=X mult=1}
+C {lab_pin.sym} 250 220 0 1 {name=l100 lab=in_p}
+C {lab_pin.sym} 250 280 0 1 {name=l101 lab=gate_p}
+C {sky130_fd_pr/res_generic_po.sym} 450 250 0 0 {name=R2 W='gate_res_width' L='gate_res_length' model=res_generic_po spiceprefix=X mult=1}
+C {lab_pin.sym} 450 220 0 1 {name=l103 lab=in_n}
+C {lab_pin.sym} 450 280 0 1 {name=l104 lab=gate_n}
+T {One wide, short 48 Ohm/sq poly device a side, 3.0 Ohm. The finger poly
+(2.7 Ohm) and the gate wiring make up the rest of the series resistance,
+and one device adds far less capacitance than 5.73 um segments in parallel} 200 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1220 250 0 0 {name=R19 L=0.6 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1220 220 0 1 {name=l154 lab=gate_p}
 C {lab_pin.sym} 1220 280 0 1 {name=l155 lab=gate_n}
 C {lab_pin.sym} 1200 250 0 0 {name=l156 lab=vss}
-T {About 450 Ohm gate to gate. It damps the in-band dip of mu that the 11.9 Ohm gate resistors leave, at less drive than larger gate resistors cost} 1240 240 0 0 0.2 0.2 {}
-C {code_shown.sym} 720 300 0 0 {name=s1 only_toplevel=false value=".param gate_res_length=0.6 series_res_length=0.6"}
+T {About 420 Ohm gate to gate. It damps the in-band dip of mu at less drive than larger series gate resistors cost} 1240 240 0 0 0.2 0.2 {}
+C {code_shown.sym} 720 300 0 0 {name=s1 only_toplevel=false value=".param gate_res_width=26.5 gate_res_length=1.65 series_res_length=0.6 drain_res_length=7.5"}
 T {Segment lengths, the same variables as in layout/pa_power_stage.tcl} 720 340 0 0 0.2 0.2 {}
 T {Neutralization} 200 380 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 470 0 0 {name=C1 W=12 L=12 MF=1 spiceprefix=X}
@@ -225,3 +161,10 @@ C {lab_pin.sym} 820 720 0 1 {name=l232 lab=out_n}
 C {lab_pin.sym} 820 780 0 1 {name=l233 lab=cap_top_n}
 C {lab_pin.sym} 800 750 0 0 {name=l234 lab=vss}
 T {Thirteen 5.73 um segments in parallel a side, 8.2 Ohm at tt, lift the differential mu near 20 GHz} 200 800 0 0 0.2 0.2 {}
+T {Drain resistor} 900 560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 920 650 0 0 {name=R46 L='drain_res_length' model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 920 620 0 1 {name=l235 lab=out_p}
+C {lab_pin.sym} 920 680 0 1 {name=l236 lab=out_n}
+C {lab_pin.sym} 900 650 0 0 {name=l237 lab=vss}
+T {About 2.0 kOhm between the drains. It damps the differential drain port
+that sets mu at ff_cold and carries only differential current (2 mA peak)} 960 640 0 0 0.2 0.2 {}
