@@ -150,13 +150,25 @@ set drain_hi [expr {$diff_hi - ($gate_contact_ends == 2 ? 0.1 : 0.0)}]
 set metal_stack {metal1 metal2 metal3 metal4 metal5}
 set via_above {metal1 via1 metal2 via2 metal3 via3 metal4 via4}
 
-# Contacts between consecutive metals of a band, inset from its edges
+# Contacts between consecutive metals of a band, inset from its edges. They
+# are drawn as separate tiles, because Magic's resistance extraction joins
+# one large contact area to its metals at a single point.
+proc via_tiles {via x1 y1 x2 y2 {tile 1.6} {step 2.4}} {
+    set count [expr {max(1, int(floor(($x2 - $x1 - $tile) / $step)) + 1)}]
+    set start [expr {($x1 + $x2) / 2.0 - (($count - 1) * $step + $tile) / 2.0}]
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {$start + $k * $step}]
+        rect $via $x $y1 [expr {min($x + $tile, $x2)}] $y2
+    }
+}
+
 proc band_vias {metals side x1 y1 x2 y2} {
-    global via_above
+    global via_above row_y
     foreach lower [lrange $metals 0 end-1] upper [lrange $metals 1 end] {
         set via [dict get $via_above $lower]
         set inset [expr {$via eq "via4" ? 0.35 : 0.2}]
-        row_rect $via $side [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+        via_tiles $via [expr {$x1 + $inset}] [expr {$side * ($row_y + $y1 + $inset)}] \
+            [expr {$x2 - $inset}] [expr {$side * ($row_y + $y2 - $inset)}]
     }
 }
 
@@ -205,7 +217,8 @@ foreach side {1 -1} {
     set left [expr {-$device_x - $half_span + 0.2}]
     set right [expr {-$device_x + $half_span - 0.2}]
     row_rect metal5 $side $left $drain_lo $right [expr {$bus_outer - $row_y}]
-    row_rect via4 $side [expr {$left + 0.35}] [expr {$drain_lo + 0.35}] [expr {$right - 0.35}] [expr {$drain_hi - 0.35}]
+    via_tiles via4 [expr {$left + 0.35}] [expr {$side * ($row_y + $drain_lo + 0.35)}] \
+        [expr {$right - 0.35}] [expr {$side * ($row_y + $drain_hi - 0.35)}] 2.0 3.0
     rect metal5 $bus_left [expr {$side * $bus_inner}] $row_end [expr {$side * $bus_outer}]
 }
 set column_left [expr {$device_x - $half_span + 0.2}]
@@ -216,7 +229,8 @@ for {set slot 0} {$slot < 2 * $drain_column_pairs} {incr slot} {
     # out_p columns start on the lower right half, out_n on the upper one
     set side [expr {$slot % 2 == 0 ? -1 : 1}]
     rect metal5 $x1 [expr {$side * ($row_y + $drain_hi)}] $x2 [expr {-$side * $bus_outer}]
-    row_rect via4 $side [expr {$x1 + 0.35}] [expr {$drain_lo + 0.35}] [expr {$x2 - 0.35}] [expr {$drain_hi - 0.35}]
+    via_tiles via4 [expr {$x1 + 0.35}] [expr {$side * ($row_y + $drain_lo + 0.35)}] \
+        [expr {$x2 - 0.35}] [expr {$side * ($row_y + $drain_hi - 0.35)}] 2.0 3.0
 }
 
 # Gate tracks against the pads, metal1 under metal2. Each side keeps its
@@ -238,7 +252,7 @@ proc track {side x1 x2} {
     set sign [expr {$side}]
     rect metal1 $x1 [expr {$sign * $track_in}] $x2 [expr {$sign * $track_ring}]
     rect metal2 $x1 [expr {$sign * $track_in}] $x2 [expr {$sign * $track_metal2}]
-    rect via1 [expr {$x1 + 0.2}] [expr {$sign * ($track_in + 0.1)}] [expr {$x2 - 0.2}] [expr {$sign * ($track_ring - 0.1)}]
+    via_tiles via1 [expr {$x1 + 0.2}] [expr {$sign * ($track_in + 0.1)}] [expr {$x2 - 0.2}] [expr {$sign * ($track_ring - 0.1)}]
     foreach center [list [expr {-$device_x}] $device_x] {
         set inner_left [expr {max($x1, $center - $ring_side + 0.4)}]
         set inner_right [expr {min($x2, $center + $ring_side - 0.4)}]
