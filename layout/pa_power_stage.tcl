@@ -307,10 +307,12 @@ foreach side {1 -1} {
 }
 
 # Neutralization. C1 sits above the centre line and C2 below, mirrored.
-place $cap c1 $cap_x $row_y
-place $cap c2 $cap_x [expr {-$row_y}] v
-set plate_edge [expr {$row_y - $cap_half - 0.2}]
-set plate_top [expr {$row_y + $cap_half - 0.4}]
+# Short rows would bring the two capacitors together, so they move apart
+set cap_y [expr {$row_y < $cap_half + 2.5 ? $cap_half + 4.0 : $row_y}]
+place $cap c1 $cap_x $cap_y
+place $cap c2 $cap_x [expr {-$cap_y}] v
+set plate_edge [expr {$cap_y - $cap_half - 0.2}]
+set plate_top [expr {$cap_y + $cap_half - 0.4}]
 foreach side {1 -1} {
     set near [expr {$series_y - $head_outer + 0.025}]
     set far [expr {$series_y - $head_inner - 0.025}]
