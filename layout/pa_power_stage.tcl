@@ -1,12 +1,16 @@
 # pa_power_stage: neutralized class-B pair, drawn for Magic in batch
 
 # Drawings. Each set overrides the defaults below; DRAWING (make layout
-# DRAWING=name) picks one, and "landing" is the one signed off.
-set drawings {
-    landing {}
-    both_ends {finger_width 10 gate_contact_ends 2}
-    short_fingers {finger_width 5 gate_contact_ends 1}
-}
+# DRAWING=name) picks one, and the first, "damped", is the one signed off.
+# The earlier sets keep their capacitors, series and gate resistors and wiring.
+set earlier {neutralization_side 12.0 gate_track_width 3.0 series_res_segments 13 series_res_rows 1
+    gate_res_width 26.5 gate_res_segments 1 gate_res_contact 0 track_gap 1.0 track_metal2_to_pads 1 track_metal3 0
+    band_gap 0.4 vss_landing 0 vss_bridges 6 drain_via4_tile 2.0 drain_via4_step 3.0}
+set drawings [list \
+    damped {} \
+    landing $earlier \
+    both_ends [concat $earlier {finger_width 10 gate_contact_ends 2}] \
+    short_fingers [concat $earlier {finger_width 5 gate_contact_ends 1}]]
 
 # Sizes shared with xschem/pa_power_stage.sch
 set total_width 1200
@@ -15,21 +19,35 @@ set rows 2
 set gate_contact_ends 1
 set source_metals {metal2 metal3 metal4}
 set drain_metals {metal2 metal3 metal4 metal5}
-set neutralization_side 12.0
+set neutralization_side 12.3
 set series_res_length 0.6
-set series_res_segments 13
-set gate_res_width 26.5
+set series_res_segments 15
+set series_res_rows 2
+set gate_res_width 2.95
 set gate_res_length 1.65
+set gate_res_segments 10
 set bridge_res_length 0.6
 set drain_res_length 7.5
 
 # Wiring
-set gate_track_width 3.0
+set gate_track_width 2.5
+set track_gap 3.0
+set track_metal2_to_pads 0
+set track_metal3 1
+set band_gap 1.0
 set drain_column_pairs 4
-set vss_bridges 6
+set vss_bridges 0
 set vss_bridge_width 4.0
+set vss_landing 1
+set landing_width 16.0
+set drain_via4_tile 2.0
+set drain_via4_step 3.0
 
-set drawing [expr {[info exists env(DRAWING)] && $env(DRAWING) ne "" ? $env(DRAWING) : "landing"}]
+# Gate resistor heads: 0 keeps the generator's single row of contacts 2 um
+# from the body, otherwise the rows of contacts drawn right against it
+set gate_res_contact 4
+
+set drawing [expr {[info exists env(DRAWING)] && $env(DRAWING) ne "" ? $env(DRAWING) : [lindex $drawings 0]}]
 if {![dict exists $drawings $drawing]} {
     puts stderr "error: no drawing named $drawing"
     exit 1
@@ -92,10 +110,24 @@ set mos [magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5 \
 set cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
     w $neutralization_side l $neutralization_side]
 set series_res [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 \
-    l $series_res_length nx $series_res_segments]
+    l $series_res_length nx $series_res_segments m $series_res_rows]
+
+# The generator puts the generic resistor's one row of contacts 1.985 um from
+# its body, which costs more than the body itself on a wide, short device, and
+# its model sees none of it. Rows of contacts right against the body instead.
+set contact_pitch 0.34
+set gate_head_gap 0.1
+set gate_contact_size [expr {$gate_res_contact * $contact_pitch - 0.17}]
 if {$gate_res_width > 0} {
-    set gate_res [magic::gencell_makecell sky130::sky130_fd_pr__res_generic_po \
-        w $gate_res_width l $gate_res_length guard 0]
+    if {$gate_res_contact > 0} {
+        set gate_res [magic::gencell_makecell sky130::sky130_fd_pr__res_generic_po \
+            w $gate_res_width l $gate_res_length nx $gate_res_segments guard 0 vias 0 \
+            end_contact_size $gate_contact_size \
+            res_to_endcont [expr {$gate_head_gap + $gate_contact_size / 2.0}]]
+    } else {
+        set gate_res [magic::gencell_makecell sky130::sky130_fd_pr__res_generic_po \
+            w $gate_res_width l $gate_res_length nx $gate_res_segments guard 0]
+    }
 }
 set bridge_res [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 \
     l $bridge_res_length]
@@ -119,8 +151,9 @@ set pad_lo [expr {$diff_lo - 0.39}]
 set pad_hi [expr {$diff_lo - 0.16}]
 set split [expr {$shift}]
 
-# Gate tracks lie against the pads of each row, with 1 um between the rows
-set row_y [expr {0.5 + $gate_track_width - $pad_hi}]
+# Gate tracks lie against the pads of each row, track_gap apart
+set track_in [expr {$track_gap / 2.0}]
+set row_y [expr {$track_in + $gate_track_width - $pad_hi}]
 
 # Common centroid, A B over B A; the lower row is the upper one mirrored
 place $mos m1a [expr {-$device_x}] $row_y
@@ -144,7 +177,7 @@ proc row_via1 {side x1 y1 x2 y2} {
 # Bands along each row: sources on the gate side, drains on the far side
 set source_lo [expr {$diff_lo + 0.1}]
 set source_hi [expr {$split - 0.2}]
-set drain_lo [expr {$split + 0.2}]
+set drain_lo [expr {$source_hi + $band_gap}]
 set drain_hi [expr {$diff_hi - ($gate_contact_ends == 2 ? 0.1 : 0.0)}]
 
 set metal_stack {metal1 metal2 metal3 metal4 metal5}
@@ -207,10 +240,11 @@ foreach side {1 -1} {
 set bus_inner [expr {$row_y + $diff_hi + 1.7}]
 set series_half [expr {($series_res_segments - 1) * 6.21 / 2.0 + 2.845}]
 set series_x [expr {$row_end - 0.85 - $series_half}]
-set series_y [expr {$row_y + $mos_half + 0.5 + $series_res_length / 2.0 + 2.91}]
 set head_inner [expr {$series_res_length / 2.0 - 0.025}]
 set head_outer [expr {$series_res_length / 2.0 + 2.02}]
-set bus_outer [expr {$series_y + $head_outer + 1.0}]
+set series_rise [expr {($series_res_rows - 1) * ($series_res_length / 2.0 + 2.34)}]
+set series_y [expr {$row_y + $mos_half + 0.5 + $series_res_length / 2.0 + 2.91 + $series_rise}]
+set bus_outer [expr {$series_y + $series_rise + $head_outer + 1.0}]
 set bus_left [expr {-$row_end - 40.0}]
 
 foreach side {1 -1} {
@@ -218,7 +252,7 @@ foreach side {1 -1} {
     set right [expr {-$device_x + $half_span - 0.2}]
     row_rect metal5 $side $left $drain_lo $right [expr {$bus_outer - $row_y}]
     via_tiles via4 [expr {$left + 0.35}] [expr {$side * ($row_y + $drain_lo + 0.35)}] \
-        [expr {$right - 0.35}] [expr {$side * ($row_y + $drain_hi - 0.35)}] 2.0 3.0
+        [expr {$right - 0.35}] [expr {$side * ($row_y + $drain_hi - 0.35)}] $drain_via4_tile $drain_via4_step
     rect metal5 $bus_left [expr {$side * $bus_inner}] $row_end [expr {$side * $bus_outer}]
 }
 set column_left [expr {$device_x - $half_span + 0.2}]
@@ -230,17 +264,16 @@ for {set slot 0} {$slot < 2 * $drain_column_pairs} {incr slot} {
     set side [expr {$slot % 2 == 0 ? -1 : 1}]
     rect metal5 $x1 [expr {$side * ($row_y + $drain_hi)}] $x2 [expr {-$side * $bus_outer}]
     via_tiles via4 [expr {$x1 + 0.35}] [expr {$side * ($row_y + $drain_lo + 0.35)}] \
-        [expr {$x2 - 0.35}] [expr {$side * ($row_y + $drain_hi - 0.35)}] 2.0 3.0
+        [expr {$x2 - 0.35}] [expr {$side * ($row_y + $drain_hi - 0.35)}] $drain_via4_tile $drain_via4_step
 }
 
 # Gate tracks against the pads, metal1 under metal2. Each side keeps its
 # track next to its own upper or lower half and the two cross once at the
 # centre, gate_n over gate_p in metal3. The guard rings' metal1 reaches 6.08 um
 # below a row centre, so the track's metal1 runs past them only below that.
-set track_in 0.5
 set track_out [expr {$track_in + $gate_track_width}]
 set track_ring [expr {$row_y - $mos_half + 0.055}]
-set track_metal2 [expr {$row_y + $pad_lo}]
+set track_metal2 [expr {$track_metal2_to_pads ? $row_y + $pad_lo : $track_ring}]
 set bridge_x [expr {-$row_end - 2.5}]
 set track_left [expr {$bridge_x - 1.0}]
 set cap_half [expr {$neutralization_side / 2.0}]
@@ -248,11 +281,18 @@ set cap_x [expr {$row_end + 1.5 + $cap_half + 0.93}]
 set track_right [expr {$cap_x + 2.0}]
 
 proc track {side x1 x2} {
-    global track_in track_out track_ring track_metal2 row_y pad_hi device_x ring_side
+    global track_in track_out track_ring track_metal2 row_y pad_hi device_x ring_side track_metal3 cap_x
     set sign [expr {$side}]
     rect metal1 $x1 [expr {$sign * $track_in}] $x2 [expr {$sign * $track_ring}]
     rect metal2 $x1 [expr {$sign * $track_in}] $x2 [expr {$sign * $track_metal2}]
     via_tiles via1 [expr {$x1 + 0.2}] [expr {$sign * ($track_in + 0.1)}] [expr {$x2 - 0.2}] [expr {$sign * ($track_ring - 0.1)}]
+    if {$track_metal3} {
+        # metal3 stays 1 um clear of the crossing's metal3 and of the capacitor's landing
+        set left [expr {$x2 > 1.0 ? 3.5 : $x1}]
+        set right [expr {$x2 > 1.0 ? $cap_x - 9.5 : -3.5}]
+        rect metal3 $left [expr {$sign * $track_in}] $right [expr {$sign * $track_ring}]
+        via_tiles via2 [expr {$left + 0.2}] [expr {$sign * ($track_in + 0.1)}] [expr {$right - 0.2}] [expr {$sign * ($track_ring - 0.1)}]
+    }
     foreach center [list [expr {-$device_x}] $device_x] {
         set inner_left [expr {max($x1, $center - $ring_side + 0.4)}]
         set inner_right [expr {min($x2, $center + $ring_side - 0.4)}]
@@ -272,8 +312,26 @@ rect metal3 -2.5 [expr {-$track_ring}] -1.0 $track_ring
 rect metal3 -2.5 $track_in 2.5 $track_ring
 rect via2 1.1 [expr {$track_in + 0.1}] 2.4 [expr {$track_ring - 0.1}]
 
+# vss landing: metal5 over the left halves' source bands, joined across the
+# tracks next to the centre only, where the port is, so that the current of
+# both sides reaches the port across a wide sheet and most of the tracks stay
+# clear of it
+if {$vss_landing} {
+    set landing_top [expr {$row_y + $drain_lo - 1.6}]
+    set landing_right -3.0
+    set landing_join [expr {$landing_right - $landing_width}]
+    rect metal5 $landing_join [expr {-$landing_top}] $landing_right $landing_top
+    foreach side {1 -1} {
+        rect metal5 [expr {-$row_end}] [expr {$side * ($row_y + $source_lo)}] $landing_right [expr {$side * $landing_top}]
+    }
+    foreach side {1 -1} {
+        via_tiles via4 [expr {-$row_end + 0.35}] [expr {$side * ($row_y + $source_lo + 0.35)}] \
+            [expr {$landing_right - 0.35}] [expr {$side * ($landing_top - 0.35)}] 3.0 3.4
+    }
+}
+
 # vss bridges between the rows' source bands, clear of the crossing
-set bridge_span [expr {2.0 * $row_end / $vss_bridges}]
+set bridge_span [expr {2.0 * $row_end / max($vss_bridges, 1)}]
 for {set k 0} {$k < $vss_bridges} {incr k} {
     set x [expr {-$row_end + ($k + 0.5) * $bridge_span}]
     if {abs($x) < $vss_bridge_width / 2.0 + 3.0} {
@@ -283,27 +341,44 @@ for {set k 0} {$k < $vss_bridges} {incr k} {
         [expr {$x + $vss_bridge_width / 2.0}] [expr {$row_y + $source_hi}]
 }
 
-# Series resistors under the buses. The outer heads sit on the drain bus,
-# the inner heads feed the capacitor's top plate.
+# Series resistors under the buses. With one row the outer heads sit on the
+# drain bus and the inner ones feed the capacitor's top plate. With two, the
+# middle heads feed the plate and both outer ones sit on the bus.
 place $series_res r1 $series_x $series_y
 place $series_res r2 $series_x [expr {-$series_y}] v
 set head_left [expr {$series_x - $series_half}]
 set head_right [expr {$series_x + $series_half}]
+if {$series_res_rows == 1} {
+    set series_heads [list $series_y 1 drain $series_y -1 cap]
+    set cap_head_lo [expr {$series_y - $head_outer}]
+    set cap_head_hi [expr {$series_y - $head_inner}]
+} else {
+    set lower [expr {$series_y - $series_rise}]
+    set upper [expr {$series_y + $series_rise}]
+    set series_heads [list $lower -1 drain $lower 1 cap $upper -1 cap $upper 1 drain]
+    set cap_head_lo [expr {$lower + $head_inner}]
+    set cap_head_hi [expr {$upper - $head_inner}]
+}
 foreach side {1 -1} {
-    foreach {sign} {1 -1} {
-        set near [expr {$series_y + $sign * ($head_inner + 0.025)}]
-        set far [expr {$series_y + $sign * ($head_outer - 0.025)}]
+    foreach {center sign kind} $series_heads {
+        set near [expr {$center + $sign * ($head_inner + 0.025)}]
+        set far [expr {$center + $sign * ($head_outer - 0.025)}]
         foreach layer {metal1 metal2 metal3 metal4} {
             rect $layer $head_left [expr {$side * $near}] $head_right [expr {$side * $far}]
         }
-        set near [expr {$series_y + $sign * ($head_inner + 0.2)}]
-        set far [expr {$series_y + $sign * ($head_outer - 0.2)}]
+        set near [expr {$center + $sign * ($head_inner + 0.2)}]
+        set far [expr {$center + $sign * ($head_outer - 0.2)}]
         foreach layer {via1 via2 via3} {
             rect $layer [expr {$head_left + 0.2}] [expr {$side * $near}] [expr {$head_right - 0.2}] [expr {$side * $far}]
         }
+        if {$kind eq "drain"} {
+            set middle [expr {$center + $sign * ($head_inner + $head_outer) / 2.0}]
+            rect via4 [expr {$head_left + 0.5}] [expr {$side * ($middle - 0.85)}] [expr {$head_right - 0.5}] [expr {$side * ($middle + 0.85)}]
+        }
     }
-    set middle [expr {$series_y + ($head_inner + $head_outer) / 2.0}]
-    rect via4 [expr {$head_left + 0.5}] [expr {$side * ($middle - 0.85)}] [expr {$head_right - 0.5}] [expr {$side * ($middle + 0.85)}]
+    foreach layer {metal1 metal2 metal3 metal4} {
+        rect $layer $head_left [expr {$side * ($cap_head_lo + 0.025)}] $head_right [expr {$side * ($cap_head_hi - 0.025)}]
+    }
 }
 
 # Neutralization. C1 sits above the centre line and C2 below, mirrored.
@@ -314,8 +389,8 @@ place $cap c2 $cap_x [expr {-$cap_y}] v
 set plate_edge [expr {$cap_y - $cap_half - 0.2}]
 set plate_top [expr {$cap_y + $cap_half - 0.4}]
 foreach side {1 -1} {
-    set near [expr {$series_y - $head_outer + 0.025}]
-    set far [expr {$series_y - $head_inner - 0.025}]
+    set near [expr {$cap_head_lo + 0.025}]
+    set far [expr {$cap_head_hi - 0.025}]
     rect metal4 [expr {$head_right - 1.0}] [expr {$side * $near}] [expr {$cap_x + 4.0}] [expr {$side * $far}]
     rect metal4 [expr {$cap_x - 6.0}] [expr {$side * $plate_top}] [expr {$cap_x + 4.0}] [expr {$side * $far}]
 }
@@ -335,10 +410,45 @@ foreach {side low high} [list 1 $c1_track_lo $c1_track_hi -1 $c2_track_lo $c2_tr
 # Gate-to-gate resistor across the tracks at their left end, series gate
 # resistors beyond it with their inner heads joined to the tracks
 place $bridge_res rg $bridge_x 0
-set gate_res_half [expr {$gate_res_width / 2.0}]
+foreach side {1 -1} {
+    rect metal1 [expr {$bridge_x - 0.5}] [expr {$side * 1.0}] [expr {$bridge_x + 0.5}] [expr {$side * ($track_in + 0.5)}]
+}
+set gate_res_half [expr {($gate_res_segments * ($gate_res_width + 0.21) - 0.21) / 2.0}]
 set gate_x [expr {$track_left - 1.5 - $gate_res_half}]
 set gate_y [expr {$track_in + 2.925}]
-if {$gate_res_width > 0} {
+if {$gate_res_width > 0 && $gate_res_contact > 0} {
+    # Each head's contacts get li1, mcon and metal1 over their whole length,
+    # drawn here because the generator covers only part of a tall contact. The gate-side head continues the track in metal1 and metal2
+    # along its full width, so there is no neck between the two.
+    set head_poly [expr {$gate_head_gap + $gate_contact_size + 0.08}]
+    set gate_y [expr {$track_in + 0.02 + $head_poly + $gate_res_length / 2.0}]
+    place $gate_res rp $gate_x $gate_y
+    place $gate_res rn $gate_x [expr {-$gate_y}]
+    set res_left [expr {$gate_x - $gate_res_half}]
+    set res_right [expr {$gate_x + $gate_res_half}]
+    foreach side {1 -1} {
+        foreach sign {1 -1} {
+            set contact_lo [expr {$gate_y + $sign * ($gate_res_length / 2.0 + $gate_head_gap)}]
+            set contact_hi [expr {$contact_lo + $sign * $gate_contact_size}]
+            set low [expr {min($contact_lo, $contact_hi)}]
+            set high [expr {max($contact_lo, $contact_hi)}]
+            rect locali $res_left [expr {$side * $low}] $res_right [expr {$side * $high}]
+            for {set k 0} {$k < $gate_res_segments} {incr k} {
+                set x [expr {$res_left + $k * ($gate_res_width + 0.21)}]
+                rect viali [expr {$x + 0.08}] [expr {$side * $low}] \
+                    [expr {$x + $gate_res_width - 0.08}] [expr {$side * $high}]
+            }
+            rect metal1 $res_left [expr {$side * ($low - 0.03)}] $res_right [expr {$side * ($high + 0.03)}]
+        }
+        set strap_hi [expr {$gate_y - $gate_res_length / 2.0 - $gate_head_gap + 0.03}]
+        rect metal1 $res_left [expr {$side * $track_in}] [expr {$track_left + 0.5}] [expr {$side * $strap_hi}]
+        rect metal2 $res_left [expr {$side * $track_in}] [expr {$track_left + 0.5}] [expr {$side * $strap_hi}]
+        via_tiles via1 [expr {$res_left + 0.2}] [expr {$side * ($track_in + 0.1)}] \
+            [expr {$track_left + 0.3}] [expr {$side * ($strap_hi - 0.1)}]
+    }
+    set input_y [expr {$gate_y + $gate_res_length / 2.0 + $gate_head_gap + $gate_contact_size / 2.0}]
+    set drain_res_x [expr {$res_left - 4.0}]
+} elseif {$gate_res_width > 0} {
     place $gate_res rp $gate_x $gate_y
     place $gate_res rn $gate_x [expr {-$gate_y}]
     foreach side {1 -1} {
@@ -393,11 +503,16 @@ foreach x [list $ring_left [expr {$ring_right - 1.0}]] {
 
 # Ports on the metal that carries each current, and the inner nets for probes
 set input_x [expr {$gate_res_width > 0 ? $gate_x : $track_left + 2.0}]
-port_label in_p metal1 [expr {$input_x - 2.0}] [expr {$input_y - 0.5}] [expr {$input_x + 2.0}] [expr {$input_y + 0.5}] 1
-port_label in_n metal1 [expr {$input_x - 2.0}] [expr {-$input_y - 0.5}] [expr {$input_x + 2.0}] [expr {-$input_y + 0.5}] 2
-port_label out_p metal5 -3.0 [expr {$bus_inner + 1.0}] 3.0 [expr {$bus_outer - 1.0}] 3
-port_label out_n metal5 -3.0 [expr {-$bus_outer + 1.0}] 3.0 [expr {-$bus_inner - 1.0}] 4
-port_label vss metal4 -2.0 [expr {$row_y + $source_lo + 0.5}] 2.0 [expr {$row_y + $source_hi - 0.5}] 5
+port_label in_p metal1 [expr {$input_x - 2.0}] [expr {$input_y - 0.3}] [expr {$input_x + 2.0}] [expr {$input_y + 0.3}] 1
+port_label in_n metal1 [expr {$input_x - 2.0}] [expr {-$input_y - 0.3}] [expr {$input_x + 2.0}] [expr {-$input_y + 0.3}] 2
+port_label out_p metal5 -6.0 [expr {$bus_inner + 1.0}] 6.0 [expr {$bus_outer - 1.0}] 3
+port_label out_n metal5 -6.0 [expr {-$bus_outer + 1.0}] 6.0 [expr {-$bus_inner - 1.0}] 4
+if {$vss_landing} {
+    set landing_x [expr {$landing_right - $landing_width / 2.0}]
+    port_label vss metal5 [expr {$landing_x - $landing_width / 2.0 + 1.0}] -3.0 [expr {$landing_x + $landing_width / 2.0 - 1.0}] 3.0 5
+} else {
+    port_label vss metal4 -2.0 [expr {$row_y + $source_lo + 0.5}] 2.0 [expr {$row_y + $source_hi - 0.5}] 5
+}
 box values [um -30.0] [um $track_in] [um -20.0] [um [expr {$track_in + 1.0}]]
 label gate_p c metal2
 box values [um 20.0] [um $track_in] [um 30.0] [um [expr {$track_in + 1.0}]]
