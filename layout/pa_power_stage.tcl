@@ -1,12 +1,15 @@
 # pa_power_stage: neutralized class-B pair, drawn for Magic in batch
 
 # Drawings. Each set overrides the defaults below; DRAWING (make layout
-# DRAWING=name) picks one, and the first, "damped", is the one signed off.
+# DRAWING=name) picks one, and the first, "direct", is the one signed off.
+# It drives the gates straight from in_p and in_n, because the heads of a drawn
+# gate resistor alone cost more than the series resistance the design can take.
 # The earlier sets keep their capacitors, series and gate resistors and wiring.
 set earlier {neutralization_side 12.0 gate_track_width 3.0 series_res_segments 13 series_res_rows 1
     gate_res_width 26.5 gate_res_segments 1 gate_res_contact 0 track_gap 1.0 track_metal2_to_pads 1 track_metal3 0
     band_gap 0.4 vss_landing 0 vss_bridges 6 drain_via4_tile 2.0 drain_via4_step 3.0}
 set drawings [list \
+    direct {gate_res_width 0 landing_metal4 1 crossing_joined 1} \
     damped {} \
     landing $earlier \
     both_ends [concat $earlier {finger_width 10 gate_contact_ends 2}] \
@@ -34,12 +37,15 @@ set gate_track_width 2.5
 set track_gap 3.0
 set track_metal2_to_pads 0
 set track_metal3 1
+set crossing_joined 0
 set band_gap 1.0
 set drain_column_pairs 4
 set vss_bridges 0
 set vss_bridge_width 4.0
 set vss_landing 1
 set landing_width 16.0
+set landing_metal4 0
+set port_pad 3.0
 set drain_via4_tile 2.0
 set drain_via4_step 3.0
 
@@ -269,7 +275,7 @@ for {set slot 0} {$slot < 2 * $drain_column_pairs} {incr slot} {
 
 # Gate tracks against the pads, metal1 under metal2. Each side keeps its
 # track next to its own upper or lower half and the two cross once at the
-# centre, gate_n over gate_p in metal3. The guard rings' metal1 reaches 6.08 um
+# centre, the n track over the p track in metal3. The guard rings' metal1 reaches 6.08 um
 # below a row centre, so the track's metal1 runs past them only below that.
 set track_out [expr {$track_in + $gate_track_width}]
 set track_ring [expr {$row_y - $mos_half + 0.055}]
@@ -280,8 +286,8 @@ set cap_half [expr {$neutralization_side / 2.0}]
 set cap_x [expr {$row_end + 1.5 + $cap_half + 0.93}]
 set track_right [expr {$cap_x + 2.0}]
 
-proc track {side x1 x2} {
-    global track_in track_out track_ring track_metal2 row_y pad_hi device_x ring_side track_metal3 cap_x
+proc track {side x1 x2 {crossing 0}} {
+    global track_in track_out track_ring track_metal2 row_y pad_hi device_x ring_side track_metal3 cap_x crossing_joined
     set sign [expr {$side}]
     rect metal1 $x1 [expr {$sign * $track_in}] $x2 [expr {$sign * $track_ring}]
     rect metal2 $x1 [expr {$sign * $track_in}] $x2 [expr {$sign * $track_metal2}]
@@ -290,6 +296,12 @@ proc track {side x1 x2} {
         # metal3 stays 1 um clear of the crossing's metal3 and of the capacitor's landing
         set left [expr {$x2 > 1.0 ? 3.5 : $x1}]
         set right [expr {$x2 > 1.0 ? $cap_x - 9.5 : -3.5}]
+        # The crossing track's metal3 runs on into the crossing's own, so that
+        # the far half's gate current does not pass two via2 patches in series
+        if {$crossing && $crossing_joined} {
+            set left [expr {$x2 > 1.0 ? 2.5 : $x1}]
+            set right [expr {$x2 > 1.0 ? $right : -1.0}]
+        }
         rect metal3 $left [expr {$sign * $track_in}] $right [expr {$sign * $track_ring}]
         via_tiles via2 [expr {$left + 0.2}] [expr {$sign * ($track_in + 0.1)}] [expr {$right - 0.2}] [expr {$sign * ($track_ring - 0.1)}]
     }
@@ -303,8 +315,8 @@ proc track {side x1 x2} {
 }
 track 1 $track_left 0.5
 track -1 -0.5 $track_right
-track -1 $track_left -1.0
-track 1 1.0 $track_right
+track -1 $track_left -1.0 1
+track 1 1.0 $track_right 1
 rect metal1 -0.5 [expr {-$track_ring}] 0.5 $track_ring
 rect metal2 -0.5 [expr {-$track_metal2}] 0.5 $track_metal2
 rect via2 -2.4 [expr {-$track_ring + 0.1}] -1.1 [expr {-$track_in - 0.1}]
@@ -327,6 +339,18 @@ if {$vss_landing} {
     foreach side {1 -1} {
         via_tiles via4 [expr {-$row_end + 0.35}] [expr {$side * ($row_y + $source_lo + 0.35)}] \
             [expr {$landing_right - 0.35}] [expr {$side * ($landing_top - 0.35)}] 3.0 3.4
+    }
+
+    # The right halves' current reaches the landing along the source bands and
+    # climbs at its first few via4 tiles. A metal4 plate under the join, across
+    # the tracks, gives it a whole field of via4 there instead of one tile a row.
+    if {$landing_metal4} {
+        set join_top [expr {$row_y + $source_lo + 0.5}]
+        rect metal4 $landing_join [expr {-$join_top}] $landing_right $join_top
+        foreach side {1 -1} {
+            via_tiles via4 [expr {$landing_join + 0.35}] [expr {$side * 0.2}] \
+                [expr {$landing_right - 0.35}] [expr {$side * ($row_y + $source_lo - 0.05)}] 3.0 3.4
+        }
     }
 }
 
@@ -396,7 +420,7 @@ foreach side {1 -1} {
 }
 
 # Each bottom plate lands on the track next to it, the other side's gate:
-# C1 on gate_n above the centre line, C2 on gate_p below it
+# C1 on the n track above the centre line, C2 on the p track below it
 set c1_track_lo $track_in
 set c1_track_hi $track_ring
 set c2_track_lo [expr {-$track_ring}]
@@ -458,8 +482,22 @@ if {$gate_res_width > 0 && $gate_res_contact > 0} {
     set input_y [expr {$gate_y + 1.9}]
     set drain_res_x [expr {$gate_x - $gate_res_half - 4.0}]
 } else {
-    set input_y [expr {$track_in + 1.0}]
-    set drain_res_x [expr {$track_left - 4.0}]
+    # Input pads at the tracks' left ends, where the interstage secondary lands
+    set pad_left [expr {$track_left - $port_pad}]
+    set pad_right [expr {$track_left + 0.5}]
+    foreach side {1 -1} {
+        set low [expr {$side * $track_in}]
+        set high [expr {$side * ($track_in + $port_pad)}]
+        foreach layer {metal1 metal2 metal3} {
+            rect $layer $pad_left $low $pad_right $high
+        }
+        foreach via {via1 via2} {
+            via_tiles $via [expr {$pad_left + 0.2}] [expr {$low + $side * 0.2}] \
+                [expr {$pad_right - 0.2}] [expr {$high - $side * 0.2}]
+        }
+    }
+    set input_y [expr {$track_in + $port_pad / 2.0}]
+    set drain_res_x [expr {$pad_left - 8.0}]
 }
 
 # Drain resistor at the far left, its heads carried up to the buses in metal2
@@ -502,9 +540,14 @@ foreach x [list $ring_left [expr {$ring_right - 1.0}]] {
 }
 
 # Ports on the metal that carries each current, and the inner nets for probes
-set input_x [expr {$gate_res_width > 0 ? $gate_x : $track_left + 2.0}]
-port_label in_p metal1 [expr {$input_x - 2.0}] [expr {$input_y - 0.3}] [expr {$input_x + 2.0}] [expr {$input_y + 0.3}] 1
-port_label in_n metal1 [expr {$input_x - 2.0}] [expr {-$input_y - 0.3}] [expr {$input_x + 2.0}] [expr {-$input_y + 0.3}] 2
+if {$gate_res_width > 0} {
+    port_label in_p metal1 [expr {$gate_x - 2.0}] [expr {$input_y - 0.3}] [expr {$gate_x + 2.0}] [expr {$input_y + 0.3}] 1
+    port_label in_n metal1 [expr {$gate_x - 2.0}] [expr {-$input_y - 0.3}] [expr {$gate_x + 2.0}] [expr {-$input_y + 0.3}] 2
+} else {
+    set pad_middle [expr {$pad_left + $port_pad / 2.0}]
+    port_label in_p metal3 [expr {$pad_middle - 1.0}] [expr {$input_y - 1.0}] [expr {$pad_middle + 1.0}] [expr {$input_y + 1.0}] 1
+    port_label in_n metal3 [expr {$pad_middle - 1.0}] [expr {-$input_y - 1.0}] [expr {$pad_middle + 1.0}] [expr {-$input_y + 1.0}] 2
+}
 port_label out_p metal5 -6.0 [expr {$bus_inner + 1.0}] 6.0 [expr {$bus_outer - 1.0}] 3
 port_label out_n metal5 -6.0 [expr {-$bus_outer + 1.0}] 6.0 [expr {-$bus_inner - 1.0}] 4
 if {$vss_landing} {
@@ -513,10 +556,12 @@ if {$vss_landing} {
 } else {
     port_label vss metal4 -2.0 [expr {$row_y + $source_lo + 0.5}] 2.0 [expr {$row_y + $source_hi - 0.5}] 5
 }
-box values [um -30.0] [um $track_in] [um -20.0] [um [expr {$track_in + 1.0}]]
-label gate_p c metal2
-box values [um 20.0] [um $track_in] [um 30.0] [um [expr {$track_in + 1.0}]]
-label gate_n c metal2
+if {$gate_res_width > 0} {
+    box values [um -30.0] [um $track_in] [um -20.0] [um [expr {$track_in + 1.0}]]
+    label gate_p c metal2
+    box values [um 20.0] [um $track_in] [um 30.0] [um [expr {$track_in + 1.0}]]
+    label gate_n c metal2
+}
 box values [um [expr {$cap_x - 5.0}]] [um [expr {$plate_top}]] [um [expr {$cap_x + 3.0}]] [um [expr {$plate_top + 1.0}]]
 label cap_top_p c metal4
 box values [um [expr {$cap_x - 5.0}]] [um [expr {-$plate_top - 1.0}]] [um [expr {$cap_x + 3.0}]] [um [expr {-$plate_top}]]

@@ -16,7 +16,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {1200 um in 10 um fingers} 340 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 -30 0 1 {name=l1 lab=out_p}
-C {lab_pin.sym} 280 0 0 0 {name=l2 lab=gate_p}
+C {lab_pin.sym} 280 0 0 0 {name=l2 lab=in_p}
 C {lab_pin.sym} 320 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 320 0 0 1 {name=l4 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 0 0 0 {name=M2 L=0.5 W=1200 nf=120 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
@@ -25,87 +25,24 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {matches M1} 640 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -30 0 1 {name=l5 lab=out_n}
-C {lab_pin.sym} 580 0 0 0 {name=l6 lab=gate_n}
+C {lab_pin.sym} 580 0 0 0 {name=l6 lab=in_n}
 C {lab_pin.sym} 620 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 620 0 0 1 {name=l8 lab=vss}
-T {Gate resistors} 200 160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_generic_po.sym} 200 250 0 0 {name=R101 W='gate_res_width' L='gate_res_length' model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 200 220 0 1 {name=l101a lab=in_p}
-C {lab_pin.sym} 200 280 0 1 {name=l101b lab=gate_p}
-C {sky130_fd_pr/res_generic_po.sym} 250 250 0 0 {name=R102 W='gate_res_width' L='gate_res_length' model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 250 220 0 1 {name=l102a lab=in_p}
-C {lab_pin.sym} 250 280 0 1 {name=l102b lab=gate_p}
-C {sky130_fd_pr/res_generic_po.sym} 300 250 0 0 {name=R103 W='gate_res_width' L='gate_res_length' model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 300 220 0 1 {name=l103a lab=in_p}
-C {lab_pin.sym} 300 280 0 1 {name=l103b lab=gate_p}
-C {sky130_fd_pr/res_generic_po.sym} 350 250 0 0 {name=R104 W='gate_res_width' L='gate_res_length' model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 350 220 0 1 {name=l104a lab=in_p}
-C {lab_pin.sym} 350 280 0 1 {name=l104b lab=gate_p}
-C {sky130_fd_pr/res_generic_po.sym} 400 250 0 0 {name=R105 W='gate_res_width' L='gate_res_length' model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 400 220 0 1 {name=l105a lab=in_p}
-C {lab_pin.sym} 400 280 0 1 {name=l105b lab=gate_p}
-C {sky130_fd_pr/res_generic_po.sym} 450 250 0 0 {name=R106 W='gate_res_width' L='gate_res_length' model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 450 220 0 1 {name=l106a lab=in_p}
-C {lab_pin.sym} 450 280 0 1 {name=l106b lab=gate_p}
-C {sky130_fd_pr/res_generic_po.sym} 500 250 0 0 {name=R107 W='gate_res_width' L='gate_res_length' model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 500 220 0 1 {name=l107a lab=in_p}
-C {lab_pin.sym} 500 280 0 1 {name=l107b lab=gate_p}
-C {sky130_fd_pr/res_generic_po.sym} 550 250 0 0 {name=R108 W='gate_res_width' L='gate_res_length' model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 550 220 0 1 {name=l108a lab=in_p}
-C {lab_pin.sym} 550 280 0 1 {name=l108b lab=gate_p}
-C {sky130_fd_pr/res_generic_po.sym} 600 250 0 0 {name=R109 W='gate_res_width' L='gate_res_length' model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 220 0 1 {name=l109a lab=in_p}
-C {lab_pin.sym} 600 280 0 1 {name=l109b lab=gate_p}
-C {sky130_fd_pr/res_generic_po.sym} 650 250 0 0 {name=R110 W='gate_res_width' L='gate_res_length' model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 650 220 0 1 {name=l110a lab=in_p}
-C {lab_pin.sym} 650 280 0 1 {name=l110b lab=gate_p}
-C {sky130_fd_pr/res_generic_po.sym} 200 360 0 0 {name=R111 W='gate_res_width' L='gate_res_length' model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 200 330 0 1 {name=l111a lab=in_n}
-C {lab_pin.sym} 200 390 0 1 {name=l111b lab=gate_n}
-C {sky130_fd_pr/res_generic_po.sym} 250 360 0 0 {name=R112 W='gate_res_width' L='gate_res_length' model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 250 330 0 1 {name=l112a lab=in_n}
-C {lab_pin.sym} 250 390 0 1 {name=l112b lab=gate_n}
-C {sky130_fd_pr/res_generic_po.sym} 300 360 0 0 {name=R113 W='gate_res_width' L='gate_res_length' model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 300 330 0 1 {name=l113a lab=in_n}
-C {lab_pin.sym} 300 390 0 1 {name=l113b lab=gate_n}
-C {sky130_fd_pr/res_generic_po.sym} 350 360 0 0 {name=R114 W='gate_res_width' L='gate_res_length' model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 350 330 0 1 {name=l114a lab=in_n}
-C {lab_pin.sym} 350 390 0 1 {name=l114b lab=gate_n}
-C {sky130_fd_pr/res_generic_po.sym} 400 360 0 0 {name=R115 W='gate_res_width' L='gate_res_length' model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 400 330 0 1 {name=l115a lab=in_n}
-C {lab_pin.sym} 400 390 0 1 {name=l115b lab=gate_n}
-C {sky130_fd_pr/res_generic_po.sym} 450 360 0 0 {name=R116 W='gate_res_width' L='gate_res_length' model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 450 330 0 1 {name=l116a lab=in_n}
-C {lab_pin.sym} 450 390 0 1 {name=l116b lab=gate_n}
-C {sky130_fd_pr/res_generic_po.sym} 500 360 0 0 {name=R117 W='gate_res_width' L='gate_res_length' model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 500 330 0 1 {name=l117a lab=in_n}
-C {lab_pin.sym} 500 390 0 1 {name=l117b lab=gate_n}
-C {sky130_fd_pr/res_generic_po.sym} 550 360 0 0 {name=R118 W='gate_res_width' L='gate_res_length' model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 550 330 0 1 {name=l118a lab=in_n}
-C {lab_pin.sym} 550 390 0 1 {name=l118b lab=gate_n}
-C {sky130_fd_pr/res_generic_po.sym} 600 360 0 0 {name=R119 W='gate_res_width' L='gate_res_length' model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 330 0 1 {name=l119a lab=in_n}
-C {lab_pin.sym} 600 390 0 1 {name=l119b lab=gate_n}
-C {sky130_fd_pr/res_generic_po.sym} 650 360 0 0 {name=R120 W='gate_res_width' L='gate_res_length' model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 650 330 0 1 {name=l120a lab=in_n}
-C {lab_pin.sym} 650 390 0 1 {name=l120b lab=gate_n}
-T {Ten 2.95 um poly segments in parallel a side, 2.7 Ohm in the model. Their heads are
-drawn with four rows of contacts against the body, so little of the drawn resistance is left
-outside the model. The finger poly and the gate wiring add to it} 720 200 0 0 0.2 0.2 {}
+T {Gate to gate} 1200 160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1220 250 0 0 {name=R19 L=0.6 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 1220 220 0 1 {name=l154 lab=gate_p}
-C {lab_pin.sym} 1220 280 0 1 {name=l155 lab=gate_n}
+C {lab_pin.sym} 1220 220 0 1 {name=l154 lab=in_p}
+C {lab_pin.sym} 1220 280 0 1 {name=l155 lab=in_n}
 C {lab_pin.sym} 1200 250 0 0 {name=l156 lab=vss}
 T {About 420 Ohm gate to gate. It damps the in-band dip of mu at less drive than larger series gate resistors cost} 1240 240 0 0 0.2 0.2 {}
-C {code_shown.sym} 720 300 0 0 {name=s1 only_toplevel=false value=".param gate_res_width=2.95 gate_res_length=1.65 series_res_length=0.6 drain_res_length=7.5"}
+C {code_shown.sym} 720 300 0 0 {name=s1 only_toplevel=false value=".param series_res_length=0.6 drain_res_length=7.5"}
 T {Segment sizes, the same variables as in layout/pa_power_stage.tcl} 720 340 0 0 0.2 0.2 {}
 T {Neutralization} 200 480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 570 0 0 {name=C1 W=12.3 L=12.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 540 0 1 {name=l18 lab=cap_top_p}
-C {lab_pin.sym} 300 600 0 1 {name=l19 lab=gate_n}
+C {lab_pin.sym} 300 600 0 1 {name=l19 lab=in_n}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 570 0 0 {name=C2 W=12.3 L=12.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 540 0 1 {name=l20 lab=cap_top_n}
-C {lab_pin.sym} 600 600 0 1 {name=l21 lab=gate_p}
+C {lab_pin.sym} 600 600 0 1 {name=l21 lab=in_p}
 T {12.3 x 12.3 um, the neutralization_side of the layout script, chosen with the
 resistance of the drawn stage counted. Each capacitor meets its drain through a series resistor.} 640 530 0 0 0.2 0.2 {}
 T {Series resistors} 200 660 0 0 0.3 0.3 {}
