@@ -1,14 +1,17 @@
 # pa_power_stage: neutralized class-B pair, drawn for Magic in batch
 
 # Drawings. Each set overrides the defaults below; DRAWING (make layout
-# DRAWING=name) picks one, and the first, "direct", is the one signed off.
-# It drives the gates straight from in_p and in_n, because the heads of a drawn
-# gate resistor alone cost more than the series resistance the design can take.
+# DRAWING=name) picks one, and the first, "tuned", is the one signed off.
+# "direct" drives the gates straight from in_p and in_n, because the heads of a
+# drawn gate resistor alone cost more than the series resistance the design can
+# take. "tuned" is direct with a lower gate-to-gate resistor (about 270 Ohm),
+# which gives back the damping the gate resistors took with them.
 # The earlier sets keep their capacitors, series and gate resistors and wiring.
 set earlier {neutralization_side 12.0 gate_track_width 3.0 series_res_segments 13 series_res_rows 1
     gate_res_width 26.5 gate_res_segments 1 gate_res_contact 0 track_gap 1.0 track_metal2_to_pads 1 track_metal3 0
     band_gap 0.4 vss_landing 0 vss_bridges 6 drain_via4_tile 2.0 drain_via4_step 3.0}
 set drawings [list \
+    tuned {gate_res_width 0 landing_metal4 1 crossing_joined 1 bridge_res_width 2p85 bridge_res_length 1.2} \
     direct {gate_res_width 0 landing_metal4 1 crossing_joined 1} \
     damped {} \
     landing $earlier \
@@ -29,6 +32,7 @@ set series_res_rows 2
 set gate_res_width 2.95
 set gate_res_length 1.65
 set gate_res_segments 10
+set bridge_res_width 1p41
 set bridge_res_length 0.6
 set drain_res_length 7.5
 
@@ -135,7 +139,7 @@ if {$gate_res_width > 0} {
             w $gate_res_width l $gate_res_length nx $gate_res_segments guard 0]
     }
 }
-set bridge_res [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 \
+set bridge_res [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_$bridge_res_width \
     l $bridge_res_length]
 set drain_res [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 \
     l $drain_res_length]

@@ -9,7 +9,7 @@ C {ipin.sym} 0 40 0 0 {name=p2 lab=in_n}
 C {iopin.sym} 0 80 0 0 {name=p3 lab=out_p}
 C {iopin.sym} 0 120 0 0 {name=p4 lab=out_n}
 C {iopin.sym} 0 160 0 0 {name=p5 lab=vss}
-T {Class-B pair, 4 mA a side at the gate bias} 200 -120 0 0 0.3 0.3 {}
+T {Class-B pair, 2.75 mA a side at the gate bias at tt} 200 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 0 0 0 {name=M1 L=0.5 W=1200 nf=120 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -29,11 +29,11 @@ C {lab_pin.sym} 580 0 0 0 {name=l6 lab=in_n}
 C {lab_pin.sym} 620 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 620 0 0 1 {name=l8 lab=vss}
 T {Gate to gate} 1200 160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1220 250 0 0 {name=R19 L=0.6 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1220 250 0 0 {name=R19 L=1.2 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 1220 220 0 1 {name=l154 lab=in_p}
 C {lab_pin.sym} 1220 280 0 1 {name=l155 lab=in_n}
 C {lab_pin.sym} 1200 250 0 0 {name=l156 lab=vss}
-T {About 420 Ohm gate to gate. It damps the in-band dip of mu at less drive than larger series gate resistors cost} 1240 240 0 0 0.2 0.2 {}
+T {About 270 Ohm gate to gate. With no drawn series gate resistor, the gate wiring and finger poly (about 5 Ohm a side) leave the in-band dip of mu undamped, and this resistor takes it at less drive than series resistance would} 1240 240 0 0 0.2 0.2 {}
 C {code_shown.sym} 720 300 0 0 {name=s1 only_toplevel=false value=".param series_res_length=0.6 drain_res_length=7.5"}
 T {Segment sizes, the same variables as in layout/pa_power_stage.tcl} 720 340 0 0 0.2 0.2 {}
 T {Neutralization} 200 480 0 0 0.3 0.3 {}
