@@ -15,8 +15,10 @@ xcore drv_in_p drv_in_n out_p out_n bias_driver vdd vdd_logic vss iref vthreshol
 
 * Output balun, about 125 Ohm differential at the drains: enough current
 * saved for PAE at 2.75 V and 125 C, with the drains still 0.7 V above vss at
-* 2.25 V and 125 C. At about 140 Ohm (1.2 nH) the stage clips there.
-xout_balun out_p out_n out_tap rf_out vss out_sct pa_transformer lp=4.5n ls=1.5n
+* 2.25 V and 125 C. The secondary is retuned to the drawn stage's drain
+* capacitance (about 265 fF to vss a side with the drain resistor's and
+* the straps' share): 1.5 nH left PAE at ss_hot with 2.75 V at 17.7%.
+xout_balun out_p out_n out_tap rf_out vss out_sct pa_transformer lp=4.5n ls=1.3n
 
 * Output tap decoupling, at least 20 pF at the low cap corner. With the
 * supply lead it resonates near 1.5 GHz at about 4.6 Ohm in common mode at
