@@ -356,8 +356,16 @@ def report_gate(side, gate, heads):
     return residual
 
 
-def densities(network, unit, magic):
-    """Largest ratio of current density to the derated limit over the pieces matched to the layout."""
+def size_text(reading):
+    return f"{reading.size:.0f} cuts" if reading.layer in metal.VIAS else f"{reading.size:.3f} um wide"
+
+
+def describe(reading):
+    return f"{reading.layer} {reading.ohms:.4g} Ohm as {size_text(reading)}, ratio {reading.ratio:.3f} ({reading.limit})"
+
+
+def densities(network, unit, magic, parts, names):
+    """Largest ratio of current density to the derated limit over the layer parts matched to the layout."""
     dc = SIDE_DC_MA * (unit["p"] + unit["n"])
     rms = SIDE_RMS_MA * np.hypot(unit["p"], unit["n"])
     kit = metal.read_tech(os.path.expandvars(TECH))
@@ -367,7 +375,7 @@ def densities(network, unit, magic):
                    for name, values in limits.items() if values[1] or values[2])
     busy = np.flatnonzero(np.maximum(abs(dc), rms) >= NEGLIGIBLE * smallest * factor)
     print(f"derating from {metal.LIMIT_TEMP_C:g} C to {metal.OPERATING_TEMP_C:g} C: {factor:.4f}")
-    print(f"{len(busy)} pieces carry at least {NEGLIGIBLE * smallest * factor:.3g} mA and are matched to the layout")
+    print(f"{len(busy)} pieces carry at least {NEGLIGIBLE * smallest * factor:.3g} mA and are matched to the layout by their layer parts")
 
     scale = magic_unit(magic / "extract.log")
     places = metal.read_locations(magic / "flat.res.ext")
@@ -375,35 +383,52 @@ def densities(network, unit, magic):
     shapes = metal.read_gds(magic / "flat.gds", wanted)
     if not shapes:
         raise BenchError("the extracted GDS holds no metal")
-    worst_piece, by_layer, unmatched = None, {}, []
+    drawing = metal.Drawing(shapes)
+    worst_piece, by_layer, unread, unlimited, several = None, {}, [], [], 0
     for piece in busy:
         ends = [network.names[network.first[piece]], network.names[network.second[piece]]]
         if any(end not in places for end in ends):
             raise BenchError(f"{ends} has no location in flat.res.ext")
         start, end = (np.array(places[name], float) * scale for name in ends)
-        found = metal.readings(network.ohms[piece], start, end, shapes, kit, limits)
-        if not found:
-            unmatched.append(piece)
-            continue
-        judged = [(metal.ratio(name, size, dc[piece], rms[piece], limits, factor), name, size) for name, size in found]
-        judged = [one for one in judged if one[0]]
-        if not judged:
-            continue
-        (value, which), name, size = max(judged)
-        if value > by_layer.get(name, (0,))[0]:
-            by_layer[name] = (value, which, size, dc[piece], rms[piece])
-        if worst_piece is None or value > worst_piece[0]:
-            worst_piece = (value, which, name, size, dc[piece], rms[piece], ends)
+        judged = metal.judge(network.ohms[piece], parts[piece], names, start, end, drawing, kit, limits, dc[piece], rms[piece], factor)
+        several += len(judged.parts) > 1
+        unread += [(piece, *one) for one in judged.unread]
+        if not judged.read and not judged.unread:
+            unlimited.append(piece)
+        for reading in judged.read:
+            if reading.ratio > by_layer.get(reading.layer, (0,))[0]:
+                by_layer[reading.layer] = (reading.ratio, reading, dc[piece], rms[piece])
+        top = judged.worst
+        if top and (worst_piece is None or top.ratio > worst_piece[0]):
+            worst_piece = (top.ratio, piece, ends, judged)
     if worst_piece is None:
         raise BenchError("no piece that carries current was matched to a layer with a limit")
-    for name, (value, which, size, dc_ma, rms_ma) in sorted(by_layer.items()):
-        what = f"{size:.0f} cuts" if name in metal.VIAS else f"{size:.3f} um wide"
-        print(f"{name}: ratio {value:.3f} ({which}), {what}, {dc_ma:.3g} mA dc, {rms_ma:.3g} mA rms")
-    value, which, name, size, dc_ma, rms_ma, ends = worst_piece
-    print(f"largest ratio in {name} ({which}) between {ends[0]} and {ends[1]}")
-    share = max((max(abs(dc[piece]), rms[piece]) for piece in unmatched), default=0.0)
-    print(f"{len(unmatched)} pieces match no metal or via of the kit's limits (diffusion, poly, well or li1 under its contacts), "
+    print(f"{several} of them hold parts in several groups and are judged by each part in a layer with a limit")
+    for name, (value, reading, dc_ma, rms_ma) in sorted(by_layer.items()):
+        print(f"{name}: ratio {value:.3f} ({reading.limit}), {size_text(reading)} from {reading.ohms:.4g} Ohm, "
+              f"{dc_ma:.3g} mA dc, {rms_ma:.3g} mA rms")
+    value, piece, ends, judged = worst_piece
+    start, end = (np.array(places[name], float) * scale for name in ends)
+    print(f"largest ratio in {judged.worst.layer} between {ends[0]} ({start[0]:.3f}, {start[1]:.3f}) and "
+          f"{ends[1]} ({end[0]:.3f}, {end[1]:.3f}) um, "
+          f"{network.ohms[piece]:.4g} Ohm, {dc[piece]:.3g} mA dc, {rms[piece]:.3g} mA rms")
+    print("    parts: " + ", ".join(f"{group} {ohms:.4g} Ohm" for group, ohms in judged.parts))
+    for reading in judged.read:
+        print(f"    {describe(reading)}")
+
+    share = max((max(abs(dc[piece]), rms[piece]) for piece in unlimited), default=0.0)
+    print(f"{len(unlimited)} pieces lie in layers without a limit in the kit (diffusion, poly, well, li1 and their contacts), "
           f"the largest carrying {share:.3g} mA")
+    if unread:
+        print(f"{len(unread)} parts in layers with a limit match no drawn shape (a plate or a part that strays from its "
+              f"layer's value), so their density is not known; at one cut or the minimum width they would read:")
+        for layer in sorted({one[1] or "" for one in unread}):
+            held = [one for one in unread if (one[1] or "") == layer]
+            piece, _, ohms, reach = max(held, key=lambda one: -1.0 if one[3] is None else one[3])
+            ends = [network.names[network.first[piece]], network.names[network.second[piece]]]
+            print(f"    {layer or 'unknown layer'}: {len(held)} parts, at most "
+                  f"{'no limit' if reach is None else f'{reach:.3g}'} for {ohms:.4g} Ohm of the {network.ohms[piece]:.4g} Ohm "
+                  f"piece between {ends[0]} and {ends[1]}, {dc[piece]:.3g} mA dc, {rms[piece]:.3g} mA rms")
     return value, factor
 
 
@@ -504,7 +529,7 @@ def main():
     print(f"largest share residual: {furthest[0]} path, side {furthest[1]}")
 
     # Current density at the operating currents
-    figures["density_ratio_max"], figures["derating_factor"] = densities(network, unit, magic)
+    figures["density_ratio_max"], figures["derating_factor"] = densities(network, unit, magic, parts, names)
 
     # pa_core's values beside the bench's
     header = stage_paths.at_reference_temp(Path(os.environ["SIGNOFF_HEADER"]).read_text())

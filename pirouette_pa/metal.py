@@ -2,10 +2,10 @@
 
 We solve the resistor network for equal current at every finger of one side, with the port held at
 0 V, and read both the drop to each finger and the current in each resistor. Magic writes no layer or
-width for its resistors, so each piece that carries current is matched against the GDS: a via is a
-resistor whose value is the cut's resistance over a whole number of cuts with that cut drawn there,
-and a metal piece is one whose width, from its resistance, length and the layer's sheet value, fits
-the shape under it. Where more than one reading fits, the one nearest its limit is kept.
+width for its resistors, so each piece that carries current is matched against the GDS by its layer
+parts: a via part is the cut's resistance over a whole number of cuts, no more than are drawn there,
+and a metal part is one whose width, from its value, the piece's length and the layer's sheet value,
+fits the shape under it. Where more than one reading fits, the one nearest its limit is kept.
 """
 
 import math
@@ -18,6 +18,7 @@ import numpy as np
 import scipy.sparse
 import scipy.sparse.csgraph
 import scipy.sparse.linalg
+import scipy.spatial
 
 # Kit names of each conductor: Magic's resist class or contact, the tech LEF's layer, GDS layer/datatype
 METALS = {
@@ -49,6 +50,9 @@ OPERATING_TEMP_C = 125.0
 ROUNDING_OHM = 6e-4
 WIDTH_TOLERANCE = 0.05
 VIA_SEARCH_UM = 1.0
+
+# Cuts of one array stand apart by at most this many widths
+ARRAY_GAP = 1.5
 
 
 class MetalError(Exception):
@@ -315,27 +319,62 @@ def _real8(raw):
     return sign * mantissa * 16.0 ** exponent
 
 
-def readings(ohms, start, end, shapes, kit, limits):
-    """Every (name, cuts or width um) that the piece can be: a via of whole cuts drawn there, or metal that fits its shape."""
+class Drawing:
+    """Metal and cuts of a flat GDS, with the cuts grouped into arrays."""
+
+    def __init__(self, shapes):
+        self.shapes = shapes
+        self.arrays = {}
+        for via, (_, _, gds) in VIAS.items():
+            cuts = shapes.get(gds)
+            if cuts is None or not len(cuts):
+                continue
+            centres = (cuts[:, :2] + cuts[:, 2:]) / 2
+            reach = float(np.max(cuts[:, 2:] - cuts[:, :2])) * (1 + ARRAY_GAP)
+            pairs = scipy.spatial.cKDTree(centres).query_pairs(reach, p=np.inf, output_type="ndarray")
+            joined = scipy.sparse.coo_matrix((np.ones(len(pairs)), (pairs[:, 0], pairs[:, 1])), shape=(len(cuts), len(cuts)))
+            _, label = scipy.sparse.csgraph.connected_components(joined, directed=False)
+            self.arrays[via] = (cuts, label, np.bincount(label))
+
+    def cuts_within_reach(self, via, low, high):
+        """Cuts of the arrays that reach to within VIA_SEARCH_UM of the box low to high."""
+        if via not in self.arrays:
+            return 0
+        cuts, label, sizes = self.arrays[via]
+        near = ((cuts[:, 0] <= high[0] + VIA_SEARCH_UM) & (cuts[:, 2] >= low[0] - VIA_SEARCH_UM)
+                & (cuts[:, 1] <= high[1] + VIA_SEARCH_UM) & (cuts[:, 3] >= low[1] - VIA_SEARCH_UM))
+        return int(sizes[np.unique(label[near])].sum())
+
+    def under(self, layer, point):
+        rects = self.shapes.get(METALS[layer][2])
+        if rects is None or not len(rects):
+            return np.empty((0, 4))
+        return rects[(rects[:, 0] <= point[0]) & (rects[:, 2] >= point[0]) & (rects[:, 1] <= point[1]) & (rects[:, 3] >= point[1])]
+
+
+def readings(ohms, start, end, drawing, kit, limits, layers=None, slack=None):
+    """Every (name, cuts or width um) that ohms can be between start and end, among layers (all by default).
+
+    A via is a whole number of cuts, to within slack Ohm, no more than are drawn within reach; a metal is
+    as wide as its value, its length and the sheet value give, which must fit the shape under its middle."""
     found = []
     low, high = np.minimum(start, end), np.maximum(start, end)
-    for via, (_, _, gds) in VIAS.items():
-        count = round(kit[via] / ohms)
-        if count < 1 or abs(ohms - kit[via] / count) > ROUNDING_OHM + 1e-4 * ohms:
+    slack = ROUNDING_OHM + 1e-4 * ohms if slack is None else slack
+    for via in VIAS:
+        if layers is not None and via not in layers:
             continue
-        cuts = shapes.get(gds)
-        if cuts is not None and len(cuts) and np.any((cuts[:, 0] <= high[0] + VIA_SEARCH_UM) & (cuts[:, 2] >= low[0] - VIA_SEARCH_UM)
-                                                     & (cuts[:, 1] <= high[1] + VIA_SEARCH_UM) & (cuts[:, 3] >= low[1] - VIA_SEARCH_UM)):
+        count = round(kit[via] / ohms)
+        if count < 1 or abs(ohms - kit[via] / count) > slack:
+            continue
+        if count <= drawing.cuts_within_reach(via, low, high):
             found.append((via, count))
     length = float(np.max(high - low))
     if length > 0:
         along = int(np.argmax(high - low))
-        middle = (start + end) / 2
-        for layer, (_, _, gds) in METALS.items():
-            rects = shapes.get(gds)
-            if rects is None or not len(rects):
+        for layer in METALS:
+            if layers is not None and layer not in layers:
                 continue
-            under = rects[(rects[:, 0] <= middle[0]) & (rects[:, 2] >= middle[0]) & (rects[:, 1] <= middle[1]) & (rects[:, 3] >= middle[1])]
+            under = drawing.under(layer, (start + end) / 2)
             if not len(under):
                 continue
             width = kit[layer] * length / ohms
@@ -649,3 +688,93 @@ def split_under_gate(parts, names, pieces, ohms, poly="poly"):
         out[piece, -1] = min(ohms, held)
     return out, [*names, UNDER_GATE]
 
+
+
+# Current density by layer part
+#
+# One resistor of Magic's network can hold a via array and the metal stub above it in series, and its
+# lumped value then fits neither. So a resistor with parts in several groups is judged once for each
+# part in a layer with a current limit, the part read as that layer alone, and its ratio is the largest
+# of its parts'. A resistor whose parts lie in one group is read whole, as that group's layer.
+
+GROUP_LAYERS = {LAYER_NAMES[magic]: layer for layer, (magic, _, _) in {**METALS, **VIAS}.items()}
+
+# Parts below this fraction of their resistor are left unread
+PART_FLOOR = 0.01
+
+# A part joined in parallel with another layer's falls short of its own value by up to the scale
+# factor's excess, so a via part may miss a whole number of cuts by that fraction.
+PART_TOLERANCE = SCALE_FACTOR - 1
+
+
+@dataclass
+class Reading:
+    layer: str
+    size: float
+    ohms: float
+    ratio: float
+    limit: str
+
+
+@dataclass
+class Judgement:
+    parts: list
+    read: list = field(default_factory=list)
+    unread: list = field(default_factory=list)
+
+    @property
+    def worst(self):
+        return max(self.read, key=lambda one: one.ratio, default=None)
+
+
+def significant_parts(ohms, row, names):
+    """[(group, Ohm)] of a resistor's parts of at least PART_FLOOR of its value."""
+    row = np.asarray(row, float)
+    if row.shape != (len(names),) or len(set(names)) != len(names) or not np.all(np.isfinite(row)):
+        raise MetalError(f"garbled part record of a {ohms:.4g} Ohm resistor: {row.tolist()} for groups {list(names)}")
+    return [(name, float(part)) for name, part in zip(names, row) if abs(part) >= PART_FLOOR * ohms]
+
+
+def limited(layer, limits):
+    return layer is not None and bool(limits[layer][1] or limits[layer][2])
+
+
+def bound(layer, dc_ma, rms_ma, limits, factor):
+    """Ratio of a layer read as the least that the kit draws: one cut or the minimum width."""
+    return ratio(layer, 1 if layer in VIAS else limits[layer][0], dc_ma, rms_ma, limits, factor)
+
+
+def judge(ohms, row, names, start, end, drawing, kit, limits, dc_ma, rms_ma, factor):
+    """Readings of a resistor's parts in layers with a limit, and the parts that fit no drawing.
+
+    A part that cannot be read is kept with the ratio it would have at one cut or the minimum width.
+    A resistor with no part of a known group is read whole against every layer, the one nearest its
+    limit winning."""
+    parts = significant_parts(ohms, row, names)
+    out = Judgement(parts)
+
+    def read(layer, value, layers, slack):
+        found = readings(value, start, end, drawing, kit, limits, layers, slack)
+        judged = [Reading(name, size, value, *ratio(name, size, dc_ma, rms_ma, limits, factor))
+                  for name, size in found if limited(name, limits)]
+        if judged:
+            out.read.append(max(judged, key=lambda one: one.ratio))
+        elif not found:
+            out.unread.append((layer, value, bound(layer, dc_ma, rms_ma, limits, factor)[0] if layer else None))
+
+    if not parts or any(group not in LAYER_NAMES.values() for group, _ in parts):
+        read(None, ohms, None, None)
+    elif len(parts) == 1:
+        layer = GROUP_LAYERS.get(parts[0][0])
+        if limited(layer, limits):
+            read(layer, ohms, [layer], None)
+    else:
+        for group, part in parts:
+            layer = GROUP_LAYERS.get(group)
+            if not limited(layer, limits):
+                continue
+            if part > 0:
+                read(layer, part, [layer], PART_TOLERANCE * part)
+            else:
+                out.unread.append((layer, part, bound(layer, dc_ma, rms_ma, limits, factor)[0]))
+    return out

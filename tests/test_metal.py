@@ -110,20 +110,22 @@ def test_stage_without_its_vss_label_fails():
 def test_width_from_resistance_and_a_factor_of_two():
     kit = metal.read_tech(CASES / "tech.tech")
     limits = metal.read_lef_limits(CASES / "limits.tlef")
-    shapes = {(68, 20): np.array([[0.0, 0.0, 10.0, 2.0]])}
+    drawing = metal.Drawing({(68, 20): np.array([[0.0, 0.0, 10.0, 2.0]])})
     start, end = np.array([0.0, 1.0]), np.array([10.0, 1.0])
-    assert metal.readings(1.25, start, end, shapes, kit, limits) == [("met1", pytest.approx(1.0))]
-    assert metal.readings(0.625, start, end, shapes, kit, limits) == [("met1", pytest.approx(2.0))]
-    assert metal.readings(0.3125, start, end, shapes, kit, limits) == []
+    assert metal.readings(1.25, start, end, drawing, kit, limits) == [("met1", pytest.approx(1.0))]
+    assert metal.readings(0.625, start, end, drawing, kit, limits) == [("met1", pytest.approx(2.0))]
+    assert metal.readings(0.3125, start, end, drawing, kit, limits) == []
 
 
 def test_via_cuts_from_resistance():
     kit = metal.read_tech(CASES / "tech.tech")
     limits = metal.read_lef_limits(CASES / "limits.tlef")
-    shapes = {(71, 44): np.array([[0.0, 0.0, 0.8, 0.8]])}
+    drawing = metal.Drawing({(71, 44): np.array([[0.0, 0.0, 0.8, 0.8], [1.6, 0.0, 2.4, 0.8], [10.0, 0.0, 10.8, 0.8]])})
     point = np.array([0.4, 0.4])
-    assert metal.readings(0.19, point, point, shapes, kit, limits) == [("via4", 2)]
-    assert metal.readings(0.19, point + 5, point + 5, shapes, kit, limits) == []
+    assert metal.readings(0.19, point, point, drawing, kit, limits) == [("via4", 2)]
+    assert metal.readings(0.19, point + 5, point + 5, drawing, kit, limits) == []
+    assert metal.readings(0.19, point + [10, 0], point + [10, 0], drawing, kit, limits) == []
+    assert metal.readings(0.38, point + [10, 0], point + [10, 0], drawing, kit, limits) == [("via4", 1)]
 
 
 def test_ratio_against_the_derated_limit():
@@ -474,3 +476,75 @@ def test_finger_piece_short_of_its_under_gate_poly_fails():
     parts[10] = [300.0, 208.5, 0.0]
     with pytest.raises(metal.MetalError, match="less than the 482 Ohm"):
         power_stage_metal.gate_path(stage, fingers["p"]["gate"], ports, "p", parts, NAMES, 48.2, (10, 0.5), 1)
+
+
+# Density by layer part
+
+def via_and_plate():
+    """A 6 x 6 via3 array under a wide metal4 plate, as under an output column's via4."""
+    rows = np.arange(6) * 0.4
+    cuts = np.array([[3.0 + x, -13.0 + y, 3.2 + x, -12.8 + y] for x in rows for y in rows])
+    return metal.Drawing({(70, 44): cuts, (71, 20): np.array([[1.7, -14.2, 48.7, -10.0]])})
+
+
+def judge(ohms, row, names, start, end, drawing, dc_ma=0.815, rms_ma=1.2):
+    kit = metal.read_tech(CASES / "tech.tech")
+    limits = metal.read_lef_limits(CASES / "limits.tlef")
+    return metal.judge(ohms, row, names, np.array(start), np.array(end), drawing, kit, limits, dc_ma, rms_ma, 0.2825)
+
+
+def test_via_with_a_metal_stub_reads_as_the_via():
+    drawing, via = via_and_plate(), 3.41 / 36
+    start, end = [3.6, -12.1], [3.6, -12.9]
+    found = judge(via + 0.0027, [0.0027, via], ["metal4", "via3"], start, end, drawing)
+    assert [(one.layer, one.size) for one in found.read] == [("met4", pytest.approx(0.047 * 0.8 / 0.0027)), ("via3", 36)]
+    assert found.worst.layer == "via3"
+    assert found.worst.ratio == pytest.approx(0.815 / 36 / (0.48 * 0.2825))
+    assert not found.unread
+
+    # Read whole, the piece passes for a narrow metal4 strip far nearer its limit
+    kit = metal.read_tech(CASES / "tech.tech")
+    limits = metal.read_lef_limits(CASES / "limits.tlef")
+    whole = metal.readings(via + 0.0027, np.array(start), np.array(end), drawing, kit, limits)
+    assert ("met4", pytest.approx(0.047 * 0.8 / (via + 0.0027))) in whole
+
+
+def test_long_metal_of_whole_cuts_reads_as_metal():
+    cuts = np.array([[0.1 + 0.32 * n, 0.9, 0.25 + 0.32 * n, 1.05] for n in range(4)])
+    drawing = metal.Drawing({(68, 20): np.array([[0.0, 0.0, 10.0, 2.0]]), (68, 44): cuts})
+    start, end = [0.0, 1.0], [10.0, 1.0]
+    found = judge(4.5 / 4, [4.5 / 4, 0.0], ["metal1", "via1"], start, end, drawing, 0.5, 0.5)
+    assert [(one.layer, one.size) for one in found.read] == [("met1", pytest.approx(0.125 * 10 / 1.125))]
+    assert not found.unread
+
+    kit = metal.read_tech(CASES / "tech.tech")
+    limits = metal.read_lef_limits(CASES / "limits.tlef")
+    assert ("via1", 4) in metal.readings(1.125, np.array(start), np.array(end), drawing, kit, limits)
+
+
+def test_part_that_fits_no_drawing_is_kept():
+    drawing = via_and_plate()
+    found = judge(0.0103, [0.008, 0.0023], ["metal4", "via3"], [3.6, -12.1], [3.6, -12.9], drawing, 0.3, 0.3)
+    assert [one.layer for one in found.read] == ["met4"]
+    assert found.unread == [("via3", 0.0023, pytest.approx(0.3 / (0.48 * 0.2825)))]
+
+    # 302 cuts where 36 are drawn, and a part that moves against its group
+    negative = judge(0.0103, [0.0113, -0.001], ["via3", "metal4"], [3.6, -12.1], [3.6, -12.9], drawing, 0.3, 0.3)
+    assert not negative.read
+    assert [(layer, ohms) for layer, ohms, _ in negative.unread] == [("via3", 0.0113), ("met4", -0.001)]
+
+
+def test_parts_in_layers_without_a_limit_are_not_read():
+    found = judge(10.3, [0.9, 9.4], ["li1", "diffusion contact"], [0.0, 0.0], [0.0, 1.0], via_and_plate())
+    assert found.parts == [("li1", 0.9), ("diffusion contact", 9.4)]
+    assert not found.read and not found.unread
+
+
+def test_garbled_part_record_fails():
+    drawing = via_and_plate()
+    with pytest.raises(metal.MetalError, match="garbled part record"):
+        judge(0.0974, [0.0027, float("nan")], ["metal4", "via3"], [3.6, -12.1], [3.6, -12.9], drawing)
+    with pytest.raises(metal.MetalError, match="garbled part record"):
+        judge(0.0974, [0.0027, 0.0947], ["metal4"], [3.6, -12.1], [3.6, -12.9], drawing)
+    with pytest.raises(metal.MetalError, match="garbled part record"):
+        judge(0.0974, [0.0027, 0.0947], ["via3", "via3"], [3.6, -12.1], [3.6, -12.9], drawing)
