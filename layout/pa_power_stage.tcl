@@ -1,16 +1,21 @@
 # pa_power_stage: neutralized class-B pair, drawn for Magic in batch
 
 # Drawings. Each set overrides the defaults below; DRAWING (make layout
-# DRAWING=name) picks one, and the first, "tuned", is the one signed off.
+# DRAWING=name) picks one, and the first, "middle_fed", is the one signed off.
 # "direct" drives the gates straight from in_p and in_n, because the heads of a
 # drawn gate resistor alone cost more than the series resistance the design can
 # take. "tuned" is direct with a lower gate-to-gate resistor (about 270 Ohm),
 # which gives back the damping the gate resistors took with them.
+# "middle_fed" is tuned with each pad feeding its track through a metal3 lead
+# that lands at the middle of the near half, and with the tracks 0.5 um wider
+# except under the drain columns, so that the fingers' gate feed is even.
 # The earlier sets keep their capacitors, series and gate resistors and wiring.
 set earlier {neutralization_side 12.0 gate_track_width 3.0 series_res_segments 13 series_res_rows 1
     gate_res_width 26.5 gate_res_segments 1 gate_res_contact 0 track_gap 1.0 track_metal2_to_pads 1 track_metal3 0
     band_gap 0.4 vss_landing 0 vss_bridges 6 drain_via4_tile 2.0 drain_via4_step 3.0}
 set drawings [list \
+    middle_fed {gate_res_width 0 landing_metal4 1 crossing_joined 1 bridge_res_width 2p85 bridge_res_length 1.2
+        track_gap 2.0 gate_track_width 3.0 far_track_gap 3.0 gate_lead 1} \
     tuned {gate_res_width 0 landing_metal4 1 crossing_joined 1 bridge_res_width 2p85 bridge_res_length 1.2} \
     direct {gate_res_width 0 landing_metal4 1 crossing_joined 1} \
     damped {} \
@@ -50,6 +55,8 @@ set vss_landing 1
 set landing_width 16.0
 set landing_metal4 0
 set port_pad 3.0
+set gate_lead 0
+set far_track_gap 0
 set drain_via4_tile 2.0
 set drain_via4_step 3.0
 
@@ -291,23 +298,38 @@ set cap_x [expr {$row_end + 1.5 + $cap_half + 0.93}]
 set track_right [expr {$cap_x + 2.0}]
 
 proc track {side x1 x2 {crossing 0}} {
-    global track_in track_out track_ring track_metal2 row_y pad_hi device_x ring_side track_metal3 cap_x crossing_joined
+    global track_in track_ring track_metal2 row_y pad_hi device_x ring_side track_metal3 cap_x crossing_joined
+    global far_track_gap gate_lead
     set sign [expr {$side}]
-    rect metal1 $x1 [expr {$sign * $track_in}] $x2 [expr {$sign * $track_ring}]
-    rect metal2 $x1 [expr {$sign * $track_in}] $x2 [expr {$sign * $track_metal2}]
-    via_tiles via1 [expr {$x1 + 0.2}] [expr {$sign * ($track_in + 0.1)}] [expr {$x2 - 0.2}] [expr {$sign * ($track_ring - 0.1)}]
+    # Under the right halves' drain columns the tracks can keep a wider gap,
+    # which holds the gate to drain coupling
+    set far [expr {$x2 > 1.0}]
+    set inner [expr {$far ? max($track_in, $far_track_gap / 2.0) : $track_in}]
+    rect metal1 $x1 [expr {$sign * $inner}] $x2 [expr {$sign * $track_ring}]
+    rect metal2 $x1 [expr {$sign * $inner}] $x2 [expr {$sign * $track_metal2}]
+    via_tiles via1 [expr {$x1 + 0.2}] [expr {$sign * ($inner + 0.1)}] [expr {$x2 - 0.2}] [expr {$sign * ($track_ring - 0.1)}]
     if {$track_metal3} {
         # metal3 stays 1 um clear of the crossing's metal3 and of the capacitor's landing
-        set left [expr {$x2 > 1.0 ? 3.5 : $x1}]
-        set right [expr {$x2 > 1.0 ? $cap_x - 9.5 : -3.5}]
+        set left [expr {$far ? 3.5 : $x1}]
+        set right [expr {$far ? $cap_x - 9.5 : -3.5}]
         # The crossing track's metal3 runs on into the crossing's own, so that
         # the far half's gate current does not pass two via2 patches in series
         if {$crossing && $crossing_joined} {
-            set left [expr {$x2 > 1.0 ? 2.5 : $x1}]
-            set right [expr {$x2 > 1.0 ? $right : -1.0}]
+            set left [expr {$far ? 2.5 : $x1}]
+            set right [expr {$far ? $right : -1.0}]
         }
-        rect metal3 $left [expr {$sign * $track_in}] $right [expr {$sign * $track_ring}]
-        via_tiles via2 [expr {$left + 0.2}] [expr {$sign * ($track_in + 0.1)}] [expr {$right - 0.2}] [expr {$sign * ($track_ring - 0.1)}]
+        rect metal3 $left [expr {$sign * $inner}] $right [expr {$sign * $track_ring}]
+
+        # A lead: along the near half's outer part the metal3 is widened to
+        # the centre line and has no via2, so that it carries the whole gate
+        # current to the middle of that half and the fingers there are fed
+        # from both sides
+        set tapped $left
+        if {$gate_lead && !$far} {
+            set tapped [expr {-$device_x - 1.5}]
+            rect metal3 $left [expr {$sign * 0.15}] $tapped [expr {$sign * $inner}]
+        }
+        via_tiles via2 [expr {$tapped + 0.2}] [expr {$sign * ($inner + 0.1)}] [expr {$right - 0.2}] [expr {$sign * ($track_ring - 0.1)}]
     }
     foreach center [list [expr {-$device_x}] $device_x] {
         set inner_left [expr {max($x1, $center - $ring_side + 0.4)}]
@@ -326,7 +348,8 @@ rect metal2 -0.5 [expr {-$track_metal2}] 0.5 $track_metal2
 rect via2 -2.4 [expr {-$track_ring + 0.1}] -1.1 [expr {-$track_in - 0.1}]
 rect metal3 -2.5 [expr {-$track_ring}] -1.0 $track_ring
 rect metal3 -2.5 $track_in 2.5 $track_ring
-rect via2 1.1 [expr {$track_in + 0.1}] 2.4 [expr {$track_ring - 0.1}]
+set far_in [expr {max($track_in, $far_track_gap / 2.0)}]
+rect via2 1.1 [expr {$far_in + 0.1}] 2.4 [expr {$track_ring - 0.1}]
 
 # vss landing: metal5 over the left halves' source bands, joined across the
 # tracks next to the centre only, where the port is, so that the current of
@@ -425,10 +448,10 @@ foreach side {1 -1} {
 
 # Each bottom plate lands on the track next to it, the other side's gate:
 # C1 on the n track above the centre line, C2 on the p track below it
-set c1_track_lo $track_in
+set c1_track_lo $far_in
 set c1_track_hi $track_ring
 set c2_track_lo [expr {-$track_ring}]
-set c2_track_hi [expr {-$track_in}]
+set c2_track_hi [expr {-$far_in}]
 foreach {side low high} [list 1 $c1_track_lo $c1_track_hi -1 $c2_track_lo $c2_track_hi] {
     set plate [expr {$side * $plate_edge}]
     rect metal3 [expr {$cap_x - 6.0}] [expr {min($plate, $low)}] [expr {$cap_x - 2.0}] [expr {max($plate, $high)}]
@@ -487,8 +510,8 @@ if {$gate_res_width > 0 && $gate_res_contact > 0} {
     set drain_res_x [expr {$gate_x - $gate_res_half - 4.0}]
 } else {
     # Input pads at the tracks' left ends, where the interstage secondary lands
-    set pad_left [expr {$track_left - $port_pad}]
-    set pad_right [expr {$track_left + 0.5}]
+    set pad_right [expr {$gate_lead ? $track_left - 1.0 : $track_left + 0.5}]
+    set pad_left [expr {$pad_right - 0.5 - $port_pad}]
     foreach side {1 -1} {
         set low [expr {$side * $track_in}]
         set high [expr {$side * ($track_in + $port_pad)}]
@@ -498,6 +521,15 @@ if {$gate_res_width > 0 && $gate_res_contact > 0} {
         foreach via {via1 via2} {
             via_tiles $via [expr {$pad_left + 0.2}] [expr {$low + $side * 0.2}] \
                 [expr {$pad_right - 0.2}] [expr {$high - $side * 0.2}]
+        }
+    }
+
+    # With a lead, the pad's metal3 alone runs on into the track. The pad
+    # stands 1 um clear of the track, because the 2.85 um gate-to-gate
+    # resistor's head metal1 reaches past the track's end and would join them.
+    if {$gate_lead} {
+        foreach side {1 -1} {
+            rect metal3 $pad_right [expr {$side * $track_in}] [expr {$track_left + 0.5}] [expr {$side * $track_ring}]
         }
     }
     set input_y [expr {$track_in + $port_pad / 2.0}]
