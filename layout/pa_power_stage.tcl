@@ -1,7 +1,7 @@
 # pa_power_stage: neutralized class-B pair, drawn for Magic in batch
 
 # Drawings. Each set overrides the defaults below; DRAWING (make layout
-# DRAWING=name) picks one, and the first, "middle_fed", is the one signed off.
+# DRAWING=name) picks one, and the first, "columns", is the one signed off.
 # "direct" drives the gates straight from in_p and in_n, because the heads of a
 # drawn gate resistor alone cost more than the series resistance the design can
 # take. "tuned" is direct with a lower gate-to-gate resistor (about 270 Ohm),
@@ -9,11 +9,16 @@
 # "middle_fed" is tuned with each pad feeding its track through a metal3 lead
 # that lands at the middle of the near half, and with the tracks 0.5 um wider
 # except under the drain columns, so that the fingers' gate feed is even.
+# "columns" is middle_fed with each right-half drain column joined to its band
+# by one via4 field across the column's width, because a single 2 um tile
+# left 2 cuts carrying 2.4 mA.
 # The earlier sets keep their capacitors, series and gate resistors and wiring.
 set earlier {neutralization_side 12.0 gate_track_width 3.0 series_res_segments 13 series_res_rows 1
     gate_res_width 26.5 gate_res_segments 1 gate_res_contact 0 track_gap 1.0 track_metal2_to_pads 1 track_metal3 0
     band_gap 0.4 vss_landing 0 vss_bridges 6 drain_via4_tile 2.0 drain_via4_step 3.0}
 set drawings [list \
+    columns {gate_res_width 0 landing_metal4 1 crossing_joined 1 bridge_res_width 2p85 bridge_res_length 1.2
+        track_gap 2.0 gate_track_width 3.0 far_track_gap 3.0 gate_lead 1 column_via4_field 1} \
     middle_fed {gate_res_width 0 landing_metal4 1 crossing_joined 1 bridge_res_width 2p85 bridge_res_length 1.2
         track_gap 2.0 gate_track_width 3.0 far_track_gap 3.0 gate_lead 1} \
     tuned {gate_res_width 0 landing_metal4 1 crossing_joined 1 bridge_res_width 2p85 bridge_res_length 1.2} \
@@ -59,6 +64,7 @@ set gate_lead 0
 set far_track_gap 0
 set drain_via4_tile 2.0
 set drain_via4_step 3.0
+set column_via4_field 0
 
 # Gate resistor heads: 0 keeps the generator's single row of contacts 2 um
 # from the body, otherwise the rows of contacts drawn right against it
@@ -280,8 +286,9 @@ for {set slot 0} {$slot < 2 * $drain_column_pairs} {incr slot} {
     # out_p columns start on the lower right half, out_n on the upper one
     set side [expr {$slot % 2 == 0 ? -1 : 1}]
     rect metal5 $x1 [expr {$side * ($row_y + $drain_hi)}] $x2 [expr {-$side * $bus_outer}]
+    set column_tile [expr {$column_via4_field ? $x2 - $x1 - 0.7 : $drain_via4_tile}]
     via_tiles via4 [expr {$x1 + 0.35}] [expr {$side * ($row_y + $drain_lo + 0.35)}] \
-        [expr {$x2 - 0.35}] [expr {$side * ($row_y + $drain_hi - 0.35)}] $drain_via4_tile $drain_via4_step
+        [expr {$x2 - 0.35}] [expr {$side * ($row_y + $drain_hi - 0.35)}] $column_tile $drain_via4_step
 }
 
 # Gate tracks against the pads, metal1 under metal2. Each side keeps its
