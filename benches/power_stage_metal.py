@@ -30,10 +30,12 @@ SHARES_JSON = "metal_shares.json"
 LEF = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
 
 # Per-side currents of the pair at 14 dBm from the large-signal run at ss_hot with vdd at 2.75 V and
-# the drain resistor in place. The sides conduct in turn, so their dc adds in shared metal and their
-# rms adds in quadrature.
-SIDE_DC_MA = 16.0
-SIDE_RMS_MA = 23.5
+# the drain resistor in place (idd_power_stage_ma 31.7 mA, signoff sim large_signal on the tuned
+# drawing at 0bcd1dd). The rms is that of a half sine of the same dc, an upper bound for a pair that
+# conducts over more than half a cycle. The sides conduct in turn, so their dc adds in shared metal
+# and their rms adds in quadrature.
+SIDE_DC_MA = 15.9
+SIDE_RMS_MA = 24.9
 
 # The layer shares of every path must add up to it within this
 RESIDUAL_LIMIT_PCT = 1.0
