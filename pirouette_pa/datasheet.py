@@ -839,7 +839,12 @@ def characteristics_lines(run):
     lines += paragraph(
         "The rows of pa_power_stage hold the drawn stage alone behind the interstage secondary,",
         "and those of pa_flat simulate the stage with its 240 fingers as extracted, where the",
-        "other rows merge them into one device a side.")
+        "other rows merge them into one device a side. The extraction holds capacitance only,",
+        "so every row carries the drawn stage's resistance in pa_core: a source path and a",
+        "drain and gate path a side, written by make stage_paths from the RC extraction of the",
+        "same layout as kit resistors of each layer, so that they follow the corner and the",
+        "temperature. The rows power_stage_source_path to power_stage_core_paths_low judge that",
+        "metal (power_stage_metal, at nominal sheet values and the 125 C currents).")
     return lines
 
 
