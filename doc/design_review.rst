@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and read only the requirements and the plan. They worked concrete cases through it by hand from the kit's model files and reported faults that they could show. A second reading of the plan and the specification added two cases (S1 and S2). The first circuit's sign-off run and probes of its decks gave R12 to R15, a second review of the revised plan gave R16 to R22, and the changes that the corners then forced (a neutralized driver, a split class-B bias and the merged extraction) were reviewed once more by hand calculation and short ngspice runs against the specification and the plan, which gave C1 to C5. The model, the sequencer's testbench and its flow added D1 to D4 from their own runs. A review of the drawn, extracted amplifier then measured what its benches left out (the chip around the macro, mismatch beyond the eighth sample, harmonics and load mismatch), which gave R23 to R32, and its plan for the power stage's second cut gave R33 to R37. The rows of that round that concern the benches and the macro's surroundings (R26 to R32 and R34) are closed. Of those of the power stage's metal and drive budget (R23 to R25, R33, R35 to R37), the drive budget is printed and the driver, interstage and output balun are changed, while the stage's metal and its compression row stay open in signoff/pending. The table keeps each finding with the fix that the design carries and the bench or run that covers it. Results are from the sign-off run of make test named in the README (leaf cells from their schematics, the power stage extracted from its layout) unless the row says otherwise.
+The plan was reviewed before any design work by reviewers who had no part in it and read only the requirements and the plan. They worked concrete cases through it by hand from the kit's model files and reported faults that they could show. A second reading of the plan and the specification added two cases (S1 and S2). The first circuit's sign-off run and probes of its decks gave R12 to R15, a second review of the revised plan gave R16 to R22, and the changes that the corners then forced (a neutralized driver, a split class-B bias and the merged extraction) were reviewed once more by hand calculation and short ngspice runs against the specification and the plan, which gave C1 to C5. The model, the sequencer's testbench and its flow added D1 to D4 from their own runs. A review of the drawn, extracted amplifier then measured what its benches left out (the chip around the macro, mismatch beyond the eighth sample, harmonics and load mismatch), which gave R23 to R32, and its plan for the power stage's second cut gave R33 to R37. The rows of that round that concern the benches and the macro's surroundings (R26 to R32 and R34) are closed. The review of the third cut's plan gave R38 to R47, and the third cut closes the stage's metal and the compression row with the stage's resistance carried in every row. The table keeps each finding with the fix that the design carries and the bench or run that covers it. Results are from the sign-off run of make test named in the README (leaf cells from their schematics, the power stage extracted from its layout) unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -262,27 +262,27 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - R23
      - The drawn stage's metal resistance is unseen, because signoff extracts capacitance only. The landed layout has 3.30 Ohm of source path, 0.57 Ohm of drain path and 7.1 to 11.4 Ohm of gate wiring.
      - serious
-     - Open. make metal extracts the stage with resistance and solves the network for each finger's path (benches/power_stage_metal.py, rows of 0.07 Ohm source and 0.15 Ohm drain in benches/power_stage_metal.toml), and make lumped_paths reruns ss_hot with the paths in. Two redrawings lowered the paths to 0.22 and 0.30 Ohm but added gate capacitance and lost gain at ss_hot, so neither landed (doc/failures.rst).
-     - make metal and make lumped_paths, outside CI, until a layout meets the rows.
-     - Landed layout: with its paths lumped in the amplifier no longer reaches 14 dBm at ss_hot. Pending.
+     - Closed by the third cut (R38, R43): the stage drawn again for its currents, and pa_core carrying its source, drain and gate paths in every row, written from the RC extraction by make stage_paths.
+     - Rows power_stage_source_path, power_stage_drain_path, power_stage_gate_spread and the core_paths rows of signoff/pa_power_stage.toml, and every locked row.
+     - Drawing columns: source 0.177 Ohm, drain 0.187 Ohm, gate path 5.16 Ohm a side, all rows met in the sign-off run; the amplifier reaches 14 dBm with 0.82 dB of compression at ss_hot.
    * - R24
      - The vss ring and several vias are over their current limits.
      - serious
-     - Open. The metal bench reads the kit's limits from the tech LEF and derates them to 125 C with Black's equation (factor 0.2825).
-     - make metal.
-     - Largest ratio 16.3 in the landed layout's metal1 ring, 1.5 in the second redrawing. Pending.
+     - Closed: widths and cut counts drawn for the 125 C currents, with the limits of the tech LEF derated to 125 C by Black's equation (0.2825), each piece judged by its layer parts.
+     - Row power_stage_current_density.
+     - Largest ratio 0.88 (a drain column's via4) on the drawing columns, against 16.9 on the landed layout.
    * - R25
      - The drive budget is spent in the gate resistors, and the driver compresses at ss_hot.
      - serious
      - large_signal prints the drive budget. The interstage is 8 nH : 2.8 nH, the output balun's secondary 1.5 nH and the driver's bias copy 33 um, so the driver runs nearer class A with 0.7 V of headroom at 125 C.
      - Row compression at every corner, with the budget printed.
-     - Compression 1.06 dB at ss_hot in the sign-off run, against 1.50 dB before, and at most 0.71 dB elsewhere. Pending, four attempts in doc/failures.rst.
+     - Compression 0.82 dB at ss_hot in the sign-off run with the stage's resistance counted, and at most 0.34 dB elsewhere. Met. The stage's series loss moved into a drain resistor and a lower gate-to-gate resistor, and the pair idles at 5.5 mA (doc/failures.rst, "Design point of the third cut").
    * - R33
      - The resistor between the gates costs as much drive in band as a series resistor of the same damping, and damps nothing in common mode.
      - serious
      - Confirmed by measurement rather than fixed: at equal worst mu the series resistors and a lower bridge resistance gave the same stage gain (5.5 against 5.6 dB at ss_hot). The drawn stage's common-mode mu has a row of its own.
      - Row power_stage_mu_common_mode, and the stage's S-parameters at each mu minimum (doc/stability_minima.rst).
-     - power_stage_mu_common_mode 1.11 at worst (signoff sim at 6c71dc1).
+     - power_stage_mu_common_mode 1.008 at worst on the drawing columns, stage-alone mu_dm 1.023 (sign-off run of signoff/pa_power_stage.toml).
    * - R35
      - A stage of 7 dB still leaves the driver compressing.
      - serious
@@ -292,12 +292,72 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - R36
      - A source path of 0.2 Ohm costs more than 0.2 dB, so the source budget is 0.07 Ohm.
      - moderate
-     - Taken as the row of benches/power_stage_metal.toml, with make lumped_paths to check the 0.2 dB rule on a drawing.
-     - make metal and make lumped_paths.
-     - Not met by any drawing yet. Each finger's own contacts add about 0.14 Ohm a side as the bench counts them. Pending.
+     - Superseded by R38: 0.2 Ohm of source and 0.3 Ohm of drain as mean finger values, with the resistance counted in every row.
+     - Rows power_stage_source_path and power_stage_drain_path.
+     - Source 0.177 Ohm and drain 0.187 Ohm. Met.
    * - R37
      - PAE of 20% at 2.75 V and 125 C leaves no room for the driver's current.
      - moderate
      - The output balun's higher load (about 125 Ohm) pays for the driver's larger bias. large_signal prints each stage's dc current.
      - Row power_added_efficiency_ss_hot_high_supply, and idd_power_stage_ma and idd_driver_ma at every corner.
      - 18.70% at ss_hot with 2.75 V and 19.9% at ff_hot in the sign-off run (18.26% and 19.7% before). The 20% target is not met.
+   * - R38
+     - The path budgets came from an overstated slope and lie under the device's own diffusion contacts, so two redrawings spent gate capacitance on metal to chase a source budget no drawing can meet.
+     - serious
+     - Budgets of 0.2 Ohm of source and 0.3 Ohm of drain a side at nominal values, as mean finger values, and the resistance counted in every row instead of a lumped check.
+     - Rows power_stage_source_path and power_stage_drain_path of signoff/pa_power_stage.toml, and every locked row with pa_core's paths.
+     - Source 0.177 Ohm and drain 0.187 Ohm a side (mean finger) on the drawing columns, both rows met; 0.105 Ohm of the source is the diffusion contacts.
+   * - R39
+     - The finger poly (2.7 Ohm a side at 10 um with one contacted end) is in no simulation.
+     - serious
+     - The metal bench books it by hand as 48.2 x W / (3 L) over the fingers, after taking out the poly that Magic lumps under half of each gate, and pa_core carries it as res_generic_po.
+     - The metal bench's finger_poly_ohm and gate_ohm, and every locked row.
+     - 2.68 Ohm of finger poly in a gate path of 5.16 Ohm a side.
+   * - R40
+     - A drawing was judged with values tuned for another, and its script was not kept.
+     - serious
+     - Each drawing is a named set of the one layout script, and Cn, the gate-to-gate resistor and the output balun were set again on the drawing before it was judged.
+     - doc/failures.rst, "Drawings of the third cut", with each set's capacitances, resistances and figures.
+     - Five drawings recorded, the last (columns) signed off with Cn 12.3 um, a 270 Ohm gate-to-gate resistor and a 1.3 nH output balun secondary.
+   * - R41
+     - Gate damping is an expensive way to hold mu at ff_cold, where mu is the drain port's own small loss.
+     - serious
+     - A 2 kOhm res_high_po between the drains inside the drawn cell, its loss booked in the drive budget (drain_shunt_mw).
+     - Both mu rows at every corner and in the mismatch rows of signoff/pa_flat.toml, and the PAE row at ss_hot with 2.75 V.
+     - mu_dm at least 1.036 (1.026 flat, every mismatch sample at least 1.026), PAE 18.62% at ss_hot with 2.75 V, the resistor taking 2.3 mW at ss_hot.
+   * - R42
+     - The path figure was the worst finger, while a lumped element stands for the mean finger voltage over the side's current.
+     - moderate
+     - The mean is the effective value, with the worst finger and the spread printed.
+     - The metal bench's figures.
+     - Source worst finger 0.216 Ohm against a mean of 0.177, gate spread 10.5%.
+   * - R43
+     - Metal and poly booked at nominal values hold at no corner (about 1.5 times at ss_hot and 0.6 times at ff_cold).
+     - serious
+     - Each path in pa_core is its layers' shares, each a kit resistor of its layer with the kit's own corner values and temperature coefficients.
+     - Every locked row at every corner with pa_core's paths.
+     - Every locked row met at every corner in the sign-off run with the paths (compression 0.82 dB at worst).
+   * - R44
+     - No measured point met mu, compression and PAE together.
+     - serious
+     - Three recorded attempts on the landed extraction with the budget paths, then the chosen point moved onto each drawing: drain resistor, 3.6 Ohm behind each Cn and the class-B pair idling at 5.5 mA.
+     - doc/failures.rst, "Design point of the third cut", and the locked rows.
+     - Compression 0.82 dB at ss_hot, PAE 18.62% at ss_hot with 2.75 V, flat mu_dm at least 1.026 in every sample. Stage gain 6.1 dB against the plan's 6.5 dB (signoff/pending).
+   * - R45
+     - Narrower fingers bring back gate-bar capacitance, and a small drawn resistor adds capacitance and head resistance of its own.
+     - serious
+     - The three finger choices compared by stage gain with their capacitance booked; the drawn gate resistor is left out, since its heads alone cost more than the series resistance the design takes.
+     - doc/failures.rst, "Design point of the third cut" and "Drawings of the third cut".
+     - 10 um fingers contacted at one end, 0.10 to 0.14 dB ahead of the other two at ss_hot. No drawn gate resistor.
+   * - R46
+     - A one-sided margin on pa_core's resistance flatters mu.
+     - moderate
+     - pa_core's nominal values within 5% of the metal bench's in both directions, with pa_core's file written from the bench.
+     - Rows power_stage_core_paths_high and power_stage_core_paths_low.
+     - +3.8% and -3.4% before pa_core's file was written from the final drawing, -0.64% and +0.65% after (the sides are averaged in pa_core).
+   * - R47
+     - The current-density booking leaves out the drain resistor's share of the current.
+     - low
+     - Densities at the currents of the large-signal run at ss_hot with 2.75 V and the drain resistor in place, stated in the bench with that run.
+     - Row power_stage_current_density.
+     - Densities at 15.9 mA dc and 24.9 mA rms a side from that run: largest ratio 0.88 (via4 of a drain column).

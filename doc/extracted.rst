@@ -19,29 +19,29 @@ mu_dm, 10 MHz to 20 GHz                 ff_cold         1.024      1.015
 mu_cm, 10 MHz to 20 GHz                 ff_hot          1.226      1.179
 ======================================  ==============  =========  =========
 
-The drawing adds about 55 fF from each drain to its own gate and 111 fF from each gate to vss. The own-gate coupling raises the stage's input capacitance and the drain-gate feedback, so the power needed at its inputs at ss_hot rises by 1.3 dB and gain at 14 dBm falls by 2.4 dB. Because the neutralization capacitor is chosen on the extracted stage, the schematic stage with the same 12 um capacitor is over-neutralized at the slow cold corners (mu_dm 0.976 and 0.906), where the extracted stage is not.
+The table above is that of the second cut's drawing, before the stage's resistance was carried in pa_core, and was not run again on the third cut's drawing (columns). The drawing adds about 55 fF from each drain to its own gate and 111 fF from each gate to vss. The own-gate coupling raises the stage's input capacitance and the drain-gate feedback, so the power needed at its inputs at ss_hot rises by 1.3 dB and gain at 14 dBm falls by 2.4 dB. Because the neutralization capacitor is chosen on the extracted stage, the schematic stage with the same 12 um capacitor is over-neutralized at the slow cold corners (mu_dm 0.976 and 0.906), where the extracted stage is not.
 
 Metal resistance and current density
 ------------------------------------
 
-The sign-off extracts the stage with capacitance only, so the bench power_stage_metal checks its metal. It stands in benches/power_stage_metal.toml with its rows, outside CI (``make metal``), until a drawing meets them, and then moves into signoff/pa_power_stage.toml. On every run it writes a copy of signoff/pa_power_stage.toml with ``parasitics = "rc"`` into its own folder and runs ``signoff extract`` on the GDS the configuration names (about 20 s). It then reads Magic's own resistor network from the extraction's log folder, before signoff reduces it, because the reduced netlist no longer has one resistor for each drawn piece. The network is solved with scipy.sparse in about 15 s.
+The sign-off extracts the stage with capacitance only, so the bench power_stage_metal in signoff/pa_power_stage.toml checks its metal on every run (``make metal`` runs it alone). It extracts the same GDS with resistance into its own folder, solves Magic's resistor network with equal current at each finger of one side and every port held at 0 V, and takes the mean finger voltage over the side's current as the path's effective resistance, the value a lumped element stands for. The worst finger and the spread are printed beside it. The gate path runs from the in_p or in_n label to the fingers. Magic ends each finger's gate at mid-channel, so the poly it lumps under half of every gate is taken out and the distributed finger poly, 48.2 Ohm a square times W / (3 L) over the fingers, is booked instead.
 
-Path resistances are found with every port held at 0 V and equal current fed into each finger of one side, the other side carrying none. The class-B pair conducts one side at a time, so the source figure is the drop from each finger to the vss label over the whole current of its side, shared metal included, and the worst finger of both sides is kept. The drain figure is the same to out_p or out_n. The gate figure runs from the heads of the res_high_po gate resistors, tied together, to each finger's gate.
+Each layer's share of a path is the path's sensitivity to that layer's sheet or contact value. One Magic session extracts the GDS again with each layer group raised by about 2%, and the shares must add up to the path within 1%. ``make stage_paths`` writes spice/pa_stage_paths.spice from them, one kit resistor a share, and pa_core carries those paths at the stage's pins in every row, so that they follow the corner and the temperature as the drawn metal does (about 1.5 times nominal at ss_hot and 0.6 times at ff_cold). Rows of the project's own hold pa_core's nominal values within 5% of the bench's in both directions.
 
-For current density we use about 15 mA dc and 22 mA rms a side at 14 dBm and 125 C (constants in benches/power_stage_metal.py). The dc of both sides adds in shared metal, and their rms adds in quadrature because they conduct in turn. Magic writes no layer or width for its resistors, so each piece that carries current is matched against the extracted GDS. A via is a resistor whose value is the kit's cut resistance (sky130A.tech, nominal) over a whole number of cuts, with that cut drawn within 1 um. A metal piece gets its width from its resistance, its length and the layer's sheet value, and that width must fit the shape drawn under it. Where more than one reading fits, the one nearest its limit is kept, so the figure errs high. The limits are read from the tech LEF of sky130_fd_sc_hd, dc against the average limit and rms against the rms limit, and per cut for vias. The kit gives them at 90 C only. We derate them to 125 C with Black's equation (n = 2, Ea = 0.9 eV for aluminium), which gives a factor of 0.2825, and apply the same factor to the rms limits, which is conservative.
+Current density is taken at 15.9 mA dc and 24.9 mA rms a side (the large-signal run at ss_hot with 2.75 V, constants in benches/power_stage_metal.py). The dc of both sides adds in shared metal and their rms in quadrature. Each piece is judged by its layer parts: a via part by its number of cuts at the kit's cut resistance, a metal part by the width its value, length and sheet value give, which must fit the shape drawn under it. The limits come from the tech LEF of sky130_fd_sc_hd at 90 C, derated to 125 C with Black's equation (n = 2, Ea = 0.9 eV), a factor of 0.2825, applied to the rms limits too. li1, licon, diffusion, poly and the wells have no limit there and are not judged, and plate pieces that no width fits are reported by count and bound but are not in the figure.
 
-The figures below are those of the landed layout, the failing case that a redrawn layout must clear, from ``signoff sim signoff/pa_power_stage.toml power_stage_metal`` at commit 6c19ee3, repeated by ``make metal`` on the same GDS with the same figures (extracted layout, RC network of 35,144 resistors).
+The figures of the drawing columns are from the sign-off run of signoff/pa_power_stage.toml on this tree at 7550e5b (extracted layout, nominal sheet values).
 
-==========================================  ===========  ===================
-Figure                                      Today        Row of our own
-==========================================  ===========  ===================
-Source path, worst finger (Ohm)             3.295        at most 0.07
-Drain path, worst finger (Ohm)              0.573        at most 0.15
-Gate wiring by finger (Ohm)                 7.11 to 11.42
-Gate wiring spread (% of the mean)          43.7
-Largest density over its derated limit      16.3         at most 1
-==========================================  ===========  ===================
+==========================================  ==============  ===============
+Figure                                      columns         Row of our own
+==========================================  ==============  ===============
+Source path, mean finger (Ohm)              0.177           at most 0.2
+Source path, worst finger (Ohm)             0.216
+Drain path a side, mean finger (Ohm)        0.187           at most 0.3
+Gate path a side, mean finger (Ohm)         5.16
+Gate spread between fingers (%)             10.5            at most 20
+Largest density over its derated limit      0.88 (via4)     at most 1
+pa_core against the bench (%)               -0.64 to +0.65  within 5
+==========================================  ==============  ===============
 
-The source path spans 2.83 to 3.30 Ohm by finger (mean 3.18 Ohm), and the drain path 0.25 to 0.57 Ohm (mean 0.40 to 0.41 Ohm). The gate wiring averages 10.0 Ohm on side p and 9.7 Ohm on side n. The largest ratio is in the metal1 ring next to the vss label, where 15 mA dc crosses 1.17 um (12.9 mA/um against 0.79 mA/um derated). Single via4 cuts carry up to 1.24 mA dc (1.76 times the derated limit), and single via1 cuts and mcon also exceed theirs.
-
-li1, licon, diffusion, poly and the wells have no limit in the tech LEF, so their pieces are not judged. On today's layout, 9,386 pieces that carry current match no layer with a limit, and the largest of them carries 11 mA. That piece has not been traced yet, so the density figure covers the pieces that were matched and may read low where a metal piece failed to match.
+Of the gate path, 2.68 Ohm is the distributed finger poly, 1.27 Ohm the finger contacts and about 0.8 Ohm metal. Of the source path, 0.105 Ohm is the diffusion contacts, a floor that depends on the total width and not on the wiring. The landed layout of the second cut read 3.15 Ohm of source, 0.41 Ohm of drain, 9.78 Ohm of gate path with 46.7% spread, and 16.9 times the derated density in its metal1 ring.

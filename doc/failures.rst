@@ -143,17 +143,62 @@ The second cut set out to move the power stage's stabilizing loss out of the dri
 
 A further lever was measured but not built, because it needs the stage's gate network redrawn. Since the mu minimum at ff_cold is the drain port's own small loss, a resistor across the drains adds margin where it is needed: 1.5 kOhm between pwr_out_p and pwr_out_n lifted the worst mu_dm from 1.013 to 1.067 with the drawn gate resistors, and kept it at 1.021 with 7.1 Ohm in the gates (fifteen segments). With both, the stage gave 6.6 dB at ss_hot and compression was 0.86 dB, but PAE at ss_hot with 2.75 V fell to 17.9% with the resistor's loss. With the driver's bias copy back at 28 um, 2 kOhm gave 1.02 dB and 18.8% (scratch runs of the sign-off netlists at 46490d6, an ideal resistor in pa_core, the stage's gate segments edited in the merged extraction).
 
-The interstage, the output balun and the driver's bias of attempt 3 are in the design, with the drawn stage's own values. On the landed extraction they give 1.06 dB at ss_hot, 15.95 dB of gain and 18.7% PAE at 2.75 V (signoff sim large_signal at a50e915, and the same in the sign-off run at 46490d6). The row stays open at that figure. What limits it is the gain that the power stage can give under its mu rows with resistive damping, about 5.2 to 5.6 dB at ss_hot from its inputs to its drains, against the 9 dB of the plan.
+The interstage, the output balun and the driver's bias of attempt 3 are in the design, with the drawn stage's own values. On the landed extraction they give 1.06 dB at ss_hot, 15.95 dB of gain and 18.7% PAE at 2.75 V (signoff sim large_signal at a50e915, and the same in the sign-off run at 46490d6). The row stays open at that figure. What limits it is the gain that the power stage can give under its mu rows with resistive damping, about 5.2 to 5.6 dB at ss_hot from its inputs to its drains, against the 9 dB of the plan. The third cut closes it (below).
 
 Power stage redrawn for its currents
 ------------------------------------
-The landed layout's metal is not sized for its currents. Its RC extraction gives 3.30 Ohm of source path (worst finger to the vss label, one side carrying its whole current), 0.57 Ohm of drain path and 7.1 to 11.4 Ohm of gate wiring, and the metal1 ring at the vss label carries 16 times its derated current density (make metal, doc/extracted.rst). With those paths lumped into the merged netlist the amplifier no longer reaches 14 dBm at ss_hot: the gain at 4 dBm output falls from 17.0 to 11.3 dB and the output stops at 13.9 dBm (make lumped_paths on the landed layout). Capacitance-only extraction hid all of it.
+The landed layout's metal is not sized for its currents. Its RC extraction gives 3.30 Ohm of source path (worst finger to the vss label, one side carrying its whole current), 0.57 Ohm of drain path and 7.1 to 11.4 Ohm of gate wiring, and the metal1 ring at the vss label carries 16 times its derated current density (make metal, doc/extracted.rst). With those paths lumped into the merged netlist the amplifier no longer reaches 14 dBm at ss_hot: the gain at 4 dBm output falls from 17.0 to 11.3 dB and the output stops at 13.9 dBm (make lumped_paths on the landed layout, a target the third cut removed once every row carried the resistance). Capacitance-only extraction hid all of it.
 
-Two redrawings were made, with vss in metal4 and metal5 over both source bands, drains stacked to metal5, and the gates contacted at both finger ends from metal4 feeders. The first cut the paths to 0.09 to 0.21 Ohm of source, 0.19 to 0.29 Ohm of drain and 4.5 to 4.7 Ohm of gate wiring, but doubled the wiring capacitance (gate to vss 252 fF a side against 110 fF, gate to own drain 92 against 55 fF, drain to vss 429 against 178 fF), and at ss_hot the gain at 14 dBm fell to 11.25 dB with 3.36 dB of compression. The second kept each net's plates over its own straps and took the vss metal off the channel: gate to vss 207 fF, gate to own drain 84 fF, drain to vss 217 fF, source path 0.22 Ohm, drain path 0.30 Ohm, density 1.5 times its derated limit (a 12-cut via4 on vss), gate wiring 3.9 to 4.7 Ohm. With the values of attempt 2 above it gave the figures of attempt 4, so neither drawing landed. About 90 fF of gate to vss, 42 fF of gate to drain and 145 fF of drain to vss a side lie inside the kit's device cell (hierarchical extraction of an intermediate drawing), and the rest comes from the wiring around it: the second gate bar and its connectors that both-end contacts need, the gate feeders, and the vss metal beside them that the source path needs. Counted from Magic's finger terminals, as the bench counts, each finger's own contact chain adds about 0.14 Ohm a side to the source and drain paths (first redrawing), twice the source budget, so that budget cannot be met with the fingers contacted as the kit's generator draws them. The path and density rows stand in benches/power_stage_metal.toml and signoff/pending.
+Two redrawings were made, with vss in metal4 and metal5 over both source bands, drains stacked to metal5, and the gates contacted at both finger ends from metal4 feeders. The first cut the paths to 0.09 to 0.21 Ohm of source, 0.19 to 0.29 Ohm of drain and 4.5 to 4.7 Ohm of gate wiring, but doubled the wiring capacitance (gate to vss 252 fF a side against 110 fF, gate to own drain 92 against 55 fF, drain to vss 429 against 178 fF), and at ss_hot the gain at 14 dBm fell to 11.25 dB with 3.36 dB of compression. The second kept each net's plates over its own straps and took the vss metal off the channel: gate to vss 207 fF, gate to own drain 84 fF, drain to vss 217 fF, source path 0.22 Ohm, drain path 0.30 Ohm, density 1.5 times its derated limit (a 12-cut via4 on vss), gate wiring 3.9 to 4.7 Ohm. With the values of attempt 2 above it gave the figures of attempt 4, so neither drawing landed. About 90 fF of gate to vss, 42 fF of gate to drain and 145 fF of drain to vss a side lie inside the kit's device cell (hierarchical extraction of an intermediate drawing), and the rest comes from the wiring around it: the second gate bar and its connectors that both-end contacts need, the gate feeders, and the vss metal beside them that the source path needs. Counted from Magic's finger terminals, as the bench counts, each finger's own contact chain adds about 0.14 Ohm a side to the source and drain paths (first redrawing), twice the source budget, so that budget cannot be met with the fingers contacted as the kit's generator draws them. Both redrawings' scripts were lost; the third cut below keeps every drawing as a named set.
+
+The stage's resistance in every row
+-----------------------------------
+Capacitance-only extraction hid the drawn stage's metal, and the second cut's notes above tried to judge it with lumped paths beside the sign-off figures. pa_core now carries the stage's resistance at its pins in every row: a source path shared by both sides, and a drain and a gate path a side (spice/pa_stage_paths.spice). Each path is written as its layers' shares, each a kit resistor of that layer (res_generic_m1 to _m5, _l1, _po, the diffusion and via contact models), so that it follows the corner and the temperature as the drawn metal does. ``make stage_paths`` writes the file from the metal bench's shares. A share is the path's sensitivity to that layer's sheet or contact value, found from one Magic session that extracts the GDS again with each layer's value raised by about 2%, because sorting Magic's resistors by layer left 40 to 84% of the redrawn paths unclassified (pieces joined in parallel fit no sum of layers).
+
+With the budget values in that file before any redrawing (source 0.21 Ohm, drain 0.30 Ohm and gate 3.7 Ohm at nominal values), the landed extraction at ss_hot gave 13.0 dB of gain at 14 dBm (row 15 dB) and 1.90 dB of compression, with 4.2 dB of stage gain and the driver at 2.1 dB of its own compression (scratch run of the sign-off netlists, landed extraction). That is the failing case of this cut.
+
+Two faults in the metal bench were met on the way. Magic ends each finger's gate at mid-channel, so its network holds 48.2 x (W/2) / L of poly under half of every gate, 4.0 Ohm a side, and adding the distributed finger poly on top counted it twice. The bench now takes that piece out and books the distributed value, 2.68 Ohm a side, once. The density matching also read a via3 tile with a short metal4 stub as narrow metal4 (ratio 1.10), and hid a drain column fed through two via4 cuts behind a wide metal5 reading. It now judges each piece by its layer parts.
+
+Design point of the third cut
+-----------------------------
+The point was chosen on the landed extraction with the budget paths in pa_core before the stage was drawn again, then moved onto each drawing. Each line is a scratch run of the sign-off netlists: large_signal at ss_hot (compression and gain at 2.25 V, PAE at 2.75 V) and pa_core's stability bench at the five corners and at ss_cold with 2.75 V (merged fingers, which read about 0.01 to 0.02 above the flat netlist).
+
+1. A drain resistor of 2 kOhm (1.5 kOhm) between the drains, and the 11.9 Ohm gate resistors replaced by 2.7 Ohm, since the finger poly and wiring now count: 0.96 dB (0.99 dB), 17.8 dB of gain, PAE 18.2% (18.0%), but mu_dm 0.977 (0.993) at ss_cold with 2.75 V near 2.34 GHz. Cn of 11.5 and 12.5 um lowered that minimum further (0.957 and 0.971).
+2. Less resistance behind Cn, 3.6 Ohm (30 segments a side) instead of 8 Ohm, with Cn 12.3 um: 0.93 dB, 17.9 dB, 18.1% and mu_dm 1.030. This met all three, with little margin. 2.1 Ohm behind Cn and 12.6 um gave mu_dm 1.042 but 17.9% PAE, and 0.5 Ohm dropped PAE to 16.3%.
+3. The class-B pair idling lower, 5.5 mA at tt instead of 6.8 mA (replica 120 um against 96 um), on top of attempt 2: 0.58 dB, 17.5 dB, 18.2% and mu_dm 1.036. Below its bias the pair expands with drive, which offsets the driver's own compression at 125 C. At the five corners compression was at most 0.58 dB, gain at least 17.3 dB and PAE at least 18.2%, the quiescent current fell to 15.3 mA and the slowest wake of eight samples was 386 ns (ss_cold). This point was drawn.
+
+Levers measured on the way: a driver bias copy of 28 um gave 18.8% PAE but 1.15 dB; a gate-to-gate resistor of about 200 Ohm lifted mu_dm to 1.038 for 1.31 dB; an output balun secondary of 1.4 and 1.6 nH moved PAE by +0.5 and -0.5 point; an interstage secondary of 2.6 nH lowered mu_dm by 0.016.
+
+Finger choice. With the point of attempt 3, fingers of 5 um contacted at one end and 10 um contacted at both ends both cut the finger poly to 0.67 Ohm, so the series resistance that mu needs must be drawn instead (2 Ohm more a side), and each adds gate capacitance: 53 fF to vss a side for 5 um fingers (extracted, drawing short_fingers) and about 40 fF for the second bar and feeders of both-end contacts (estimated, because drawing both_ends has the generator's far pads but no far bar). At ss_hot they gave 17.37 and 17.41 dB of gain at 14 dBm against 17.51 dB, and 0.61 and 0.61 dB of compression against 0.58 dB, with mu_dm within 0.003. The stage is drawn with 10 um fingers contacted at one end, whose 2.7 Ohm of poly is damping that mu needs anyway.
+
+Drawings of the third cut
+-------------------------
+Each drawing is a named set in layout/pa_power_stage.tcl (``DRAWING=name make -B layout``). All have 1200 um a side in 10 um fingers contacted at one end, the common centroid of the landed layout, a 2 kOhm res_high_po_1p41 between the drain straps, source and drain bands in metal2 to metal4 with the drains in metal5 columns, and the vss label on metal5. Capacitances are per side from the extraction (``make pex``), path resistances are the metal bench's mean finger values at nominal sheet values, and the amplifier figures are at ss_hot as in the attempts above.
+
+============  ======  ======  ======  ======  ======  ======  ======  ======
+Drawing       Cg-vss  Cg-d    Cd-vss  Cgp-gn  Source  Drain   Gate    Density
+============  ======  ======  ======  ======  ======  ======  ======  ======
+landed        110.5   55.4    178.4   3.0     3.150   0.407   9.78    16.9
+landing       126.1   54.2    267.5   12.9    0.191   0.203   about 30  1.47
+damped        130.7   55.4    266.6   8.6     0.184   0.193   about 9   1.29
+direct        123.2   55.5    266.4   7.4     0.177   0.193   5.01    see text
+tuned         123.2   55.5    266.4   7.4     0.177   0.193   5.01    see text
+middle_fed    124.4   55.5    266.6   11.4    0.177   0.193   5.16    2 via4
+columns       124.4   55.5    266.6   11.4    0.177   0.187   5.16    0.88
+============  ======  ======  ======  ======  ======  ======  ======  ======
+
+Capacitances in fF, resistances in Ohm (gate: from the input label to the fingers, with the distributed finger poly and without a drawn resistor's body).
+
+- landing drew the gate resistor as one res_generic_po of 26.5 um whose heads had a single row of contacts 2 um from the body, reached through a 2 um neck: about 13.7 Ohm a head that no SPICE model sees. Its tracks ran 1 um apart (12.9 fF gate to gate). All 32 mA of source current entered metal4 at one point under the vss label.
+- damped carried the design point: Cn 12.3 um behind 30 segments, ten generic segments of 2.75 Ohm with four contact rows, tracks 3 um apart. Its heads still cost about 1.6 Ohm each and the finger contacts 1.3 Ohm, so the series gate resistance came to about 11.5 Ohm against the 6.4 Ohm of the design point. With the Cn and balun of the landed layout it gave 1.00 dB, 17.2 dB and 17.5% PAE (large_signal at ss_hot in its worktree, budget paths, 6.8 mA class-B bias).
+- direct leaves the drawn gate resistor out, so the gate path is the finger poly, the finger contacts and about 0.8 Ohm of metal, 5.0 Ohm a side. With pa_core's paths written from it and the 5.5 mA bias it gave 0.51 dB, 17.9 dB, but 17.7% PAE and mu_dm 1.013, because its drains carry 88 fF more to vss than the landed layout's and the gate damping fell.
+- tuned is direct with the gate-to-gate resistor lowered from about 420 to 270 Ohm (res_high_po_2p85, L = 1.2), and the output balun's secondary retuned from 1.5 to 1.3 nH for the larger drain capacitance. Cn was swept from 12.0 to 12.6 um on direct and stays at 12.3 um, where the worst mu_dm is largest (0.996, 1.013 and 1.010). With budget paths replaced by its own, it gave 0.80 dB, 17.2 dB, 18.6% PAE and mu_dm 1.036 (merged), and 1.026 on the flat netlist in every one of 16 mismatch samples at ff_cold and at ss_cold with 2.75 V. Its gate spread between fingers read 20.1% (row 20%), because each track was fed from one end.
+- middle_fed feeds each track through a metal3 lead to the middle of its near half, with the tracks 0.5 um wider outside the drain columns: gate spread 10.5%, gate path 5.16 Ohm. Judged by each piece's layer parts, one right-half drain column reached its band through a single via4 tile of two cuts (2.4 mA dc, 1.70 times the derated limit), which the whole-piece reading had taken for wide metal5.
+- columns joins each column to its band through one via4 field across its width (four cuts, 0.88). It is the drawing signed off. Its sign-off run (make test's signoff run at 5e8d733 on this tree, extracted stage) gives compression 0.82 dB at ss_hot and at most 0.34 dB elsewhere, gain at 14 dBm at least 16.9 dB (ff_hot), PAE 18.62% at ss_hot with 2.75 V and at least 19.9% elsewhere, mu_dm at least 1.036 and mu_cm at least 1.131, and on the flat netlist mu_dm 1.026 and mu_cm 1.090 at worst with 16 mismatch samples. At ss_hot the driver delivers 10.2 dBm with 1.29 dB of its own compression, the interstage loses 1.22 dB, and of the 8.0 mW at the stage's inputs the gate paths take 4.4 mW and the gate-to-gate resistor 3.1 mW; the drain resistor takes 2.3 mW and the drain paths 0.3 mW. The stage gives 6.1 dB from its inputs to its drains, short of the 6.5 dB the plan budgeted, and compression is met instead through the pair's lower idle current.
 
 PAE at ss_hot and 2.75 V
 ------------------------
-PAE at 14 dBm at ss_hot with vdd at 2.75 V, a row of the project's own, missed at 17.8% until the class-B pair went to 6.8 mA at tt, and now meets 18% by 0.01 point. At that point the driver draws about 15 mA, 28% of the dc power, because its bias rises to 11.4 mA at 125 C, and the output load set for 2.25 V leaves the drains 1.24 V above ground at the bottom of the swing. An output load of about 120 Ohm (balun primary 4.9 nH) gave 20.7% but 1.6 dB of compression at 2.25 V, where the drains then reach 0.64 V, and a driver bias rising as T^0.7 gave 17.9% and more compression at 2.25 V. The margin is the thinnest of the met rows.
+PAE at 14 dBm at ss_hot with vdd at 2.75 V, a row of the project's own, missed at 17.8% until the class-B pair went to 6.8 mA at tt, and met 18% by 0.01 point in the second cut (18.62% in the third). At that point the driver draws about 15 mA, 28% of the dc power, because its bias rises to 11.4 mA at 125 C, and the output load set for 2.25 V leaves the drains 1.24 V above ground at the bottom of the swing. An output load of about 120 Ohm (balun primary 4.9 nH) gave 20.7% but 1.6 dB of compression at 2.25 V, where the drains then reach 0.64 V, and a driver bias rising as T^0.7 gave 17.9% and more compression at 2.25 V. The margin is the thinnest of the met rows.
 
 Output tap fed from an ideal supply
 -----------------------------------
