@@ -48,7 +48,7 @@ The figures below come from `signoff run signoff/pa.toml` as `make test` runs it
 | Sequencer setup and hold slack at the slow and fast views, 5% derate | at least 0 ns | | 21.22 ns and 0.101 ns | met |
 | Sequencer routing, DRC and antenna violations | 0 | 0 | | met |
 
-Gain at 4 dBm output spans 17.4 dB (ff_hot) to 21.7 dB (ss_cold) over the five corners. Every row carries the drawn stage's resistance: pa_core holds its source path and a drain and gate path a side as kit resistors of each layer (spice/pa_stage_paths.spice, written by make stage_paths from the RC extraction of the same layout), so that they follow the corner and the temperature. The drawn stage meets its own rows in signoff/pa_power_stage.toml: DRC, LVS and extraction pass, its mu fed through the interstage secondary is at least 1.023 differential and 1.008 common-mode, and its metal bench reads 0.177 Ohm of source path, 0.187 Ohm of drain path and 5.16 Ohm of gate path a side (mean finger, nominal sheet values), a gate spread of 10.5% between fingers and at most 0.88 of the derated current density limit. At ss_hot the drive budget that large_signal prints reads: the driver delivers 10.2 dBm and compresses by 1.29 dB, the interstage loses 1.22 dB, and of the 8.0 mW at the stage's inputs the gate paths take 4.4 mW and the gate-to-gate resistor 3.1 mW. The stage gives 6.1 dB from its inputs to its drains and the drain resistor takes 2.3 mW. Compression holds at 0.82 dB because the pair, idling at 5.5 mA, expands with drive and offsets the driver. Peak drain-source voltage is 4.1 V at tt and 4.4 V at worst (ss_hot at 2.75 V) against the 10.5 V rating. doc/failures.rst records the third cut's design point and its five drawings, doc/extracted.rst the metal bench, doc/stability_minima.rst the terms of mu at each minimum, doc/crossings.rst the runs outside the locked corners, doc/load_mismatch.rst the load-mismatch runs (not rerun on this drawing) and doc/design_review.rst the review findings. The figures of this section come from the sign-off runs of .ci/run at 8bcd04b (the same figures as signoff run on this tree at 7550e5b and 5e8d733). The targets of the third cut beyond the locked limits, PAE of 20%, mu of 1.05, compression of 0.8 dB and 6.5 dB of stage gain at ss_hot, are not met and stand in signoff/pending with their figures.
+Gain at 4 dBm output spans 17.3 dB (ff_hot) to 21.6 dB (ss_cold) over the five corners. Every row carries the drawn stage's resistance: pa_core holds its source path and a drain and gate path a side as kit resistors of each layer (spice/pa_stage_paths.spice, written by make stage_paths from the RC extraction of the same layout), so that they follow the corner and the temperature. The drawn stage meets its own rows in signoff/pa_power_stage.toml: DRC, LVS and extraction pass, its mu fed through the interstage secondary is at least 1.023 differential and 1.008 common-mode, and its metal bench reads 0.177 Ohm of source path, 0.187 Ohm of drain path and 5.16 Ohm of gate path a side (mean finger, nominal sheet values), a gate spread of 10.5% between fingers and at most 0.88 of the derated current density limit. At ss_hot the drive budget that large_signal prints reads: the driver delivers 10.2 dBm and compresses by 1.29 dB, the interstage loses 1.22 dB, and of the 8.0 mW at the stage's inputs the gate paths take 4.4 mW and the gate-to-gate resistor 3.1 mW. The stage gives 6.1 dB from its inputs to its drains and the drain resistor takes 2.3 mW. Compression holds at 0.82 dB because the pair, idling at 5.5 mA, expands with drive and offsets the driver. Peak drain-source voltage is 4.1 V at tt and 4.4 V at worst (ss_hot at 2.75 V) against the 10.5 V rating. doc/failures.rst records the third cut's design point and its five drawings, doc/extracted.rst the metal bench, doc/stability_minima.rst the terms of mu at each minimum, doc/crossings.rst the runs outside the locked corners, doc/load_mismatch.rst the load-mismatch runs (not rerun on this drawing) and doc/design_review.rst the review findings. The figures of this section come from the sign-off runs of .ci/run at 8bcd04b (the same figures as signoff run on this tree at 7550e5b and 5e8d733). The targets of the third cut beyond the locked limits, PAE of 20%, mu of 1.05, compression of 0.8 dB and 6.5 dB of stage gain at ss_hot, are not met and stand in signoff/pending with their figures.
 
 One 25 ns single-tone transient of pa_top at 14 dBm output takes 8.4 s of wall time on one thread with the extracted, finger-merged stage, against the 30 s budget (ngspice 45, `set num_threads=1`, a deck of the large_signal search at tt run alone on an idle machine, SKY130 model loading included). The same deck takes 7.8 s with the stage's schematic and 33.3 s with the 240 fingers unmerged. The whole of `.ci/run` on a clean clone with shared/ beside it and an empty HOME, the venv, `make test` and the datasheet included, took 6 min 42 s of wall time on 8 cores (commit 8bcd04b). Of that, the amplifier's rows took 121 s and its planted faults 116 s, and the drawn stage's rows, its metal bench among them, 104 s. All three configurations gave SIGNOFF PASS, with the same values.csv as the run on this tree at 5e8d733, and doc/datasheet.rst and its plots were written from that CI run with make datasheet.
 
