@@ -65,9 +65,11 @@ class Budget:
 
 def measure_budget(window, traces, vectors, gate_feeds, output):
     """Drive budget of one transient, every power at the tone."""
+    def feed_w(pairs):
+        return sum(tone_power(window, traces[volts], traces[amperes]) for volts, amperes in pairs)
+
     def feed_dbm(pairs):
-        return power.dbm(sum(tone_power(window, traces[volts], traces[amperes])
-                             for volts, amperes in pairs))
+        return power.dbm(feed_w(pairs))
 
     if not gate_feeds:
         raise ValueError("the drive budget needs the power stage's input feeds")
@@ -75,13 +77,11 @@ def measure_budget(window, traces, vectors, gate_feeds, output):
     missing = [name for name in wanted if name not in traces]
     if missing:
         raise RecordError(f"no vector {', '.join(missing)} for the drive budget")
-    def feed_mw(pairs):
-        return 1e3 * sum(tone_power(window, traces[volts], traces[amperes]) for volts, amperes in pairs)
 
     # The drawn stage's resistance sits in pa_core between these pins and the
     # feeds, so what it takes is the difference of the two powers
-    gate_path_mw = feed_mw(gate_feeds) - feed_mw(vectors.gate_pins) if vectors.gate_pins else 0.0
-    drain_path_mw = feed_mw(vectors.drain_pins) - feed_mw(vectors.drain_feeds) if vectors.drain_pins else 0.0
+    gate_path_mw = 1e3 * (feed_w(gate_feeds) - feed_w(vectors.gate_pins)) if vectors.gate_pins else 0.0
+    drain_path_mw = 1e3 * (feed_w(vectors.drain_pins) - feed_w(vectors.drain_feeds)) if vectors.drain_pins else 0.0
     return Budget(
         driver_dbm=feed_dbm(vectors.driver_feeds),
         stage_input_dbm=feed_dbm(gate_feeds),
