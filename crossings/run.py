@@ -24,6 +24,8 @@ TIMEOUT_S = 3600
 CROSSINGS = {
     "ss_hot_low_passives": "ss, res and cap low, 2.25 V, 125 C, vdd_logic 1.62 V",
     "ff_cold_high_passives": "ff, res and cap high, 2.75 V, -40 C, vdd_logic 1.98 V",
+    "ss_cold_low_passives": "ss, res and cap low, 2.25 V, -40 C, vdd_logic 1.62 V",
+    "ff_hot_high_passives": "ff, res and cap high, 2.75 V, 125 C, vdd_logic 1.98 V",
     "ff_hot_low_supply": "ff, res and cap low, 2.25 V, 125 C, vdd_logic 1.62 V",
     "ss_cold_high_supply": "ss, res and cap high, 2.75 V, -40 C, vdd_logic 1.62 V",
 }
