@@ -218,44 +218,42 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1660 0 0 {name=M18 L=1 W=40 nf=4 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {weak inversion at the 4 uA left after R1 (tt)} 340 1600 0 0 0.2 0.2 {}
+T {weak inversion at the 12 uA that R1A and R1B leave of the feed (tt)} 340 1600 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 1630 0 1 {name=l89 lab=widlar_ref}
 C {lab_pin.sym} 280 1660 0 0 {name=l90 lab=widlar_ref}
 C {lab_pin.sym} 320 1690 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 320 1660 0 1 {name=l92 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 620 1660 0 0 {name=R1 L=104 model=res_high_po_0p69 spiceprefix=X mult=1}
-T {draws Vgs/R, falling with T, so the diode current rises with T and with R} 660 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 620 1660 0 0 {name=R1A L=18 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {Gate tap 8.7% below widlar_ref. A fixed share of a Vgs that falls with T, against an nVt
+that rises, makes M19's current rise steeply with T, and a ratio of two resistors
+does not follow their corner. R1A and R1B take 8 of the feed's 20 uA at tt.} 660 1600 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 1630 0 1 {name=l93 lab=widlar_ref}
-C {lab_pin.sym} 620 1690 0 1 {name=l94 lab=vss}
+C {lab_pin.sym} 620 1690 0 1 {name=l94 lab=widlar_tap}
 C {lab_pin.sym} 600 1660 0 0 {name=l95 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 940 1660 0 0 {name=M19 L=1 W=160 nf=16 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 940 1660 0 0 {name=M19 L=1 W=280 nf=28 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {Widlar output, 4:1} 980 1600 0 0 0.2 0.2 {}
+T {Widlar output, 7:1, gate at the tap, 14 uA at tt} 980 1600 0 0 0.2 0.2 {}
 C {lab_pin.sym} 960 1630 0 1 {name=l96 lab=rising_gate}
-C {lab_pin.sym} 920 1660 0 0 {name=l97 lab=widlar_ref}
+C {lab_pin.sym} 920 1660 0 0 {name=l97 lab=widlar_tap}
 C {lab_pin.sym} 960 1690 0 1 {name=l98 lab=widlar_degen}
 C {lab_pin.sym} 960 1660 0 1 {name=l99 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1260 1660 0 0 {name=R2 L=20 model=res_high_po_0p69 spiceprefix=X mult=1}
-T {Widlar degeneration} 1300 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1260 1660 0 0 {name=R2 L=4.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {Light degeneration, about half of nVt at tt. Low resistors raise the output
+here and lower the diode current above, and the two cancel.} 1300 1600 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1260 1630 0 1 {name=l100 lab=widlar_degen}
 C {lab_pin.sym} 1260 1690 0 1 {name=l101 lab=vss}
 C {lab_pin.sym} 1240 1660 0 0 {name=l102 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 1660 0 0 {name=M20 L=1 W=80 nf=8 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {2:1 plain copy, mixed with the Widlar current} 1620 1600 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1600 1630 0 1 {name=l103 lab=rising_gate}
-C {lab_pin.sym} 1560 1660 0 0 {name=l104 lab=widlar_ref}
-C {lab_pin.sym} 1600 1690 0 1 {name=l105 lab=vss}
-C {lab_pin.sym} 1600 1660 0 1 {name=l106 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1580 1660 0 0 {name=R1B L=200 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 1580 1630 0 1 {name=l103 lab=widlar_tap}
+C {lab_pin.sym} 1580 1690 0 1 {name=l104 lab=vss}
+C {lab_pin.sym} 1560 1660 0 0 {name=l105 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1920 0 0 {name=M21 L=2 W=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {pfet diode, sums both branches} 340 1860 0 0 0.2 0.2 {}
+T {pfet diode of the rising current} 340 1860 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 1890 0 1 {name=l107 lab=vdd}
 C {lab_pin.sym} 280 1920 0 0 {name=l108 lab=rising_gate}
 C {lab_pin.sym} 320 1950 0 1 {name=l109 lab=rising_gate}
@@ -279,10 +277,9 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 2300 0 0 {name=M27 L=1 W=16.25 nf=5 mult
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {4:1 copy of iref, the fixed half of the class-B replica. With the rising
-half alone the pair's current rose as T^1.4, which took the expansion out of
-the stage at 125 C and left 2.6 dB of compression at ss_hot. The pair runs
-at 6.8 mA at tt, where 8 mA compressed by 1.0 dB.} 340 2240 0 0 0.2 0.2 {}
+T {4:1 copy of iref, the fixed half of the class-B replica. The pair's current
+then rises with T more slowly than the driver's, so the stage still expands at
+14 dBm at 125 C and offsets the driver's compression.} 340 2240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 2270 0 1 {name=l119 lab=vdd}
 C {lab_pin.sym} 320 2330 0 1 {name=l120 lab=vbias_power}
 C {lab_pin.sym} 280 2300 0 0 {name=l121 lab=tail_gate}
