@@ -793,8 +793,10 @@ def operating_lines(configuration):
     lines += list_table(["Condition", "Minimum", "Typical", "Maximum", "Unit"], rows,
                         widths=[40, 15, 15, 15, 15])
     lines += paragraph(
-        "Every row is simulated at the five corners below unless it names its own.",
-        "Resistors and capacitors of the kit move with the process.")
+        "Every row is simulated at each corner below unless it names its own. The kit's",
+        "resistors and capacitors move with the transistors at the specification's corners",
+        "(high with slow transistors, low with fast ones) and against them at the crossings",
+        "whose names end in _passives.")
     corner_rows = []
     for corner in corners:
         passives = corner.get("res", "nominal")
