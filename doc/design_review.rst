@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and read only the requirements and the plan. They worked concrete cases through it by hand from the kit's model files and reported faults that they could show. A second reading of the plan and the specification added two cases (S1 and S2). The first circuit's sign-off run and probes of its decks gave R12 to R15, a second review of the revised plan gave R16 to R22, and the changes that the corners then forced (a neutralized driver, a split class-B bias and the merged extraction) were reviewed once more by hand calculation and short ngspice runs against the specification and the plan, which gave C1 to C5. The model, the sequencer's testbench and its flow added D1 to D4 from their own runs. A review of the drawn, extracted amplifier then measured what its benches left out (the chip around the macro, mismatch beyond the eighth sample, harmonics and load mismatch), which gave R23 to R32, and its plan for the power stage's second cut gave R33 to R37. The rows of that round that concern the benches and the macro's surroundings (R26 to R32 and R34) are closed. The review of the third cut's plan gave R38 to R47, and the third cut closes the stage's metal and the compression row with the stage's resistance carried in every row. The table keeps each finding with the fix that the design carries and the bench or run that covers it. Results are from the sign-off run of make test named in the README (leaf cells from their schematics, the power stage extracted from its layout) unless the row says otherwise.
+The plan was reviewed before any design work by reviewers who had no part in it and read only the requirements and the plan. They worked concrete cases through it by hand from the kit's model files and reported faults that they could show. A second reading of the plan and the specification added two cases (S1 and S2). The first circuit's sign-off run and probes of its decks gave R12 to R15, a second review of the revised plan gave R16 to R22, and the changes that the corners then forced (a neutralized driver, a split class-B bias and the merged extraction) were reviewed once more by hand calculation and short ngspice runs against the specification and the plan, which gave C1 to C5. The model, the sequencer's testbench and its flow added D1 to D4 from their own runs. A review of the drawn, extracted amplifier then measured what its benches left out (the chip around the macro, mismatch beyond the eighth sample, harmonics and load mismatch), which gave R23 to R32, and its plan for the power stage's second cut gave R33 to R37. The rows of that round that concern the benches and the macro's surroundings (R26 to R32 and R34) are closed. The review of the third cut's plan gave R38 to R47, and the third cut closes the stage's metal and the compression row with the stage's resistance carried in every row. The crossings of the passives against the transistors gave R48. The table keeps each finding with the fix that the design carries and the bench or run that covers it. Results are from the sign-off run of make test named in the README (leaf cells from their schematics, the power stage extracted from its layout) unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -118,7 +118,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - R16
      - The temperature-rising bias had no circuit.
      - serious
-     - A Widlar diode fed from a long copy of the reference, losing Vgs/R through a res_high_po, with its Widlar output summed with a plain copy. It has no loop, so it needs no start-up.
+     - A Widlar diode fed from a long copy of the reference, with a res_high_po divider across it whose tap drives the Widlar output (R48). It has no loop, so it needs no start-up.
      - Rows power_down_current and wake_time at every corner, quiescent_current at tt.
      - Power-down 0.92 uA at ff_hot, wake at most 390 ns over 40 samples, quiescent 15.4 mA at tt.
    * - R17
@@ -361,3 +361,9 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Densities at the currents of the large-signal run at ss_hot with 2.75 V and the drain resistor in place, stated in the bench with that run.
      - Row power_stage_current_density.
      - Densities at 15.9 mA dc and 24.9 mA rms a side from that run: largest ratio 0.88 (via4 of a drain column).
+   * - R48
+     - ss, -40 C, low passives: driver bias 1.3 mA, gain at 14 dBm 13.7 dB. ff, 125 C, high passives: PAE 17.8%.
+     - serious
+     - Widlar gate at a resistor tap, lightly degenerated.
+     - Two crossing rows in signoff/pa.toml.
+     - Gain 17.1 dB, PAE 18.35%.

@@ -49,7 +49,7 @@ At ss_hot the first cut reached 14 dBm only at 3.1 dB of gain and 9.4 dB of comp
 
 Power-stage current against temperature
 ---------------------------------------
-Scratch ac probes of pa_top on the first-cut netlists, with the class-B replica's mirror scaled at each corner, showed that the stage's gain holds from -40 C to 125 C when its quiescent current goes about as T^1.5: ss_hot and ss_cold then gave 4.65 and 4.63 dB of power-stage voltage gain, against 2.7 and 6.5 dB at a fixed current. A plain weak-inversion Widlar mirror of the fixed reference gave only 0.87 times the 27 C current at -40 C and 1.15 times at 125 C, because the ln(K iref / I) term shrinks as the output rises and res_high_po's temperature coefficient is positive (+0.51e-3/K in the kit). Subtracting a fixed copy of iref to steepen it amplified the resistor corner (ss at 27 C fell to 0.74 of tt). The cell in pa_bias instead feeds a Widlar diode whose feed loses Vgs/R through a long res_high_po, and sums its Widlar output with a plain copy, which gives about T^1.4 at tt (5.17, 7.92 and 11.59 mA at -40, 27 and 125 C). Short devices in that feed multiplied mismatch about four times (class-B current sigma 15% at tt), so the feed and mirror devices are 2 to 4 um long.
+Scratch ac probes of pa_top on the first-cut netlists, with the class-B replica's mirror scaled at each corner, showed that the stage's gain holds from -40 C to 125 C when its quiescent current goes about as T^1.5: ss_hot and ss_cold then gave 4.65 and 4.63 dB of power-stage voltage gain, against 2.7 and 6.5 dB at a fixed current. A plain weak-inversion Widlar mirror of the fixed reference gave only 0.87 times the 27 C current at -40 C and 1.15 times at 125 C, because the ln(K iref / I) term shrinks as the output rises and res_high_po's temperature coefficient is positive (+0.51e-3/K in the kit). Subtracting a fixed copy of iref to steepen it amplified the resistor corner (ss at 27 C fell to 0.74 of tt). The first cell in pa_bias instead fed a Widlar diode whose feed lost Vgs/R through a long res_high_po, and summed its Widlar output with a plain copy, which gave about T^1.4 at tt (5.17, 7.92 and 11.59 mA at -40, 27 and 125 C) but followed the resistor corner (see "Bias that followed the resistor corner"). Short devices in that feed multiplied mismatch about four times (class-B current sigma 15% at tt), so the feed and mirror devices are 2 to 4 um long.
 
 Rising class-B current took the expansion out of the stage
 ----------------------------------------------------------
@@ -115,6 +115,16 @@ Closing the power-stage switch shared vbias_power's charge with the discharged t
 Wake slowed by large Widlar gates
 ---------------------------------
 With the Widlar devices 2 um long, about 1100 um2 of gate on the Widlar reference took about 200 ns to charge and coupled rising_gate about 0.5 V above vdd, and one ff_cold sample woke in 1135 ns. The Widlar devices are now 1 um long and the replica branch carries 200 uA, and the worst wake is well inside 1 us.
+
+Bias that followed the resistor corner
+--------------------------------------
+The Widlar diode of pa_bias was fed 20 uA from the reference, and a 104 um res_high_po_0p69 across it took Vgs/R, 16 uA at tt. The diode current was the 4 uA left over, so it moved about three times as far as the resistors did between their corners (about 15% each way), and the rising current, the driver's bias and half of the class-B bias moved with it. The five locked corners pair slow transistors with high resistors and fast ones with low resistors, where the two cancel, so no row saw it. At ss, -40 C and 2.25 V with low passives the driver was left with 1.3 mA and the quiescent current with 4.35 mA, and the amplifier expanded from 10.68 dB of gain at 4 dBm to 13.65 dB at 13.81 dBm, where the search stopped short of 14 dBm. At ff, 125 C and 2.75 V with high passives it drew 26.35 mA, and PAE at 14 dBm was 17.79% (make crossings at 4921271, extracted stage). With R1 and R2 replaced by ideal resistors at their nominal value and temperature coefficient, a scratch diagnostic and not a design, gain at the first crossing was 16.9 dB and PAE at the second 18.3%, so the resistor corner alone made both misses.
+
+Each attempt was judged first by the driver replica current of pa_bias alone at 2.5 V, over three processes, three resistor corners and -40, 27 and 125 C, and then by large_signal on copies of the sign-off netlists at the locked corners and the crossings (extracted stage):
+
+1. A 400 um diode deeper in weak inversion with R1 at 90 um, no plain copy, and a Widlar output degenerated so hard that its own resistor dependence cancels the diode current's. At 125 C the nine cases spread by 1.14, and the hot crossings improved (14.67 dB of gain at ss_hot_low_passives, 19.07% PAE at ff_hot_high_passives). At -40 C with low resistors the diode current still vanished, because R1 then takes the whole feed, and the search at ss_cold_low_passives found only 11.66 dB of gain at 4 dBm.
+2. A floor of 5% and 10% of the reference added to the rising current, with the cell of attempt 1. The cold spread only fell to 2.5 and 2.0, and the current at ss, 125 C with high resistors fell to 1.28 and 1.23 times the tt value at 27 C, short of the roughly 1.4 that compression at ss_hot asks within the quiescent limit at tt (pa_bias alone, not run in the amplifier). That estimate comes from the old cell with its driver bias copy scaled by 0.8 and 1.1, which gave 1.08 and 0.71 dB of compression at ss_hot.
+3. The Widlar output's gate at a tap of the resistor. R1 became R1A and R1B (18 and 200 um), which take 8 of the 20 uA, so the diode current follows them less, and M19 (280 um, 7:1) takes its gate 8.7% below the diode's. That share of a Vgs that falls with temperature, against an nVt that rises, makes the output rise as steeply as before, and a resistor ratio sets it. R2 (res_high_po_1p41, 4.3 um) degenerates M19 by about half of nVt, enough to cancel what the diode current still follows. The nine cases now spread by 1.33 at -40 C, 1.19 at 27 C and 1.12 at 125 C (8.2, 2.75 and 1.63 before), and what remains is mostly process, with fast transistors about 10% above slow ones at 125 C. This is the design. The crossings rerun on it meet every row that they judge (doc/crossings.rst).
 
 Compression at 125 C
 --------------------
