@@ -984,7 +984,10 @@ def conditions_lines(run):
         f"the interstage primary and of the output balun through a supply lead of {SUPPLY_LEAD_NH:g} nH",
         f"and {SUPPLY_LEAD_OHM:g} Ohm. The macro carries its own decoupling at both taps: 23 pF of MIM",
         "beside a 6 Ohm, 70 pF damper at the output balun's tap, and a 10 Ohm, 5 pF snubber at",
-        "the interstage tap, so the amplifier needs no decoupling of its own outside the macro.")
+        "the interstage tap, so the amplifier needs no decoupling of its own outside the macro.",
+        "vdd_logic must be present whenever vdd is. It rises no later than vdd and is never",
+        "removed while vdd is up. While vdd_logic is absent the level shifters turn every bias",
+        "on, and the macro leaves power-down.")
     lines += paragraph(
         f"A supply lead of up to {CROSSING_LEAD_NH:g} nH is allowed. The crossings (make crossings,",
         "doc/crossings.rst, run outside the sign-off) repeat the stability, large-signal and",

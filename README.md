@@ -56,7 +56,7 @@ One 25 ns single-tone transient of pa_top at 14 dBm output takes 8.4 s of wall t
 
 The figures assume the surroundings that the benches model, and the datasheet repeats them.
 
-- Supply. vdd reaches the center taps of the interstage primary and of the output balun through a supply lead, 0.5 nH and 0.1 Ohm in every bench. The macro carries its own decoupling at both taps: 23 pF of MIM beside a 6 Ohm, 70 pF damper at the output tap, and a 10 Ohm, 5 pF snubber at the interstage tap. Leads of up to 1 nH are allowed. With 1 nH at both taps every row holds at tt, and the ringing at the drains 7 ns after a kick is 1.7e-6 of its first peak in common mode (make crossings on the tuned drawing at 3f81c8b, doc/crossings.rst, extracted stage).
+- Supply. vdd_logic must be present whenever vdd is. It rises no later than vdd and is never removed while vdd is up. While vdd_logic is absent the level shifters turn every bias on, and the macro leaves power-down. vdd reaches the center taps of the interstage primary and of the output balun through a supply lead, 0.5 nH and 0.1 Ohm in every bench. The macro carries its own decoupling at both taps: 23 pF of MIM beside a 6 Ohm, 70 pF damper at the output tap, and a 10 Ohm, 5 pF snubber at the interstage tap. Leads of up to 1 nH are allowed. With 1 nH at both taps every row holds at tt, and the ringing at the drains 7 ns after a kick is 1.7e-6 of its first peak in common mode (make crossings on the tuned drawing at 3f81c8b, doc/crossings.rst, extracted stage).
 - Ground. The RF source and load return to the macro's vss, and ground shared between vss and those returns must stay well under 0.1 nH. With 0.1 nH the gain at 14 dBm at tt rose from 19.27 to 20.26 dB and compression from 0.25 to 0.30 dB (make crossings on the tuned drawing at 3f81c8b), because the shared inductance feeds the output back to the input. With the same lead under vss the ringing bench's kicks still decay, to 4.0e-4 of their first peak or less 7 ns later (that crossings run).
 - Harmonics. At 14 dBm the third harmonic at rf_out is -25.7 (ff_cold) to -29.9 dBc (ss_hot), -28.1 dBc at tt, and the second -68.3 to -71.5 dBc (the sign-off run above, extracted stage). Both fall in restricted bands of 47 CFR 15.205 (4.88 and 7.32 GHz), where 47 CFR 15.209 allows about -41.2 dBm EIRP, and in the spurious domain of EN 300 328 (-30 dBm from 1 to 12.75 GHz). A transmitter therefore needs about 25 to 30 dB of filtering at 7.32 GHz beyond the macro, before antenna gain. The datasheet gives both harmonics at every corner of the sign-off run.
 - Load. The figures are into 50 Ohm. At VSWR 3:1, over eight phases and at the matched 14 dBm drive, output moves -3.01 to -0.30 dB, PAE spans 10.6 to 25.5% and peak Vds stays at or below 4.99 V (ff_hot) against the 10.5 V rating. At 2:1 output moves -1.68 to +0.26 dB. Once the drive is removed the drains ring down steadily, to 4.4e-2 of their driven swing or less 3 to 5 ns later (not rerun on the third cut's drawing; make load_mismatch at cacdae8, doc/load_mismatch.rst, extracted stage, tt, ss_hot and ff_hot).
