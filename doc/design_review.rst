@@ -120,7 +120,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - serious
      - A Widlar diode fed from a long copy of the reference, with a res_high_po divider across it whose tap drives the Widlar output (R48). It has no loop, so it needs no start-up.
      - Rows power_down_current and wake_time at every corner, quiescent_current at tt.
-     - Power-down 0.92 uA at ff_hot, wake at most 390 ns over 40 samples, quiescent 15.4 mA at tt.
+     - Power-down 0.92 uA at ff_hot, wake at most 391 ns over 40 samples, quiescent 15.6 mA at tt.
    * - R17
      - A 50 mV limit on the primary feed would remove its common-mode damping.
      - serious
