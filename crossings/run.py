@@ -21,14 +21,6 @@ DOCUMENT = ROOT / "doc" / "crossings.rst"
 WORKERS = 3
 TIMEOUT_S = 3600
 
-CROSSINGS = {
-    "ss_hot_low_passives": "ss, res and cap low, 2.25 V, 125 C, vdd_logic 1.62 V",
-    "ff_cold_high_passives": "ff, res and cap high, 2.75 V, -40 C, vdd_logic 1.98 V",
-    "ss_cold_low_passives": "ss, res and cap low, 2.25 V, -40 C, vdd_logic 1.62 V",
-    "ff_hot_high_passives": "ff, res and cap high, 2.75 V, 125 C, vdd_logic 1.98 V",
-    "ff_hot_low_supply": "ff, res and cap low, 2.25 V, 125 C, vdd_logic 1.62 V",
-    "ss_cold_high_supply": "ss, res and cap high, 2.75 V, -40 C, vdd_logic 1.62 V",
-}
 CORNER_BENCHES = ["stability", "large_signal", "ringing", "quiescent", "power_down", "wake",
                   "bias_ready_threshold"]
 NOMINAL_BENCHES = {"wake", "bias_ready_threshold"}
@@ -86,10 +78,31 @@ class Variant:
     detail: str = ""
 
 
-# Limits and rows from the configuration
+# Limits, rows and crossings from the configuration
 
-def read_rows():
-    config = tomllib.loads((ROOT / CONFIG).read_text())
+def read_config():
+    return tomllib.loads((ROOT / CONFIG).read_text())
+
+
+def passives_text(corner):
+    if corner["res"] == corner["cap"]:
+        return f"res and cap {corner['res']}"
+    return f"res {corner['res']}, cap {corner['cap']}"
+
+
+def read_crossings(config):
+    """Every corner but the typical one, with its conditions in words."""
+    crossings = {}
+    for corner in config["corner"]:
+        if corner["name"] == "tt":
+            continue
+        crossings[corner["name"]] = (f"{corner['process']}, {passives_text(corner)}, "
+                                     f"{corner['vdd']:g} V, {corner['temp']:g} C, "
+                                     f"vdd_logic {corner['params']['vdd_logic']:g} V")
+    return crossings
+
+
+def read_rows(config):
     rows = {}
     for spec in config["spec"]:
         bench, figure = spec["figure"].split(".", 1)
@@ -418,7 +431,7 @@ def git_text(*arguments):
                           check=True).stdout.strip()
 
 
-def write_document(corner_runs, variant_list, drawn_runs, rows, seconds):
+def write_document(corner_runs, variant_list, drawn_runs, rows, crossings, seconds):
     commit = git_text("rev-parse", "--short", "HEAD")
     dirty = " with uncommitted changes" if git_text("status", "--porcelain", "--untracked-files=no") else ""
     today = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
@@ -440,7 +453,7 @@ def write_document(corner_runs, variant_list, drawn_runs, rows, seconds):
         "reported and binds no locked row.",
         "",
     ]
-    lines += simple_table(["Crossing", "Conditions"], [[name, text] for name, text in CROSSINGS.items()])
+    lines += simple_table(["Crossing", "Conditions"], [[name, text] for name, text in crossings.items()])
     lines += [
         "",
         "At the typical corner the tree itself is varied, since these variants change netlists and "
@@ -486,12 +499,14 @@ def write_document(corner_runs, variant_list, drawn_runs, rows, seconds):
 
 def main():
     start = time.monotonic()
-    rows = read_rows()
+    config = read_config()
+    rows = read_rows(config)
+    crossings = read_crossings(config)
     columns = {bench: names for _, bench, names in FAMILIES}
     WORK.mkdir(parents=True, exist_ok=True)
 
     corner_runs = [Run(crossing, bench, ROOT, crossing, WORK / "runs" / f"{crossing}.{bench}")
-                   for bench in CORNER_BENCHES for crossing in CROSSINGS]
+                   for bench in CORNER_BENCHES for crossing in crossings]
     variant_list = variants()
     drawn_runs = [Run(AS_DRAWN, bench, ROOT, "tt", WORK / "runs" / f"{AS_DRAWN}.{bench}")
                   for bench in drawn_benches(variant_list)]
@@ -508,7 +523,7 @@ def main():
             job.result()
 
     seconds = time.monotonic() - start
-    write_document(corner_runs, variant_list, drawn_runs, rows, seconds)
+    write_document(corner_runs, variant_list, drawn_runs, rows, crossings, seconds)
 
     every_run = corner_runs + drawn_runs + [run for variant in variant_list for run in variant.runs]
     for run in every_run:

@@ -128,3 +128,24 @@ def test_drawn_benches_cover_every_variant():
     names = {variant.name: variant.benches for variant in crossings.variants()}
     assert names["supply_leads_1n"] == ["stability", "large_signal", "ringing"]
     assert names["ground_lead_0p1n"] == ["large_signal", "ringing"]
+
+
+def test_crossings_come_from_the_configuration_without_tt():
+    config = {"corner": [
+        {"name": "tt", "process": "tt", "vdd": 2.5, "temp": 27, "params": {"vdd_logic": 1.8}},
+        {"name": "cold_low", "process": "ss", "vdd": 2.25, "temp": -40, "res": "low", "cap": "low",
+         "params": {"vdd_logic": 1.62}},
+        {"name": "hot_mixed", "process": "ff", "vdd": 2.75, "temp": 125, "res": "high", "cap": "low",
+         "params": {"vdd_logic": 1.98}},
+    ]}
+    crossings_found = crossings.read_crossings(config)
+    assert list(crossings_found) == ["cold_low", "hot_mixed"]
+    assert crossings_found["cold_low"] == "ss, res and cap low, 2.25 V, -40 C, vdd_logic 1.62 V"
+    assert crossings_found["hot_mixed"] == "ff, res high, cap low, 2.75 V, 125 C, vdd_logic 1.98 V"
+
+
+def test_a_crossing_without_vdd_logic_fails():
+    config = {"corner": [{"name": "cold_low", "process": "ss", "vdd": 2.25, "temp": -40,
+                          "res": "low", "cap": "low"}]}
+    with pytest.raises(KeyError):
+        crossings.read_crossings(config)
